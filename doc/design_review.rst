@@ -1,0 +1,147 @@
+Design review
+=============
+
+The plan of temtoa was reviewed before design work by reviewers who had no
+part in it and read only the requirements and the plan. Each fault below was
+shown with a concrete failing case. A second reading of the plan later added
+faults 13 to 17. The last column names the test or run that covers each fault
+today, or the open item in ``signoff/pending`` that stands for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The counter counted rising edges of the Gray MSB q[2], which rise in
+       the middle of the prescaler cycle, and q was weighted by its Gray
+       value. A stop 50 LSB after start (q = 111, n = 1) decoded as 150.
+     - blocks frontend rows
+     - The counter counts the wrap (q[2] falling, 100 to 000) and q is
+       converted from Gray to binary, so ts = 80·n + 10·bin(q) + f.
+     - ``tests/test_decode.py`` sweeps a stop over all 80 phases of one
+       counter period; the frontend bench decodes with the RTL.
+   * - 2
+     - A 1 ns stop at the slow corner is missed by a two-flop synchroniser
+       most of the time, and a second edge before the logic reads the bank
+       overwrites the code by up to 80 LSB.
+     - blocks frontend rows
+     - A set-only hit flag per bank, cleared while start is low, blocks the
+       bank's clock after the first edge. The logic synchronises the flag.
+     - Frontend bench measurements with a 1 ns stop and with two stops 3 ns
+       apart.
+   * - 3
+     - q_late was clocked through five inverting stages, so it sampled on
+       the stop's falling edge and took a stale count near a prescaler
+       transition.
+     - blocks frontend rows
+     - Four ring-like stages, so the delayed edge still rises.
+     - Ring bench sweep of the stop over one ring period at every corner
+       (``qlate_errors``, ``count_errors``).
+   * - 4
+     - The stage budget left out the ring's loads. With three latches, the
+       prescaler clock and wire on p4, a stage is 66 to 87 ps at slow and
+       p4's bins are 40 % wider.
+     - blocks tdc_stage
+     - Each node drives the next stage and one tap buffer. Only taps reach
+       latches and prescaler, and every tap carries the prescaler tap's load
+       as a dummy.
+     - Ring bench at every corner with every load and a wire estimate
+       (``stage_ps``, ``bin_spread_pct``).
+   * - 5
+     - The start row was read at the last ring node, five gate delays after
+       start.
+     - blocks ring_start
+     - The row is read at the NAND output, the first gate that start moves.
+     - Ring bench ``start_ps`` at every corner.
+   * - 6
+     - The model applied the delay law to a ramp and left out the coupling
+       high-pass, so stamps move by 41 to 300 ps on the real exponential.
+     - blocks toa_systematic
+     - The law is applied to the waveform at the comparator input with the
+       attenuation, each corner's tau and the input pole, fitted on
+       exponential-pulse transistor runs.
+     - Open: ``model`` in ``signoff/pending``.
+   * - 7
+     - Quantization is not zero-mean after the nonlinear solve (−21 ps at a
+       60 ps LSB), and some start phases have no solution.
+     - blocks toa_systematic at slow
+     - The slow LSB is held near 50 ps, quantization is averaged over 200
+       start phases, and a phase with no solution counts as a failure.
+     - Open: ``model`` in ``signoff/pending``. The ring bench prints the
+       slow LSB.
+   * - 8
+     - The ring's LSB moves about 0.8 % per 10 mV of supply, so ttoa = 20 ns
+       is off by 160 ps per 10 mV.
+     - blocks the main figure on a real part
+     - Calibration mode against ref_clk (see fault 14 for the formula).
+     - Open: ``cal_mode`` in ``signoff/pending``.
+   * - 9
+     - The flow's clock did not match the real clock at any corner, and the
+       opposite-edge synchroniser made a half-cycle path.
+     - may fail flow_setup_slack
+     - Each library corner is timed at its own ring-derived period less
+       10 %. The opposite-edge result is registered before it meets
+       rising-edge logic.
+     - Open: the flow rows in ``signoff/pending``. The RTL registers the
+       opposite-edge result.
+   * - 10
+     - With three thresholds, 2 mV and 10 ps of noise give about 130 ps rms
+       of ToA against the 120 ps stretch row.
+     - stretch only
+     - None within the specification. The fourth comparator of later work
+       is the remedy.
+     - Open with the model bench (``precision_ps``).
+   * - 11
+     - The plan loaded vin with 3 pF. Each Cc is in series with about 70 fF,
+       so the pole is about 10 ps.
+     - minor
+     - Corrected. The model takes the pole from simulation.
+     - Delay bench ``pole_ps``.
+   * - 12
+     - The frontend circuit is near 600 transistors, so CI takes about
+       1.5 CPU hours.
+     - minor
+     - CI time restated, and planted faults aim at short benches.
+     - ``.ci/run`` prints its time.
+   * - 13
+     - A second measurement started with the counter, synchronisers and
+       valid of the first, because nothing cleared them without rst_n. The
+       stale flags captured before any pulse and the stamps carried the old
+       count.
+     - blocks repeated use
+     - The logic clears n, both synchronisers and valid asynchronously while
+       start is low. A stamp is read before start falls.
+     - Frontend bench: later measurements follow the first without rst_n.
+   * - 14
+     - Calibration divided N reference periods by the distance between the
+       first and the Nth edge, which is N − 1 periods (6.7 % high at N = 16).
+     - blocks calibration
+     - LSB = (N − 1)·T_ref/(ts1 − ts0).
+     - Open: ``cal_mode`` in ``signoff/pending``.
+   * - 15
+     - No configuration checked the layout or simulated the extracted slice,
+       so extracted rows ran on schematics.
+     - blocks sign-off of the drawn slice
+     - A configuration of kind analog for the drawn slice with DRC, LVS and
+       extraction, holding the offset, delay, spread and model rows.
+     - Open: ``layout`` in ``signoff/pending``.
+   * - 16
+     - A fixed skew between the three stop paths (a selector in two of them
+       for calibration) passes into ToA with a gain up to 10 and is not
+       modelled.
+     - blocks toa_systematic
+     - The same selector in all three stop paths, and each bank's mean
+       stop-to-code offset in the channel model.
+     - Open: ``cal_mode`` and ``bank_skew`` in ``signoff/pending``.
+   * - 17
+     - One fixed pulse gives three stamps a corner, which can miss the ring
+       phases where the q choice fails.
+     - blocks frontend rows
+     - Sweep the stop through all ten ring phases and across a wrap on the
+       transistor TDC with the real decode.
+     - Ring bench sweep (``count_errors``) at every corner.
