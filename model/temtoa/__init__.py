@@ -1,0 +1,1 @@
+"""Python model and measurement code of temtoa."""

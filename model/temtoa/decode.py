@@ -1,0 +1,99 @@
+"""Reference decode of the latched TDC codes into timestamps in LSB."""
+
+RING_STAGES = 5
+RING_PHASES = 10
+PRESCALE = 8
+
+# Stages between a t4 rising edge and the q change seen at the bank latches.
+# The ring bench measures it at every corner, and one value must serve them all.
+COUNT_DELAY = 4
+
+# u codes of the ten ring phases, f = 0..9
+PHASE_CODES = (
+    (1, 0, 0, 0, 0), (1, 1, 0, 0, 0), (1, 1, 1, 0, 0), (1, 1, 1, 1, 0), (1, 1, 1, 1, 1),
+    (0, 1, 1, 1, 1), (0, 0, 1, 1, 1), (0, 0, 0, 1, 1), (0, 0, 0, 0, 1), (0, 0, 0, 0, 0),
+)
+
+
+def _bits(values, count, what):
+    values = list(values)
+    if len(values) != count:
+        raise ValueError(f"{what} needs {count} bits, got {len(values)}")
+    for value in values:
+        if isinstance(value, bool) or value not in (0, 1):
+            raise ValueError(f"{what} holds {value!r}, which is not a bit")
+    return [int(value) for value in values]
+
+
+def phase(taps):
+    """Ring phase 0..9 from the sampled taps t0..t4, with one bubble corrected."""
+    taps = _bits(taps, RING_STAGES, "taps")
+    u = tuple(tap ^ (k % 2 == 0) for k, tap in enumerate(taps))
+    distance = [sum(a != b for a, b in zip(u, code)) for code in PHASE_CODES]
+    nearest = [f for f, d in enumerate(distance) if d == min(distance)]
+
+    # A code two or more bits from every phase code means a broken latch or ring.
+    if min(distance) > 1:
+        raise ValueError(f"tap code {taps} is no ring phase, not even with one bubble")
+
+    # A bubble one bit from two phases two apart decodes to the phase between them.
+    if len(nearest) == 1:
+        return nearest[0]
+    first, second = nearest
+    if second - first > RING_PHASES // 2:
+        first, second = second, first + RING_PHASES
+    return (first + second) // 2 % RING_PHASES
+
+
+def gray_to_bin(q):
+    """Binary value of the Gray count q = [q2, q1, q0]."""
+    q = _bits(q, 3, "q")
+    value, bit = 0, 0
+    for gray in q:
+        bit ^= gray
+        value = 2 * value + bit
+    return value
+
+
+def uses_late(f, delay=COUNT_DELAY):
+    """Whether phase f lies within two stages of the q transition, where q_late is read."""
+    edge = delay - 1
+    offset = (f - edge + 5) % RING_PHASES - 5
+    return abs(offset) <= 2
+
+
+def stamp(taps, q, q_late, wraps, delay=COUNT_DELAY):
+    """Timestamp in LSB from the taps, the two q samples and the counter's wraps before the stop."""
+    if not 1 <= delay <= RING_PHASES:
+        raise ValueError(f"count delay {delay} is outside 1..{RING_PHASES} stages")
+    if isinstance(wraps, bool) or not isinstance(wraps, int) or wraps < 0:
+        raise ValueError(f"wraps must be a count, got {wraps!r}")
+    f = phase(taps)
+    edge = delay - 1
+
+    # q_late is taken four stages later, so near the end of the ring period
+    # it may already hold the next count, and near the start the previous one.
+    if uses_late(f, delay):
+        offset = (f - edge + 5) % RING_PHASES - 5
+        count = gray_to_bin(q_late) - (f - edge - offset) // RING_PHASES
+    else:
+        count = gray_to_bin(q) + (f < edge)
+    return PRESCALE * RING_PHASES * wraps + RING_PHASES * (count % PRESCALE) + f
+
+
+def codes_at(s, delay=COUNT_DELAY):
+    """Ideal codes (taps, q, q_late, wraps) of a stop in stage s, by the timing convention."""
+    if s < 0:
+        raise ValueError("a stop comes after start")
+    f = s % RING_PHASES
+    u = PHASE_CODES[f]
+    taps = [bit ^ (k % 2 == 0) for k, bit in enumerate(u)]
+    early = (s + 1 - delay) // RING_PHASES
+    late = (s + 5 - delay) // RING_PHASES
+    return taps, bin_to_gray(early % PRESCALE), bin_to_gray(late % PRESCALE), s // (PRESCALE * RING_PHASES)
+
+
+def bin_to_gray(value):
+    """Gray code [q2, q1, q0] of a count 0..7."""
+    gray = value ^ (value >> 1)
+    return [(gray >> 2) & 1, (gray >> 1) & 1, gray & 1]
