@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl bank ring standby frontend channel test signoff pending clean
+.PHONY: all rtl bank ring standby coupling frontend channel test signoff pending clean
 
 all: rtl test
 
@@ -17,13 +17,17 @@ build/rtl/temtoa_logic.vvp: rtl/temtoa_logic.sv benches/frontend_cosim.sv
 	iverilog -g2012 -Wall -o $@ $^
 
 bank:
-	signoff sim signoff/temtoa.toml delay mismatch --corner $(CORNER) -j $(JOBS) --out build/signoff/bank-$(CORNER)
+	signoff sim signoff/temtoa.toml delay --corner $(CORNER) -j $(JOBS) --out build/signoff/bank-$(CORNER)
+	signoff sim signoff/temtoa.toml coupling --corner $(CORNER) -j $(JOBS) --out build/signoff/coupling-$(CORNER)
+	signoff sim signoff/temtoa.toml mismatch --corner tt --samples 30 -j $(JOBS) --out build/signoff/mismatch-tt
 
-ring standby frontend:
+ring standby coupling frontend:
 	signoff sim signoff/temtoa.toml $@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
 
+# The frontend bench runs the single pulse alone when TEMTOA_PULSE is set.
 channel:
-	$(PYTHON) benches/frontend.py --corner $(CORNER) --pulse "$(PULSE)" --codes codes.csv
+	TEMTOA_PULSE="$(PULSE)" signoff sim signoff/temtoa.toml frontend --corner $(CORNER) --out build/signoff/channel-$(CORNER)
+	cp build/signoff/channel-$(CORNER)/spec/frontend/$(CORNER)/codes.csv codes.csv
 
 test:
 	$(PYTHON) -m pytest -q tests

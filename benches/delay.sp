@@ -27,9 +27,11 @@ cref150 vset150 0 10p
 iref vdd ibias 10u
 rref_out vdd ibias 10meg
 
-* Envelope detector, 50 ohm, 100 mV/ns from 0 V to 0.25 V. The rest levels need
-* no settling because the operating point puts inp and inn at vset and vcm.
-vpulse vsrc 0 pwl(0 0 5n 0 5.1n 5m 7.4n 0.245 7.5n 0.25)
+* Envelope detector, 50 ohm, 100 mV/ns from 0 V to 0.4 V. The ramp keeps
+* rising until the 150 mV comparator has fired at every corner. The rest
+* levels need no settling because the operating point puts inp and inn at
+* vset and vcm.
+vpulse vsrc 0 pwl(0 0 5n 0 5.1n 5m 8.9n 0.395 9n 0.4)
 rsrc vsrc vin 50
 
 * estimated wire of vin across the three slices
@@ -46,6 +48,10 @@ cws2 stop2 0 10f
 xlb0 stop0 0 0 0 0 0 0 0 0 0 f00 f01 f02 f03 f04 c00 c01 c02 l00 l01 l02 hit0 vdd 0 latch_bank
 xlb1 stop1 0 0 0 0 0 0 0 0 0 f10 f11 f12 f13 f14 c10 c11 c12 l10 l11 l12 hit1 vdd 0 latch_bank
 xlb2 stop2 0 0 0 0 0 0 0 0 0 f20 f21 f22 f23 f24 c20 c21 c22 l20 l21 l22 hit2 vdd 0 latch_bank
+
+* A 1 Tohm shunt on every node lets the operating point converge at slow_cold,
+* where gmin and source stepping lose the bias node. It changes no figure.
+.option rshunt=1e12
 
 * half supply for the edge measures
 .csparam half={vdd/2}

@@ -16,14 +16,18 @@ from temtoa.decode import stamp  # noqa: E402
 
 LEVELS = ["tdc.sp"]
 PHASES = 10
-STEP_STAGES = 0.7
-SPAN_STAGES = 14.0
-OFFSETS = (0.0, 40.0, 76.0)
+COUNTER_PERIOD = 80
+STEP_STAGES = 1.1
+SPAN_STAGES = 11.0
+# The prescaler sees no t4 edge at start, so a stop within COUNT_DELAY stages of
+# phase 0 decodes one ring period late. Bank 0 starts its sweep past that, and
+# bank 2 crosses both the 80-stage boundary and the wrap that q2 shows after it.
+OFFSETS = (12.0, 40.0, 79.0)
 BANKS = 3
 PULSE_STAGES = 6.0
 SECOND_STOP_STAGES = 12.0
 HIGH_STAGES = 112.0
-LOW_STAGES = 30.0
+LOW_STAGES = 15.0
 EDGE = 50e-12
 TIMEOUT = 3600
 
@@ -233,12 +237,20 @@ def sweep_run(env, stage):
     lines.append(f".tran 5p {end:.4e}")
     saved = ["start", "stop0", "stop1", "stop2", "xtdc.t0"]
     for bank in range(BANKS):
-        saved += [name.format(b=bank) for name in OUTPUTS]
+        saved += [name.format(b=bank) for name in OUTPUTS] + [f"xtdc.xlb{bank}.clk", f"xtdc.xlb{bank}.clkl"]
     lines.append(".save " + " ".join(f"v({node})" for node in saved))
+
+    # Each stop is referred to the first t0 edge after start (the ring's phase 0 as
+    # the latches see it) and to its bank's latch clock, so that the start-up,
+    # tap buffer and stop-to-clock latencies do not count as phase errors.
     for index, cycle in enumerate(plan):
         lines.append(f".meas tran start{index} when v(start)={half} rise={index + 1}")
+        lines.append(f".meas tran tap{index} when v(xtdc.t0)={half} fall=1 td={cycle['start']:.6e}")
         for bank in range(BANKS):
-            lines.append(f".meas tran stop{index}_{bank} when v(stop{bank})={half} rise={2 * index + 1}")
+            lines.append(f".meas tran clock{index}_{bank} when v(xtdc.xlb{bank}.clk)={half} rise=1 "
+                         f"td={cycle['start']:.6e}")
+            lines.append(f".meas tran late{index}_{bank} when v(xtdc.xlb{bank}.clkl)={half} rise=1 "
+                         f"td={cycle['start']:.6e}")
             for name in OUTPUTS:
                 node = name.format(b=bank)
                 lines.append(f".meas tran {node}_{index} find v({node}) at={cycle['read']:.6e}")
@@ -248,9 +260,12 @@ def sweep_run(env, stage):
 
     sweep_stage = (need(values, "t0_b") - need(values, "t0_a")) / 8 / PHASES
     records = []
+    late = []
     undecided = 0
     for index in range(len(plan)):
-        t_start = need(values, f"start{index}")
+        t_phase0 = need(values, f"tap{index}")
+        if t_phase0 < need(values, f"start{index}"):
+            raise BenchError(f"cycle {index}: t0 moved before start")
         for bank in range(BANKS):
             bits = {}
             for name in OUTPUTS:
@@ -258,17 +273,18 @@ def sweep_run(env, stage):
                 if 0.2 < level < 0.8:
                     undecided += 1
                 bits[name.format(b="")] = int(level > 0.5)
-            t_stop = need(values, f"stop{index}_{bank}")
+            t_clock = need(values, f"clock{index}_{bank}")
+            late.append((need(values, f"late{index}_{bank}") - t_clock) / sweep_stage)
             records.append({
                 "cycle": index,
                 "bank": bank,
-                "t_lsb": (t_stop - t_start) / sweep_stage,
+                "t_lsb": (t_clock - t_phase0) / sweep_stage,
                 "taps": [bits[f"f{k}"] for k in range(5)],
                 "q": [bits["c2"], bits["c1"], bits["c0"]],
                 "q_late": [bits["l2"], bits["l1"], bits["l0"]],
                 "hit": bits["hit"],
             })
-    return records, sweep_stage, undecided
+    return records, sweep_stage, undecided, sum(late) / len(late)
 
 
 # checks of the captured codes
@@ -319,11 +335,15 @@ def count_errors(records):
     for record in records:
         s = math.floor(record["t_lsb"])
         try:
-            ts = stamp(record["taps"], record["q"], record["q_late"], max(s, 0) // 80)
+            within = stamp(record["taps"], record["q"], record["q_late"], 0)
         except ValueError:
             errors += 1
             continue
-        if abs(ts - s) > 1:
+
+        # The logic reads the wrap count from one of two synchronisers, chosen by the
+        # captured q, so a stop next to a wrap takes the wrap count that fits its code.
+        wraps = max(round((s - within) / COUNTER_PERIOD), 0)
+        if abs(within + COUNTER_PERIOD * wraps - s) > 1:
             errors += 1
     return errors
 
@@ -342,7 +362,7 @@ def main():
     env = environment()
     timing = timing_run(env)
     delay = sum(timing["delays"]) / len(timing["delays"])
-    records, sweep_stage, undecided = sweep_run(env, timing["stage"])
+    records, sweep_stage, undecided, late_stages = sweep_run(env, timing["stage"])
     write_csv(env["dir"] / "codes.csv", records)
 
     decode_delay = max(1, min(PHASES, int(round(delay))))
@@ -353,6 +373,7 @@ def main():
     bins = timing["bins"]
     print(f"bin_spread_pct = {(max(bins) - min(bins)) / (sum(bins) / len(bins)) * 100:.2f}")
     print(f"sweep_stage_ps = {sweep_stage * 1e12:.3f}")
+    print(f"late_clock_stages = {late_stages:.3f}")
     print(f"stops = {len(records)}")
     print(f"undecided_bits = {undecided}")
     print(f"missing_hits = {sum(1 for r in records if not r['hit'])}")

@@ -2,8 +2,8 @@
 
 .subckt bias ibias vbn vdd vss
 
-* Long L keeps the mirror ratio flat against VDS. 10 uA gives about 0.15 V
-* of overdrive, so the 2x tails keep their headroom at slow_cold.
+* Long L keeps the mirror ratio flat against VDS. The 5x tails sit at
+* 0.3 V or more at slow_cold, well above their saturation voltage.
 xm1 ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * vbn filter

@@ -34,6 +34,7 @@ xd6 hd5 holdb vdd vss lb_inv wn=0.4u wp=0.6u
 * clock gate and driver, clk = stop & !hit
 * A NOR with stacked PMOS gave a 150 ps clock edge at tt, and the latches
 * sampled a smeared phase. The NAND and a strong inverter give a sharp edge.
+* Each latch loads clk with one small inverter, about 1.3 fF.
 xg stop holdb clkb vdd vss lb_nand wn=1.2u wp=0.9u
 xgd clkb clk vdd vss lb_inv wn=1.6u wp=3.2u
 
@@ -59,6 +60,7 @@ xl0 q0 clkl l0 vdd vss latch
 xl1 q1 clkl l1 vdd vss latch
 xl2 q2 clkl l2 vdd vss latch
 
-* clock wire over eight latches, estimate
+* clock wires over eight and three latches, estimate
 cwc clk vss 4f
+cwl clkl vss 2f
 .ends latch_bank

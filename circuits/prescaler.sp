@@ -6,9 +6,9 @@ xm1 a d vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.16p ps=2.28u pd=
 xm2 x ck a vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.16p ad=0.272p ps=1.2u pd=2.28u
 xm3 x d vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xm4 y ck vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xm5 y x b vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.16p ad=0.272p ps=1.2u pd=2.28u
-xm6 b ck vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.16p ps=2.28u pd=1.2u
-xm7 qb y vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xm5 y x b vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.24p ad=0.408p ps=1.6u pd=3.08u
+xm6 b ck vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.24p ps=3.08u pd=1.6u
+xm7 qb y vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm8 qb ck c vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.2p ad=0.34p ps=1.4u pd=2.68u
 xm9 c y vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.2p ps=2.68u pd=1.4u
 
@@ -53,10 +53,14 @@ xp a sb y vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1
 * reset
 xr rstb rst vdd vss pre_inv wn=0.3u wp=0.45u
 
+* clock buffer, its first stage copied as a dummy on the other ring taps
+xc1 clk clkb vdd vss pre_inv wn=0.4u wp=0.8u
+xc2 clkb ck vdd vss pre_inv wn=1.2u wp=2.4u
+
 * state
-xf0 d0 clk rst rstb s0b s0 vdd vss pre_dff
-xf1 d1 clk rst rstb s1b s1 vdd vss pre_dff
-xf2 d2 clk rst rstb s2b s2 vdd vss pre_dff
+xf0 d0 ck rst rstb s0b s0 vdd vss pre_dff
+xf1 d1 ck rst rstb s1b s1 vdd vss pre_dff
+xf2 d2 ck rst rstb s2b s2 vdd vss pre_dff
 
 * next state: with a = s1 & !s0 and b = s1 | s0, d1 = s2 ? a : b and d2 = s2 ? b : a
 xa s1b s0 a vdd vss pre_nor

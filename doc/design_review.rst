@@ -40,8 +40,8 @@ today, or the open item in ``signoff/pending`` that stands for it.
        transition.
      - blocks frontend rows
      - Four ring-like stages, so the delayed edge still rises.
-     - Ring bench sweep of the stop over one ring period at every corner
-       (``qlate_errors``, ``count_errors``).
+     - Ring bench sweep of the stop over one ring period at every corner,
+       rows ``ring_late_count`` and ``ring_count``.
    * - 4
      - The stage budget left out the ring's loads. With three latches, the
        prescaler clock and wire on p4, a stage is 66 to 87 ps at slow and
@@ -144,4 +144,5 @@ today, or the open item in ``signoff/pending`` that stands for it.
      - blocks frontend rows
      - Sweep the stop through all ten ring phases and across a wrap on the
        transistor TDC with the real decode.
-     - Ring bench sweep (``count_errors``) at every corner.
+     - Ring bench sweep through ten phases and across a wrap on all three
+       banks at every corner, row ``ring_count``.

@@ -8,7 +8,7 @@
 // counter, the synchronisers and valid, so a new measurement needs no rst_n.
 
 module temtoa_logic #(
-  parameter int COUNT_DELAY = 4,
+  parameter int COUNT_DELAY = 8,
   parameter int WRAP_BITS = 12
 ) (
   input  logic        rst_n,
@@ -46,7 +46,7 @@ endmodule
 
 
 module temtoa_channel #(
-  parameter int COUNT_DELAY = 4,
+  parameter int COUNT_DELAY = 8,
   parameter int WRAP_BITS = 12
 ) (
   input  logic                 rst_n,
@@ -146,7 +146,11 @@ module temtoa_channel #(
   always_comb begin
     if (use_late)   carry = offset >= 8 ? -1 : (offset <= -8 ? 1 : 0);
     else            carry = offset < 0 ? 1 : 0;
-    if (sample_bin >= 3'd6 || sample_bin <= 3'd1)
+    // A stop in counts 6 and 7 is seen on the same rising wrap as a stop in
+    // counts 0 and 1 of the next cycle, so it belongs one wrap earlier.
+    if (sample_bin >= 3'd6)
+      total = 8 * (int'(wraps_opposite) - 1) + int'(sample_bin) + carry;
+    else if (sample_bin <= 3'd1)
       total = 8 * int'(wraps_opposite) + int'(sample_bin) + carry;
     else
       total = 8 * int'(wraps_main) + int'(sample_bin) + carry;

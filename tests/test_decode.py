@@ -68,10 +68,11 @@ def test_stale_early_count_is_seen():
 
 
 def test_example_from_the_review():
-    # a stop in the sixth ring period shows q = 111 (count 5) and no wrap
-    taps, q, q_late, wraps = codes_at(55)
+    # a stop in the sixth count period shows q = 111 (count 5) and no wrap
+    s = 50 + COUNT_DELAY + 2
+    taps, q, q_late, wraps = codes_at(s)
     assert q == [1, 1, 1] and wraps == 0
-    assert stamp(taps, q, q_late, wraps) == 55
+    assert stamp(taps, q, q_late, wraps) == s
 
 
 # bubbles

@@ -6,7 +6,7 @@ PRESCALE = 8
 
 # Stages between a t4 rising edge and the q change seen at the bank latches.
 # The ring bench measures it at every corner, and one value must serve them all.
-COUNT_DELAY = 4
+COUNT_DELAY = 8
 
 # u codes of the ten ring phases, f = 0..9
 PHASE_CODES = (

@@ -1,0 +1,291 @@
+import importlib.util
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.temtoa.codes import CodesError, read_codes, write_codes
+from model.temtoa.decode import codes_at
+from model.temtoa.measure import (MISSING_ERROR_LSB, MeasureError, crossings, first_after, read_stamps,
+                                  read_waveforms, split_code, stage_delay, stamp_error, worst)
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 1.2
+LSB = 35e-12
+CODE = "10101000000"
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("frontend_bench", ROOT / "benches" / "frontend.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def square(time, first_fall, period, vdd=VDD, edge=10e-12):
+    """A tap that rests high, falls at first_fall and then toggles every half period, with linear edges."""
+    phase = (time - first_fall) / period
+    level = np.where(time < first_fall, 1.0, 0.0)
+    running = time >= first_fall
+    fraction = phase - np.floor(phase)
+    ramp = edge / period
+    low = np.clip(fraction / ramp + 0.5, 0, 1)
+    high = np.clip((fraction - 0.5) / ramp + 0.5, 0, 1)
+    level = np.where(running, np.where(fraction < 0.5, 1 - low, high), level)
+    return vdd * level
+
+
+def step(time, at, vdd=VDD, edge=20e-12):
+    return vdd * np.clip((time - at) / edge + 0.5, 0, 1)
+
+
+# edge extraction
+
+def test_crossings_of_a_trapezoid():
+    time = np.array([0, 1, 2, 5, 7, 9]) * 1e-9
+    value = np.array([0, 0, 1, 1, 0, 0]) * VDD
+    assert crossings(time, value, VDD / 2, "rise") == pytest.approx([1.5e-9], abs=1e-15)
+    assert crossings(time, value, VDD / 2, "fall") == pytest.approx([6.0e-9], abs=1e-15)
+
+
+def test_crossings_of_a_sine():
+    time = np.linspace(0, 10e-9, 20001)
+    value = np.sin(2 * np.pi * 1e9 * time)
+    assert crossings(time, value, 0, "rise") == pytest.approx(np.arange(1, 10) * 1e-9, abs=1e-14)
+    assert crossings(time, value, 0, "fall") == pytest.approx(np.arange(0, 10) * 1e-9 + 0.5e-9, abs=1e-14)
+
+
+def test_crossings_reject_an_unknown_direction():
+    with pytest.raises(MeasureError):
+        crossings([0, 1], [0, 1], 0.5, "up")
+
+
+def test_first_after_window():
+    edges = [1.0, 2.0, 3.0]
+    assert first_after(edges, 1.0) == 2.0
+    assert first_after(edges, 0.0, 0.5) is None
+
+
+def test_stage_delay_is_a_tenth_of_the_period():
+    falls = 1e-9 + np.arange(12) * 10 * LSB
+    assert stage_delay(falls) == pytest.approx(LSB, rel=1e-9)
+    with pytest.raises(MeasureError):
+        stage_delay(falls[:2])
+
+
+def test_stage_delay_from_a_tap_waveform():
+    time = np.arange(0, 20e-9, 1e-12)
+    tap = square(time, 2e-9, 10 * LSB)
+    falls = crossings(time, tap, VDD / 2, "fall")
+    assert falls[0] == pytest.approx(2e-9, abs=1e-13)
+    assert stage_delay(falls) == pytest.approx(LSB, rel=1e-4)
+
+
+# error figure
+
+def test_stamp_error_known_answer():
+    t_zero = 2e-9
+    assert stamp_error(12, t_zero, t_zero + 12.3 * LSB, LSB) == pytest.approx(0.2)
+    assert stamp_error(13, t_zero, t_zero + 12.3 * LSB, LSB) == pytest.approx(1.2)
+    assert stamp_error(12, t_zero + 12.3 * LSB, t_zero, LSB) == pytest.approx(24.8)
+
+
+def test_stamp_error_rejects_bad_inputs():
+    with pytest.raises(MeasureError):
+        stamp_error(-1, 0, 1e-9, LSB)
+    with pytest.raises(MeasureError):
+        stamp_error(3, 0, 1e-9, 0.0)
+
+
+def test_error_figure_from_waveforms():
+    # a stop sampled 123.4 stages after t0 falls, so floor gives 123 and the error is +0.1
+    time = np.arange(0, 10e-9, 0.5e-12)
+    t_zero = 1e-9
+    tap = square(time, t_zero, 10 * LSB)
+    clock = step(time, t_zero + 123.4 * LSB)
+    falls = crossings(time, tap, VDD / 2, "fall")
+    lsb = stage_delay(falls)
+    t_sample = first_after(crossings(time, clock, VDD / 2, "rise"), t_zero)
+    assert stamp_error(123, falls[0], t_sample, lsb) == pytest.approx(0.1, abs=0.01)
+
+
+@pytest.mark.parametrize("errors, key, value", [
+    ({"a": 0.3, "b": -1.2}, "b", -1.2),
+    ({"b": -1.2, "a": 0.3}, "b", -1.2),
+    ({"a": 1.2, "b": -0.3}, "a", 1.2),
+    ({"b": -0.3, "a": 1.2}, "a", 1.2),
+])
+def test_worst_picks_the_largest_magnitude(errors, key, value):
+    assert worst(errors) == (key, value)
+
+
+def test_worst_of_nothing_or_nan_fails():
+    with pytest.raises(MeasureError):
+        worst({})
+    with pytest.raises(MeasureError):
+        worst({"a": 0.1, "b": math.nan})
+
+
+# bench evaluation on synthetic waveforms
+
+def synthetic_run(stamps):
+    bench = load_bench()
+    time = np.arange(0, 12e-9, 0.5e-12)
+    start_at, stop_at, t_zero = 1e-9, 11e-9, 1.05e-9
+    samples = [40.2, 80.7, 120.5]
+    waves = {"time": time, "start": step(time, start_at) - step(time, stop_at) + 0.0,
+             bench.T0_NODE: square(time, t_zero, 10 * LSB)}
+    for bank, stages in enumerate(samples):
+        waves[bench.stop_node(bank)] = step(time, t_zero + stages * LSB - 100e-12)
+        waves[bench.clock_node(bank)] = step(time, t_zero + stages * LSB)
+    log = [{"start": start_at, "stop": stop_at, "stamps": stamps}]
+    plan = [{"start": start_at, "high": stop_at - start_at, "pieces": []}]
+    return bench, bench.evaluate({"vdd": VDD}, plan, waves, log)
+
+
+def test_evaluate_known_stamps():
+    _, results = synthetic_run({0: (40, 5e-9, CODE), 1: (80, 5e-9, CODE), 2: (121, 5e-9, CODE)})
+    errors = [bank["error"] for bank in results[0]["banks"]]
+    assert errors == pytest.approx([0.3, -0.2, 1.0], abs=0.02)
+    assert results[0]["lsb"] == pytest.approx(LSB, rel=1e-3)
+
+
+def test_evaluate_missing_stamp_counts_1000():
+    _, results = synthetic_run({0: (40, 5e-9, CODE), 2: (120, 5e-9, CODE)})
+    banks = results[0]["banks"]
+    assert banks[1]["ts"] is None
+    assert banks[1]["error"] == MISSING_ERROR_LSB
+
+
+def test_evaluate_fails_on_a_missing_measurement():
+    bench = load_bench()
+    with pytest.raises(bench.BenchError):
+        bench.evaluate({"vdd": VDD}, [{"start": 1e-9, "high": 1e-9, "pieces": []}],
+                       {"time": np.array([0.0, 1e-9]), "start": np.array([0.0, 0.0])}, [])
+
+
+def test_pulse_text():
+    bench = load_bench()
+    assert bench.parse_pulse("A=0.25 B=50e6 TOA=20n") == pytest.approx({"a": 0.25, "b": 50e6, "toa": 20e-9})
+    assert bench.parse_pulse("toa=1.5n b=0.1g a=400m") == pytest.approx({"a": 0.4, "b": 1e8, "toa": 1.5e-9})
+    for text in ["A=0.25 B=50e6", "A=0.25 B=50e6 TOA=20n TOA=3n", "A=0.1 B=50e6 TOA=20n", "A=x B=1 TOA=1"]:
+        with pytest.raises(bench.BenchError):
+            bench.parse_pulse(text)
+
+
+# codes file
+
+def test_codes_round_trip(tmp_path):
+    rows = [(150, 760, 35.22, 26.79), (50, 626, 35.22, 22.061), (100, 688, 35.22, 24.25)]
+    write_codes(tmp_path / "codes.csv", rows)
+    codes = read_codes(tmp_path / "codes.csv")
+    assert codes[50] == (626, pytest.approx(35.22), pytest.approx(22.061))
+    assert codes[150][0] == 760
+    assert read_codes(CASES / "frontend_codes.csv") == read_codes(tmp_path / "codes.csv")
+
+
+def test_codes_missing_file(tmp_path):
+    with pytest.raises(CodesError):
+        read_codes(tmp_path / "codes.csv")
+
+
+@pytest.mark.parametrize("damage", ["truncated_row", "truncated_file", "garbled", "duplicate", "header", "nan"])
+def test_codes_damaged_file(tmp_path, damage):
+    lines = (CASES / "frontend_codes.csv").read_text().splitlines()
+    if damage == "truncated_row":
+        lines[3] = lines[3][:lines[3].rindex(",")]
+    elif damage == "truncated_file":
+        lines = lines[:3]
+    elif damage == "garbled":
+        lines[2] = lines[2].replace("688", "6x8")
+    elif damage == "duplicate":
+        lines[3] = lines[2]
+    elif damage == "header":
+        lines[0] = "threshold,ts,lsb,edge"
+    elif damage == "nan":
+        lines[1] = "50,626,nan,22.061"
+    path = tmp_path / "codes.csv"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(CodesError):
+        read_codes(path)
+
+
+def test_codes_writer_needs_every_comparator(tmp_path):
+    with pytest.raises(CodesError):
+        write_codes(tmp_path / "codes.csv", [(50, 1, 35.0, 1.0), (100, 2, 35.0, 1.0)])
+
+
+# stamp log and waveform file
+
+def test_stamp_log_of_three_measurements():
+    measurements = read_stamps(CASES / "frontend_stamps.log")
+    assert len(measurements) == 3
+    assert measurements[0]["start"] == pytest.approx(1e-9)
+    assert measurements[0]["stamps"][0] == (626, pytest.approx(27.012e-9), "01001101101")
+    assert measurements[2]["stamps"][2][0] == 120
+    assert measurements[1]["stop"] == pytest.approx(50e-9)
+
+
+def test_logged_code_order():
+    taps, q, q_late, _ = codes_at(626, delay=4)
+    assert split_code("01001101101") == (taps, q, q_late)
+    taps, q, q_late, _ = codes_at(375, delay=8)
+    assert split_code("".join(str(bit) for bit in taps[::-1] + q + q_late)) == (taps, q, q_late)
+    assert split_code("00001" + "000" + "000")[0] == [1, 0, 0, 0, 0]
+    with pytest.raises(MeasureError):
+        split_code("0100110110")
+
+
+def test_stamp_log_missing(tmp_path):
+    with pytest.raises(MeasureError):
+        read_stamps(tmp_path / "stamps.log")
+
+
+@pytest.mark.parametrize("damage", ["truncated", "garbled", "short_code", "outside", "duplicate", "double_start"])
+def test_stamp_log_damaged(tmp_path, damage):
+    lines = (CASES / "frontend_stamps.log").read_text().splitlines()
+    if damage == "truncated":
+        lines[1] = lines[1][:lines[1].rindex(" ")]
+    elif damage == "garbled":
+        lines[2] = "stamp 0 6#6 27012 01001101101"
+    elif damage == "short_code":
+        lines[3] = lines[3][:-1]
+    elif damage == "outside":
+        lines.insert(5, "stamp 1 3 33500 01001101101")
+    elif damage == "duplicate":
+        lines.insert(2, lines[1])
+    elif damage == "double_start":
+        del lines[4]
+    path = tmp_path / "stamps.log"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        read_stamps(path)
+
+
+def test_waveform_file(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("time v(start) v(xdut.xtdc.t0)\n0 0 1.2\n1e-9 0.6 1.2\n2e-9 1.2 0\n")
+    waves = read_waveforms(path)
+    assert set(waves) == {"time", "start", "xdut.xtdc.t0"}
+    assert crossings(waves["time"], waves["xdut.xtdc.t0"], 0.6, "fall") == pytest.approx([1.5e-9])
+
+
+@pytest.mark.parametrize("text", [
+    "time v(start)\n0 0\n1e-9\n2e-9 1.2\n",
+    "time v(start)\n0 0\n1e-9 abc\n2e-9 1.2\n",
+    "time v(start)\n0 0\n2e-9 0.6\n1e-9 1.2\n",
+    "time v(start)\n",
+])
+def test_waveform_file_damaged(tmp_path, text):
+    path = tmp_path / "waves.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_waveforms(path)
+
+
+def test_waveform_file_missing(tmp_path):
+    with pytest.raises(MeasureError):
+        read_waveforms(tmp_path / "waves.txt")
