@@ -32,8 +32,10 @@ today, or the open item in ``signoff/pending`` that stands for it.
      - blocks frontend rows
      - A set-only hit flag per bank, cleared while start is low, blocks the
        bank's clock after the first edge. The logic synchronises the flag.
-     - Frontend bench measurements with a 1 ns stop and with two stops 3 ns
-       apart.
+     - Frontend bench measurements with short stops and with two stops 3 ns
+       apart. The shortest stop the comparators make is 1.5 to 1.6 ns at tt
+       and slow (1.46 ns at fast), less than a third of a logic clock.
+       A 1 ns stop is not reached.
    * - 3
      - q_late was clocked through five inverting stages, so it sampled on
        the stop's falling edge and took a stale count near a prescaler

@@ -23,7 +23,29 @@ slope.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (junction areas and estimated wire
+loads, no layout). They were made by the sign-off run of `.ci/run`
+(`signoff run signoff/temtoa.toml`) on 2026-12-25, and mismatch figures are
+the sigma of its 30 fixed-seed samples at tt.
+
+| Row | Limit | tt | slow | slow_cold | fast |
+|---|---|---|---|---|---|
+| Delay at 100 mV/ns, 50/100/150 mV (ns) | ≤ 2.5 | 1.07/1.10/1.12 | 0.98/1.02/1.03 | 1.14/1.17/1.19 | 0.97/1.00/1.02 |
+| Delay spread, 50 and 150 mV against 100 mV (%) | ≤ 10 | 2.9/2.3 | 3.1/1.4 | 2.6/2.0 | 2.9/1.7 |
+| Offset sigma, 50/100/150 mV (mV) | ≤ 4 | 2.81/2.61/3.00 | | | |
+| Delay mismatch sigma, stretch (ps) | ≤ 40 | 26.9 | | | |
+| Standby power (µW) | ≤ 240 | 205.5 | | | |
+| Coupling time constant (ns) | ≥ 600 | 1285 | 1539 | 2042 | 1014 |
+| TDC stage (ps) | ≤ 70 at slow | 35.3 | 55.2 | not finished | 24.0 |
+| Ring start (ps) | ≤ 150 | 38.2 | 53.6 | not finished | 28.4 |
+| Swept stops with a count error (of 30) | 0 | 0 | 0 | not finished | 0 |
+| Whole circuit, worst stamp error (LSB) | ≤ 1.5 | 1.31 | 1.20 | not finished | 1.13 |
+| Systematic ToA error, model (ps) | ≤ 20 | model not built | | | |
+
+The ring bench does not finish within its 30 minutes at slow_cold, so its rows
+stand open there. The model, the calibration mode, the logic's own bench and
+flow, and the layout are not built yet. `signoff/pending` lists every open
+item with its reason.
 
 ## Getting started
 

@@ -86,3 +86,63 @@ decode.
 `.tran 5p` capped the time step, and the whole circuit ran at about 8 s of
 CPU a nanosecond. The bench now lets the error control choose the step. The
 comparator edges moved by about 2 ps.
+
+## TSPC sampling latch corrupted by a moving input
+
+The first unit latch was a TSPC flip-flop. At 35 ps a stage and about 80 ps
+tap edges, two or three taps are in transition at every sampling instant.
+When d rose 30 ps after the clock edge, x fell and cut the discharge of the
+dynamic node y, which stuck at 0.4 V, so qb sat at mid-rail. The ring bench
+at tt read 50 of 60 swept stops with a wrong phase. The latch is now a static
+master-slave flip-flop with a clocked-inverter input and local clock
+inverters, which regenerates to a clean bit whatever d does after the edge.
+
+## Master-slave latch sampled rising and falling inputs 77 ps apart
+
+In the first master-slave version clk cut the input's pull-up and clkb cut
+its pull-down one inverter later, behind a weak stacked PMOS. Rising and
+falling inputs were sampled 77 ps apart at tt. Each half is now cut from a
+local clkb and clkd pair and the input stack is ratioed, so the two are
+within 1 ps at every corner (latch probe decks, all four corners).
+
+## Latch sampled ahead of its clock
+
+The master's own delay from d to its storage node made the latch sample
+about 40 ps before its clock edge at tt. Two more local clock inverters delay
+the cut, and it now samples about 0.45 stage after the clock's mid-point at
+every corner.
+
+## Ring bins 30 % uneven
+
+With a NAND stage unlike the inverters, a tap buffer that rose and fell at
+different speeds and a large dummy load, the bins differed by 30 to 35 % at
+tt. Every stage is now the same NAND2 (the enable tied high on four), the tap
+is ratioed for equal edges and the dummies copy the prescaler's small clock
+buffer. The ring bench gives 0.8 % at tt, and at slow and fast the bins
+alternate within 0.09 LSB of the mean. Widening only the NAND's enable device
+had made the slow bins alternate between 46 and 64 ps, so every device of a
+stage is scaled together.
+
+## Ring bench counted a fixed latency as phase errors
+
+Referring each stop to the start and stop pins made all 60 swept stops phase
+errors at tt once the latch was fixed, because the start and clock-path
+latencies add two to three stages. The bench now refers each stop to the
+first t0 edge after start and to its bank's own clock.
+
+## No count for a stop right after start
+
+The prescaler gets no t4 edge at start, so a stop within about seven stages
+of the ring's first edge reads the same codes as a stop one ring period later
+and decodes 10 LSB late. No decode can tell the two apart. The ring bench's
+sweep starts bank 0 at 12 stages, and the case stays open.
+
+## Ring bench too slow at slow_cold
+
+At −40 °C ngspice takes about 2.7 times longer per iteration than at slow
+(8 ns timing deck: 186 s against 65 s for the same number of iterations),
+and the master-slave latch doubled the banks' transistor count. The ring
+bench does not finish within its 30 minutes at slow_cold. A run outside the
+bench with a 10 ps step limit gave a 54.7 ps stage, 56.1 ps start and one
+late-count error. That step shifts the period by about 0.6 %, so it cannot
+stand in for the bench's 5 ps.
