@@ -96,9 +96,9 @@ LSB measured from the ring's period in the same run.
 
 | Figure | tt | slow | slow_cold | fast |
 |---|---|---|---|---|
-| Worst stamp error (LSB, row ≤ 1.5) | 1.31 | 1.20 | not finished | 1.13 |
-| Main pulse stamps, 50/100/150 mV (LSB) | 624/657/709 | 393/412/439 | | 918/968/1044 |
-| Stop to bank clock, banks 0/1/2 (ps) | 88.8/89.8/91.9 | 138.2/139.6/143.0 | | 61.9/62.7/64.1 |
+| Worst stamp error (LSB, row ≤ 1.5) | 1.31 | 1.20 | 1.30 | 1.13 |
+| Main pulse stamps, 50/100/150 mV (LSB) | 624/657/709 | 393/412/439 | 402/423/456 | 918/968/1044 |
+| Stop to bank clock, banks 0/1/2 (ps) | 88.8/89.8/91.9 | 138.2/139.6/143.0 | 135.0/135.6/136.6 | 61.9/62.7/64.1 |
 
 Every error is positive, because the latches sample about 0.45 stage after
 their clock's mid-point. The stop-to-clock paths of the three banks differ by
