@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl bank ring standby coupling frontend channel test signoff pending clean
+.PHONY: all rtl bank mismatch hysteresis crossings ring ring-sweep standby coupling frontend channel layout layout-rules test signoff pending clean
 
 all: rtl test
 
@@ -16,23 +16,53 @@ build/rtl/temtoa_logic.vvp: rtl/temtoa_logic.sv benches/frontend_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
-bank:
+bank: layout
 	signoff sim signoff/temtoa.toml delay --corner $(CORNER) -j $(JOBS) --out build/signoff/bank-$(CORNER)
 	signoff sim signoff/temtoa.toml coupling --corner $(CORNER) -j $(JOBS) --out build/signoff/coupling-$(CORNER)
-	signoff sim signoff/temtoa.toml mismatch --corner tt --samples 30 -j $(JOBS) --out build/signoff/mismatch-tt
+	$(MAKE) mismatch CORNER=tt
 
-ring standby coupling frontend:
-	signoff sim signoff/temtoa.toml $@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
+mismatch: layout
+	signoff sim signoff/temtoa.toml mismatch --corner $(CORNER) --samples 30 -j $(JOBS) --out build/signoff/mismatch-$(CORNER)
+
+hysteresis: layout
+	signoff sim signoff/temtoa.toml hysteresis --corner $(CORNER) --out build/signoff/hysteresis-$(CORNER)
+
+# Crossings of the specification's ranges beyond the sign-off corners, outside CI.
+# VIEW=--schematic simulates the schematic of a block that is drawn.
+CROSSINGS := fast_hot,sf_hot,sf_cold,fs_hot,fs_cold
+VIEW ?=
+crossings: layout
+	signoff sim benches/crossings.toml delay hysteresis coupling latch_probe --corner $(CROSSINGS) -j $(JOBS) $(VIEW) --out build/crossings/corners
+	signoff sim benches/crossings.toml rest_level --corner fast_hot,leaky -j $(JOBS) $(VIEW) --out build/crossings/rest_level
+
+standby coupling frontend: layout
+	signoff sim signoff/temtoa.toml $@ --corner $(CORNER) -j $(JOBS) --out build/signoff/$@-$(CORNER)
+
+# The ring bench runs its timing deck and the ten parts of its stop sweep side by side.
+ring:
+	signoff sim signoff/temtoa.toml ring --corner $(CORNER) -j $(JOBS) --out build/signoff/ring-$(CORNER)
+
+ring-sweep:
+	signoff sim signoff/temtoa.toml ring --corner $(CORNER) --at part=0,1,2,3,4,5,6,7,8,9 -j $(JOBS) --out build/signoff/ring-sweep-$(CORNER)
 
 # The frontend bench runs the single pulse alone when TEMTOA_PULSE is set.
-channel:
-	TEMTOA_PULSE="$(PULSE)" signoff sim signoff/temtoa.toml frontend --corner $(CORNER) --out build/signoff/channel-$(CORNER)
-	cp build/signoff/channel-$(CORNER)/spec/frontend/$(CORNER)/codes.csv codes.csv
+channel: layout
+	TEMTOA_PULSE="$(PULSE)" signoff sim signoff/temtoa.toml frontend --corner $(CORNER) --at case=0 --out build/signoff/channel-$(CORNER)
+	cp build/signoff/channel-$(CORNER)/spec/frontend/$(CORNER)_case_0.0/codes.csv codes.csv
+
+# drawn slice (level_net, comparator) into build/gds, and its view in layout/slice.png
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/slice.py
+
+# own measurement of LU.b and the wide-metal spacing on the drawn slice, beside signoff's DRC
+layout-rules: layout
+	$(PYTHON) layout/rules.py build/gds/level_net.gds build/gds/comparator.gds
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
 
 pending:

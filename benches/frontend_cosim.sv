@@ -1,7 +1,7 @@
 `timescale 1ps/1ps
 
 // d_cosim wrapper of the logic for the frontend bench, which writes stamps.log
-module frontend_cosim #(parameter int COUNT_DELAY = 8) (
+module frontend_cosim #(parameter int COUNT_DELAY = 2, parameter int STAMP_OFFSET = 1) (
   input  logic [5:0]  control,
   input  logic [10:0] bank0,
   input  logic [10:0] bank1,
@@ -38,7 +38,7 @@ module frontend_cosim #(parameter int COUNT_DELAY = 8) (
   end
   assign core_start = start | boot;
 
-  temtoa_logic #(.COUNT_DELAY(COUNT_DELAY)) logic_core (
+  temtoa_logic #(.COUNT_DELAY(COUNT_DELAY), .STAMP_OFFSET(STAMP_OFFSET)) logic_core (
     .rst_n, .start(core_start), .wrap, .hit, .taps0, .taps1, .taps2, .count0, .count1, .count2,
     .late0, .late1, .late2, .ts0, .ts1, .ts2, .valid);
 

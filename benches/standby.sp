@@ -12,8 +12,9 @@ temtoa standby power, ring gated off
 .include ../circuits/latch.sp
 .include ../circuits/latch_bank.sp
 
-* supply and bench reference
-vsupply vdd 0 {vdd}
+* supplies and bench reference
+vsupplya vdda 0 {vdd}
+vsupplyd vdd 0 {vdd}
 vref_cm refcm 0 0.75
 rref_cm refcm vcm 1k
 cref_cm vcm 0 10p
@@ -28,8 +29,8 @@ rref150 ref150 vset150 1k
 cref150 vset150 0 10p
 
 * reference current comes from the same supply, so it is counted
-iref vdd ibias 10u
-rref_out vdd ibias 10meg
+iref vdda ibias 10u
+rref_out vdda ibias 10meg
 
 * quiet envelope detector and gated ring
 vpulse vsrc 0 0
@@ -41,7 +42,7 @@ xdut vin vcm vset50 vset100 vset150 ibias start wrap
 + hit0 f00 f01 f02 f03 f04 c00 c01 c02 l00 l01 l02
 + hit1 f10 f11 f12 f13 f14 c10 c11 c12 l10 l11 l12
 + hit2 f20 f21 f22 f23 f24 c20 c21 c22 l20 l21 l22
-+ vdd 0 temtoa
++ vdda 0 vdd 0 temtoa
 
 * logic inputs as the next stage
 xload wrap hit0 f00 f01 f02 f03 f04 c00 c01 c02 l00 l01 l02
@@ -92,7 +93,8 @@ xc10 y50 l22 vdd 0 sg13g2_inv_1
 
 * Idle current is taken from a transient, after the reference filters have settled.
 .tran 0.5n 400n
-.meas tran supply_current avg i(vsupply) from=200n to=400n
-.meas tran power_uw param='-supply_current*vdd*1e6'
+.meas tran analog_current avg i(vsupplya) from=200n to=400n
+.meas tran digital_current avg i(vsupplyd) from=200n to=400n
+.meas tran power_uw param='-(analog_current + digital_current)*vdd*1e6'
 
 .end

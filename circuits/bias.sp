@@ -2,7 +2,7 @@
 
 .subckt bias ibias vbn vdd vss
 
-* Long L keeps the mirror ratio flat against VDS. The 5x tails sit at
+* Long L keeps the mirror ratio flat against VDS. The 4x tails sit at
 * 0.3 V or more at slow_cold, well above their saturation voltage.
 xm1 ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

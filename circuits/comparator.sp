@@ -9,18 +9,19 @@
 xm1 a inp tail vss sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 xm2 b inn tail vss sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 
-* tail, 5x the bias diode for 50 uA
-xm0 tail vbn vss vss sg13_lv_nmos w=20u l=1u ng=4 as=5.32p ad=3.8p ps=32.2u pd=21.52u
+* tail, 4x the bias diode for 40 uA
+xm0 tail vbn vss vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
-* diode loads
-* Kept at 0.5 um2, because the load capacitance on a and b sets the delay.
-* Their VT mismatch reaches the input divided by the pair's larger gm.
-xm3 a a vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm4 b b vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* PMOS loads
+* Wide for a low VSG. With 2 um diodes the pair kept only 0.12 V of VDS at
+* balance at slow, and its output conductance cancelled the cross-coupled
+* gain. Short L keeps the capacitance on a and b, which sets the delay, small.
+xm3 a a vdd vdd sg13_lv_pmos w=3u l=0.25u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm4 b b vdd vdd sg13_lv_pmos w=3u l=0.25u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* cross-coupled loads, 1.6x the diodes for about 10 mV of hysteresis at tt
-xm5 a b vdd vdd sg13_lv_pmos w=3.2u l=0.25u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
-xm6 b a vdd vdd sg13_lv_pmos w=3.2u l=0.25u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
+* cross-coupled loads, 1.7x the diodes for 16 to 20 mV of hysteresis
+xm5 a b vdd vdd sg13_lv_pmos w=5.1u l=0.25u ng=1 as=1.734p ad=1.734p ps=10.88u pd=10.88u
+xm6 b a vdd vdd sg13_lv_pmos w=5.1u l=0.25u ng=1 as=1.734p ad=1.734p ps=10.88u pd=10.88u
 
 * Output stage on node a, which falls as inp rises, so the PMOS makes the
 * rising edge. The load is only 0.5x the bias (5 uA), so c rises as soon as

@@ -12,26 +12,41 @@ xp1 y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps=
 xp2 y b vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
 .ends lb_nand
 
+.subckt lb_nor a b y vdd vss wn=0.4u wp=1.2u
+xn1 y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+xn2 y b vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+xp1 mid a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.2u} ps={2*(wp+0.34u)} pd={wp+0.4u}
+xp2 y b mid vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.2u} ad={wp*0.34u} ps={wp+0.4u} pd={2*(wp+0.34u)}
+.ends lb_nor
+
 .subckt latch_bank stop start t0 t1 t2 t3 t4 q0 q1 q2 f0 f1 f2 f3 f4 c0 c1 c2 l0 l1 l2 hit vdd vss
 
-* stop input, one gate
-xsi stop stopb vdd vss lb_inv wn=0.8u wp=1.2u
+* Arm latch. While start is low it follows !stop, and once start is high it only
+* sets, when stop is low. A stop still high from an earlier pulse as start rises
+* leaves the bank disarmed until it falls, so its held level neither clocks the
+* latches nor sets the flag. A stop that is low at start finds the bank armed
+* already, with no start-to-arm delay.
+xa1 stop armt arm vdd vss lb_nand
+xa2 start arm armt vdd vss lb_nand
+xa3 arm armb vdd vss lb_inv wn=0.3u wp=0.45u
 
-* hit flag, set by the stop, cleared while start is low
-xh1 stopb hitb seta vdd vss lb_nand
+* hit flag, set by an armed stop, cleared while start is low
+xh0 stop arm gob vdd vss lb_nand
+xh1 gob hitb seta vdd vss lb_nand
 xh2 start seta hitb vdd vss lb_nand
 xh3 hitb hit vdd vss lb_inv wn=0.3u wp=0.45u
 
-* The clock is closed six inverters after the flag sets, which leaves a
-* clock pulse long enough for the latches at the slow corner.
+* The clock is closed six gates after the flag sets, which leaves a clock pulse
+* long enough for the latches at the slow corner. The last gate also closes it
+* while the bank is disarmed.
 xd1 hitb hd1 vdd vss lb_inv wn=0.2u wp=0.3u
 xd2 hd1 hd2 vdd vss lb_inv wn=0.2u wp=0.3u
 xd3 hd2 hd3 vdd vss lb_inv wn=0.2u wp=0.3u
 xd4 hd3 hd4 vdd vss lb_inv wn=0.2u wp=0.3u
 xd5 hd4 hd5 vdd vss lb_inv wn=0.2u wp=0.3u
-xd6 hd5 holdb vdd vss lb_inv wn=0.4u wp=0.6u
+xd6 hd5 armb holdb vdd vss lb_nor
 
-* clock gate and driver, clk = stop & !hit
+* clock gate and driver, clk = stop & !hit & arm
 * A NOR with stacked PMOS gave a 150 ps clock edge at tt, and the latches
 * sampled a smeared phase. The NAND and a strong inverter give a sharp edge.
 * Each latch loads clk with one small inverter, about 1.3 fF.

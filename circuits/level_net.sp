@@ -9,6 +9,8 @@ xcp vin inp cap_cmim w=26u l=26u
 xrp vset inp vss rhigh w=0.5u l=36.5u b=9
 
 * reference side, same parts so both inputs see the same load and kickback
-xcn inn vss cap_cmim w=26u l=26u
+* The gate takes the bottom plate on both sides, as inp does, so the plate's
+* parasitic to substrate loads inp and inn alike.
+xcn vss inn cap_cmim w=26u l=26u
 xrn vcm inn vss rhigh w=0.5u l=36.5u b=9
 .ends level_net

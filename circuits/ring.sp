@@ -19,12 +19,12 @@ xp2 y en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=
 * non-inverting tap buffer
 .subckt ring_tap p t vdd vss
 x1 p pb vdd vss ring_inv wn=0.42u wp=0.8u
-x2 pb t vdd vss ring_inv wn=1.2u wp=2.55u
+x2 pb t vdd vss ring_inv wn=1.22u wp=2.55u
 .ends ring_tap
 
-* copy of the prescaler's clock input, hung on the taps that do not clock it
+* copy of the prescaler's clock input (on t3), hung on the other taps
 .subckt ring_dummy t vdd vss
-x1 t tb vdd vss ring_inv wn=0.4u wp=0.8u
+x1 t tb vdd vss ring_inv wn=0.8u wp=0.8u
 x2 tb tc vdd vss ring_inv wn=1.2u wp=2.4u
 .ends ring_dummy
 
@@ -47,7 +47,7 @@ xt4 p4 t4 vdd vss ring_tap
 xd0 t0 vdd vss ring_dummy
 xd1 t1 vdd vss ring_dummy
 xd2 t2 vdd vss ring_dummy
-xd3 t3 vdd vss ring_dummy
+xd4 t4 vdd vss ring_dummy
 
 * tap wires to the prescaler and the three banks, estimate (80 um of Metal2)
 cw0 t0 vss 10f

@@ -148,3 +148,89 @@ today, or the open item in ``signoff/pending`` that stands for it.
        transistor TDC with the real decode.
      - Ring bench sweep through ten phases and across a wrap on all three
        banks at every corner, row ``ring_count``.
+
+Review of the first cut
+-----------------------
+
+A later review read the landed netlists, benches, logic and decode, and a
+clean-clone CI run that ended SIGNOFF FAIL. Faults 18 to 25 come from it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The frontend bench at slow_cold did not finish in its 60 minutes,
+       nor the ring bench in its 30, so CI failed on a clean clone.
+     - blocks CI
+     - The frontend's measurements and the ring's sweep run as separate
+       runs that signoff starts side by side (own rows with ``at`` lists),
+       the ring's 5 ps step cap is gone (the tt stage moved by 0.6 %), and
+       the main pulse arrives 5 ns after start.
+     - ``.ci/run`` prints its time and every run's log holds its own.
+   * - 19
+     - The frontend row compared each stamp with its bank's latch clock
+       counted from the first t0 edge, which leaves out the stop-to-clock
+       path (about 2.5 LSB) and the start latency (about 4 LSB).
+     - the row measured another figure
+     - Each stamp is referred to its comparator's stop crossing, counted
+       from the start crossing. Both latencies are printed at every corner.
+     - Frontend bench, rows ``frontend`` and ``frontend_tt``.
+   * - 20
+     - A comparator high when start rises (still high from a held pulse)
+       makes its bank latch the rest code while start is low, and the logic
+       writes valid with ts = 9, the code of a real stop at stage 9.
+     - blocks correct stamps
+     - Each bank arms only after its stop has been seen low with start
+       high, so that bank gives no valid.
+     - Frontend case 4 (row ``frontend_false_stamps``) and the ring
+       bench's held-stop case.
+   * - 21
+     - A stop within about seven stages of the ring's first edge decoded
+       10 LSB late, because the prescaler's clock tap rests high and gets
+       no edge at start.
+     - blocks early stops
+     - The prescaler is clocked by t3, which rests low and first rises at
+       stage 3, so the reset count fits the decode from the first edge on.
+       Its clock is gated by start, and the count delay is 2.
+     - Ring sweep parts 0 to 5, stops 0.2 to 12.8 stages after the first
+       edge on every bank.
+   * - 22
+     - A denser ring sweep at slow found one late-count error, because the
+       prescaler bits' delays spread over 1.0 to 1.3 stages.
+     - costs margin at slow
+     - Dummy gates give the three inverted state nodes the same load, and
+       the pass gate of d0 takes a re-inverted s1. The spread is 0.36
+       stage at slow. The late clock stays at about 4.2 stages.
+     - ``make ring-sweep`` at slow and slow_cold, recorded in
+       ``doc/ring_sweep.md``.
+   * - 23
+     - The ring bench fitted the wrap count to the answer, so a ±80 LSB
+       error could never fail ``ring_count``.
+     - a gate that cannot fail
+     - The wraps are counted from the waveform (q2 falling edges before
+       each stop), as the logic counts them.
+     - Ring bench, row ``ring_count``.
+   * - 24
+     - Analog and digital shared one supply and ground, and each
+       reference-side Cc returned to that ground, so a ground shift appeared
+       across the comparator inputs while the ring draws its current in
+       spikes.
+     - costs ToA accuracy on silicon
+     - The bank has its own vdda and vssa and the TDC vddd and vssd, each
+       reference-side Cc returns to vssa, and each domain has its own
+       on-chip decoupling.
+     - Frontend case 1, with 1 nH and 0.2 Ω on every supply pin and the
+       ring running while the comparators decide.
+   * - 25
+     - The level network remembers earlier pulses (a 400 mV pulse held
+       100 ns leaves about 18 mV on Cc at slow_cold), which moves the
+       stamps of a following pulse. ts wraps silently after 262,144 LSB.
+     - limits use
+     - The model carries the memory, and the logic gets an overflow flag.
+     - Open: ``model`` and ``logic_overflow`` in ``signoff/pending``.

@@ -8,7 +8,8 @@
 // counter, the synchronisers and valid, so a new measurement needs no rst_n.
 
 module temtoa_logic #(
-  parameter int COUNT_DELAY = 8,
+  parameter int COUNT_DELAY = 2,
+  parameter int STAMP_OFFSET = 1,
   parameter int WRAP_BITS = 12
 ) (
   input  logic        rst_n,
@@ -32,13 +33,13 @@ module temtoa_logic #(
     if (!clear_n) wraps <= '0;
     else          wraps <= wraps + 1'b1;
 
-  temtoa_channel #(.COUNT_DELAY(COUNT_DELAY), .WRAP_BITS(WRAP_BITS)) channel0 (
+  temtoa_channel #(.COUNT_DELAY(COUNT_DELAY), .STAMP_OFFSET(STAMP_OFFSET), .WRAP_BITS(WRAP_BITS)) channel0 (
     .rst_n, .clear_n, .wrap, .wraps, .hit(hit[0]), .taps(taps0), .count(count0), .late(late0),
     .ts(ts0), .valid(valid[0]));
-  temtoa_channel #(.COUNT_DELAY(COUNT_DELAY), .WRAP_BITS(WRAP_BITS)) channel1 (
+  temtoa_channel #(.COUNT_DELAY(COUNT_DELAY), .STAMP_OFFSET(STAMP_OFFSET), .WRAP_BITS(WRAP_BITS)) channel1 (
     .rst_n, .clear_n, .wrap, .wraps, .hit(hit[1]), .taps(taps1), .count(count1), .late(late1),
     .ts(ts1), .valid(valid[1]));
-  temtoa_channel #(.COUNT_DELAY(COUNT_DELAY), .WRAP_BITS(WRAP_BITS)) channel2 (
+  temtoa_channel #(.COUNT_DELAY(COUNT_DELAY), .STAMP_OFFSET(STAMP_OFFSET), .WRAP_BITS(WRAP_BITS)) channel2 (
     .rst_n, .clear_n, .wrap, .wraps, .hit(hit[2]), .taps(taps2), .count(count2), .late(late2),
     .ts(ts2), .valid(valid[2]));
 
@@ -46,7 +47,8 @@ endmodule
 
 
 module temtoa_channel #(
-  parameter int COUNT_DELAY = 8,
+  parameter int COUNT_DELAY = 2,
+  parameter int STAMP_OFFSET = 1,
   parameter int WRAP_BITS = 12
 ) (
   input  logic                 rst_n,
@@ -158,6 +160,6 @@ module temtoa_channel #(
 
   always_ff @(negedge wrap or negedge rst_n)
     if (!rst_n) ts <= '0;
-    else if (main_second && opposite_held && !valid) ts <= 18'(10 * total + int'(phase));
+    else if (main_second && opposite_held && !valid) ts <= 18'(10 * total + int'(phase) + STAMP_OFFSET);
 
 endmodule

@@ -131,40 +131,120 @@ def test_worst_of_nothing_or_nan_fails():
 
 # bench evaluation on synthetic waveforms
 
-def synthetic_run(stamps):
+def synthetic_run(stamps, expected=(0, 1, 2), high_banks=()):
     bench = load_bench()
     time = np.arange(0, 12e-9, 0.5e-12)
-    start_at, stop_at, t_zero = 1e-9, 11e-9, 1.05e-9
+    start_at, stop_at, t_zero = 1e-9, 11e-9, 1.15e-9
     samples = [40.2, 80.7, 120.5]
     waves = {"time": time, "start": step(time, start_at) - step(time, stop_at) + 0.0,
              bench.T0_NODE: square(time, t_zero, 10 * LSB)}
     for bank, stages in enumerate(samples):
-        waves[bench.stop_node(bank)] = step(time, t_zero + stages * LSB - 100e-12)
-        waves[bench.clock_node(bank)] = step(time, t_zero + stages * LSB)
+        if bank in high_banks:
+            waves[bench.stop_node(bank)] = np.full_like(time, VDD)
+        else:
+            waves[bench.stop_node(bank)] = step(time, start_at + stages * LSB)
+        waves[bench.clock_node(bank)] = step(time, start_at + stages * LSB + 100e-12)
     log = [{"start": start_at, "stop": stop_at, "stamps": stamps}]
-    plan = [{"start": start_at, "high": stop_at - start_at, "pieces": []}]
+    plan = [{"start": start_at, "high": stop_at - start_at, "pieces": [], "stamps": set(expected)}]
     return bench, bench.evaluate({"vdd": VDD}, plan, waves, log)
 
 
-def test_evaluate_known_stamps():
+def test_evaluate_refers_each_stamp_to_its_stop_from_start():
     _, results = synthetic_run({0: (40, 5e-9, CODE), 1: (80, 5e-9, CODE), 2: (121, 5e-9, CODE)})
     errors = [bank["error"] for bank in results[0]["banks"]]
     assert errors == pytest.approx([0.3, -0.2, 1.0], abs=0.02)
     assert results[0]["lsb"] == pytest.approx(LSB, rel=1e-3)
+    assert results[0]["t_zero"] == pytest.approx(1.15e-9, abs=1e-12)
 
 
 def test_evaluate_missing_stamp_counts_1000():
-    _, results = synthetic_run({0: (40, 5e-9, CODE), 2: (120, 5e-9, CODE)})
+    bench, results = synthetic_run({0: (40, 5e-9, CODE), 2: (120, 5e-9, CODE)})
     banks = results[0]["banks"]
     assert banks[1]["ts"] is None
     assert banks[1]["error"] == MISSING_ERROR_LSB
+    figures = bench.summary(results)
+    assert figures["missing"] == 1 and figures["false"] == 0
+    assert figures["error"] == MISSING_ERROR_LSB
+
+
+def test_evaluate_counts_a_stamp_of_a_comparator_high_at_start():
+    bench, results = synthetic_run({0: (9, 5e-9, CODE), 1: (80, 5e-9, CODE), 2: (121, 5e-9, CODE)},
+                                   expected=(1, 2), high_banks=(0,))
+    figures = bench.summary(results)
+    assert figures["false"] == 1 and figures["missing"] == 0
+    assert abs(figures["error"]) == pytest.approx(1.0, abs=0.02)
+    bench, results = synthetic_run({1: (80, 5e-9, CODE), 2: (121, 5e-9, CODE)}, expected=(1, 2),
+                                   high_banks=(0,))
+    assert bench.summary(results)["false"] == 0
+
+
+def test_evaluate_fails_when_the_case_was_not_made():
+    bench = load_bench()
+    with pytest.raises(bench.BenchError):
+        synthetic_run({1: (80, 5e-9, CODE), 2: (121, 5e-9, CODE)}, expected=(1, 2))
 
 
 def test_evaluate_fails_on_a_missing_measurement():
     bench = load_bench()
     with pytest.raises(bench.BenchError):
-        bench.evaluate({"vdd": VDD}, [{"start": 1e-9, "high": 1e-9, "pieces": []}],
-                       {"time": np.array([0.0, 1e-9]), "start": np.array([0.0, 0.0])}, [])
+        bench.evaluate({"vdd": VDD}, [{"start": 1e-9, "high": 1e-9, "pieces": [], "stamps": {0}}],
+                       {"time": np.array([0.0, 1e-9]), "start": np.array([0.0, 0.0]),
+                        bench.T0_NODE: np.array([0.0, 0.0])}, [])
+
+
+def test_plans_of_every_case():
+    bench = load_bench()
+    for case in bench.CASES.values():
+        plan = bench.plan_case(case, bench.MAIN_PULSE, LSB)
+        starts = [m["start"] for m in plan]
+        assert starts == sorted(starts)
+        for a, b in zip(plan, plan[1:]):
+            assert a["start"] + a["high"] + bench.LOW_TIME <= b["start"] + 1e-15
+        points = bench.vin_points([piece for m in plan for piece in m["pieces"]])
+        assert all(t1 >= t0 for (t0, _), (t1, _) in zip(points, points[1:]))
+    high = bench.plan_case("high", bench.MAIN_PULSE, LSB)
+    assert high[-1]["stamps"] == {1, 2}
+
+
+def test_a_primer_is_not_judged_but_must_write_no_stamp():
+    bench = load_bench()
+    time = np.arange(0, 12e-9, 0.5e-12)
+    waves = {"time": time, "start": step(time, 1e-9) - step(time, 11e-9),
+             bench.T0_NODE: square(time, 1.15e-9, 10 * LSB)}
+    for bank in range(3):
+        waves[bench.stop_node(bank)] = step(time, 2e-9)
+        waves[bench.clock_node(bank)] = step(time, 2.1e-9)
+    plan = [{"start": 1e-9, "high": 10e-9, "pieces": [], "stamps": set(), "primer": True}]
+    log = [{"start": 1e-9, "stop": 11e-9, "stamps": {}}]
+    assert bench.evaluate({"vdd": VDD}, plan, waves, log) == []
+    log[0]["stamps"] = {1: (30, 5e-9, CODE)}
+    with pytest.raises(bench.BenchError):
+        bench.evaluate({"vdd": VDD}, plan, waves, log)
+
+
+def test_case_numbers(monkeypatch):
+    bench = load_bench()
+    monkeypatch.setenv("SIGNOFF_CASE", "4")
+    assert bench.case_name() == "high"
+    monkeypatch.setenv("SIGNOFF_CASE", "3.0")
+    assert bench.case_name() == "double"
+    monkeypatch.delenv("SIGNOFF_CASE")
+    assert bench.case_name() == "main"
+    monkeypatch.setenv("SIGNOFF_CASE", "7")
+    with pytest.raises(bench.BenchError):
+        bench.case_name()
+
+
+def test_exponential_from_a_held_level():
+    bench = load_bench()
+    pulse = {"a": 0.25, "b": 50e6, "toa": 0}
+    t = bench.crossing_time(pulse, 0.1, 0.075)
+    assert 0.075 + 0.175 * (1 - math.exp(-2 * math.pi * 50e6 * t)) == pytest.approx(0.1)
+    points = bench.exponential_points(pulse, 1e-9, 30e-9, 0.075)
+    assert points[0] == (1e-9, 0.075)
+    assert points[-1][1] == pytest.approx(0.25, abs=0.01)
+    with pytest.raises(bench.BenchError):
+        bench.vin_points([("exp", pulse, 1e-9, 5e-9, 0.075)])
 
 
 def test_pulse_text():

@@ -4,9 +4,18 @@ RING_STAGES = 5
 RING_PHASES = 10
 PRESCALE = 8
 
-# Stages between a t4 rising edge and the q change seen at the bank latches.
-# The ring bench measures it at every corner, and one value must serve them all.
-COUNT_DELAY = 8
+# A stop in stage s reads the count (s + 1 - COUNT_DELAY) // 10. The prescaler
+# runs on t3, so the latches see q move near the start of stage 10k + 1 and the
+# reset count 0 fits from the ring's first edge on. The ring bench measures the
+# q edge at every corner, and one value must serve them all.
+COUNT_DELAY = 2
+
+# The logic adds this to every stamp, so that a stamp counts from the start
+# edge to the comparator edge. The ring's first t0 edge comes about 4 LSB
+# after start and a bank samples 3 to 4 LSB after its stop (clock path and
+# latch aperture), so without it a stamp reads 0.2 to 1 LSB early over the
+# corners. What varies goes to the model.
+STAMP_OFFSET = 1
 
 # u codes of the ten ring phases, f = 0..9
 PHASE_CODES = (

@@ -1,0 +1,178 @@
+"""Deck writing, ngspice runs and measure reading for the command benches."""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from .measure import MeasureError, read_waveforms
+
+ROOT = Path(__file__).resolve().parents[2]
+TIMEOUT = 3600
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+osdi {osdi}/psp103.osdi
+osdi {osdi}/psp103_nqs.osdi
+osdi {osdi}/r3_cmc.osdi
+osdi {osdi}/mosvar.osdi
+"""
+
+# One kit inverter a pin stands for the logic's input.
+LOGIC_LOAD = """
+.subckt logic_load a vdd vss
+xi y a vdd vss sg13g2_inv_1
+.ends logic_load
+"""
+
+# ngspice prints these when its operating point falls back to a transient one
+STEPPING_WARNINGS = {"Warning: Dynamic gmin stepping failed", "Warning: True gmin stepping failed",
+                     "Warning: source stepping failed"}
+FAILURES = ("failed", "Error", "error:", "Timestep too small", "singular", "mismatched", "aborted")
+
+_MEASURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    """What signoff hands a command bench: header, netlist, run folder, supply and corner."""
+    try:
+        return {
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "dir": Path(os.environ["SIGNOFF_DIR"]),
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
+        }
+    except KeyError as missing:
+        raise BenchError(f"missing environment variable {missing}") from None
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
+
+
+def pdk_root():
+    return os.environ.get("PDK_ROOT", "/opt/pdk")
+
+
+def deck_head(env, title, levels):
+    """Title, models, cells, the kit's standard cells, the levels above the cells and the logic load."""
+    cells = f"{pdk_root()}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    lines = [title, f".include {env['header']}", f".include {env['netlist']}", f".include {cells}"]
+    lines += [f".include {ROOT / 'circuits' / level}" for level in levels]
+    lines.append(LOGIC_LOAD)
+    return lines
+
+
+def pwl_lines(name, node, points, resistance):
+    """A PWL source from (time, volts) points behind a series resistance."""
+    body = [f"{t:.6e} {v:.6f}" for t, v in points]
+    lines = [f"v{name} {name}_src 0 pwl("]
+    for k in range(0, len(body), 8):
+        lines.append("+ " + " ".join(body[k:k + 8]))
+    lines.append("+ )")
+    lines.append(f"r{name} {name}_src {node} {resistance}")
+    return lines
+
+
+def logic_points(edges, initial, vdd, edge_time):
+    """PWL points of a logic level with linear edges; edges are (time, level) pairs."""
+    points = [(0.0, initial * vdd)]
+    level = initial
+    for time, new in edges:
+        if time <= points[-1][0]:
+            raise BenchError(f"logic edge at {time:.4e} s comes before the last one")
+        points += [(time, level * vdd), (time + edge_time, new * vdd)]
+        level = new
+    return points
+
+
+def run_deck(env, name, lines, transient_op=False, timeout=TIMEOUT):
+    """Write and run one deck in the run folder; returns ngspice's output.
+
+    With transient_op, a failed operating point that ngspice replaced by a
+    transient one is accepted, for decks whose start-up sets every latch.
+    """
+    workdir = env["dir"]
+    workdir.mkdir(parents=True, exist_ok=True)
+    osdi = f"{pdk_root()}/ihp-sg13g2/libs.tech/ngspice/osdi"
+    (workdir / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi))
+    deck = workdir / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n.end\n")
+    log = workdir / f"{name}.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice ran past {timeout} s") from None
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on the PATH") from None
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+    reported = text.splitlines()
+    if transient_op and "Transient op finished successfully" in text:
+        reported = [line for line in reported if line.strip() not in STEPPING_WARNINGS]
+    for bad in FAILURES:
+        for line in reported:
+            if bad in line:
+                raise BenchError(f"{name}: ngspice reported '{line.strip()}', see {log}")
+    return text
+
+
+def tdc_outputs(banks=3):
+    """The TDC's outputs to the logic after start, stops and wrap: each bank's hit, fine, count and late bits."""
+    ports = ["wrap"]
+    for bank in range(banks):
+        ports += [f"hit{bank}"] + [f"f{bank}{k}" for k in range(5)]
+        ports += [f"c{bank}{k}" for k in range(3)] + [f"l{bank}{k}" for k in range(3)]
+    return ports
+
+
+def tdc_lines(vdd_node, vss_node, banks=3):
+    """The TDC alone with a logic load on each output; start and stop0.. are left to the deck."""
+    outputs = tdc_outputs(banks)
+    lines = [f"xtdc start {' '.join(f'stop{b}' for b in range(banks))} {' '.join(outputs)} {vdd_node} {vss_node} tdc"]
+    lines += [f"xload_{port} {port} {vdd_node} {vss_node} logic_load" for port in outputs]
+    return lines
+
+
+def transient(env, name, lines, nodes, stop_time, step, tmax=None):
+    """Run a transient to stop_time and return the named node voltages by name, with "time".
+
+    The deck's start-up must set every latch (start held low from time zero),
+    because an operating point that ngspice replaced by a transient one is accepted.
+    """
+    tran = f".tran {step:.3e} {stop_time:.6e}" + ("" if tmax is None else f" 0 {tmax:.3e}")
+    saved = " ".join(f"v({node})" for node in nodes)
+    lines = lines + [tran, f".save {saved}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+                     f"wrdata {name}.txt {saved}", ".endc"]
+    run_deck(env, name, lines, transient_op=True)
+    try:
+        waves = read_waveforms(env["dir"] / f"{name}.txt")
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
+    missing = [node for node in ["time"] + nodes if node.lower() not in waves]
+    if missing:
+        raise BenchError(f"{name}: the waveform file lacks {missing}")
+    end = waves["time"][-1]
+    if end < stop_time * (1 - 1e-6):
+        raise BenchError(f"{name}: the transient stopped at {end:.4e} s of {stop_time:.4e} s")
+    return {node: waves[node.lower()] for node in ["time"] + nodes}
+
+
+def measures(text):
+    """Every "name = number" line that ngspice printed, by lower-case name."""
+    return {match.group(1).lower(): float(match.group(2)) for match in _MEASURE.finditer(text)}
+
+
+def need(values, name):
+    if name not in values or not math.isfinite(values[name]):
+        raise BenchError(f"measure {name} is missing")
+    return values[name]

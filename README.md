@@ -13,55 +13,76 @@ reference input rests at VCM, so all three comparators fire with both gates
 at VCM. They work at one operating point and share one delay law in the input
 slope.
 
+The comparator bank runs on its own analog supply (vdda, vssa) and the TDC on
+the digital one (vddd, vssd). Each reference-side Cc returns to vssa, so a
+bounce of the digital ground does not reach the comparator inputs.
+
 ```
+            analog domain (vdda, vssa)                          digital domain (vddd, vssd)
  vin ──50 Ω──┬── level_net(50) ──► comparator ──► stop0 ─┐
  vset50..150 ┼── level_net(100) ─► comparator ──► stop1 ─┼─► latch_bank ×3 ──► codes, hit flags ─┐
  vcm ────────┴── level_net(150) ─► comparator ──► stop2 ─┘         ▲                            │
  ibias ──► bias ──► vbn (tails, output loads)                      │ taps t0..t4, q[2:0]        ▼
- start ──► ring (NAND + 4 inverters) ──► tap buffers ──► prescaler ÷8 (TSPC, Gray) ──► logic ──► ts0..ts2, valid
+ start ──────────────────────────────────► ring (5 NAND stages) ──► tap buffers ──► prescaler ÷8 (TSPC, Gray, on t3) ──► logic ──► ts0..ts2, valid
 ```
 
 ## Results
 
-All figures are from the schematic (junction areas and estimated wire
-loads, no layout). They were made by the sign-off run of `.ci/run`
-(`signoff run signoff/temtoa.toml`) on 2026-12-25, and mismatch figures are
-the sigma of its 30 fixed-seed samples at tt.
+Figures marked sch are from the schematic with junction areas and estimated
+wire loads, `signoff sim --schematic` runs of 2026-12-25. Figures marked ext
+run the drawn level network and comparator from their extracted netlists
+(capacitance only) and come from the sign-off run of `.ci/run` on
+2026-12-25. The TDC and the bias are not drawn, so every TDC figure is from
+the schematic with estimated wire loads, also in the sign-off run. Mismatch
+figures are the sigma of 30 fixed-seed samples at tt.
 
-| Row | Limit | tt | slow | slow_cold | fast |
-|---|---|---|---|---|---|
-| Delay at 100 mV/ns, 50/100/150 mV (ns) | ≤ 2.5 | 1.07/1.10/1.12 | 0.98/1.02/1.03 | 1.14/1.17/1.19 | 0.97/1.00/1.02 |
-| Delay spread, 50 and 150 mV against 100 mV (%) | ≤ 10 | 2.9/2.3 | 3.1/1.4 | 2.6/2.0 | 2.9/1.7 |
-| Offset sigma, 50/100/150 mV (mV) | ≤ 4 | 2.81/2.61/3.00 | | | |
-| Delay mismatch sigma, stretch (ps) | ≤ 40 | 26.9 | | | |
-| Standby power (µW) | ≤ 240 | 205.5 | | | |
-| Coupling time constant (ns) | ≥ 600 | 1285 | 1539 | 2042 | 1014 |
-| TDC stage (ps) | ≤ 70 at slow | 35.3 | 55.2 | not finished | 24.0 |
-| Ring start (ps) | ≤ 150 | 38.2 | 53.6 | not finished | 28.4 |
-| Swept stops with a count error (of 30) | 0 | 0 | 0 | not finished | 0 |
-| Whole circuit, worst stamp error (LSB) | ≤ 1.5 | 1.31 | 1.20 | 1.30 | 1.13 |
-| Systematic ToA error, model (ps) | ≤ 20 | model not built | | | |
+| Row | Limit | tt sch | tt ext | slow sch | slow ext | slow_cold sch | slow_cold ext | fast sch | fast ext |
+|---|---|---|---|---|---|---|---|---|---|
+| Delay at 100 mV/ns, 50/100/150 mV (ns) | ≤ 2.5 | 1.40/1.42/1.43 | 1.57/1.60/1.62 | 1.60/1.62/1.64 | 1.83/1.86/1.89 | 1.55/1.57/1.57 | 1.78/1.81/1.82 | 1.25/1.27/1.28 | 1.39/1.42/1.43 |
+| Delay spread, 50 and 150 mV against 100 mV (%) | ≤ 10 | 0.8/1.7 | 1.8/1.0 | 1.2/1.8 | 1.8/1.2 | 0.4/1.2 | 1.3/0.5 | 0.5/1.7 | 1.9/0.8 |
+| Drawn slice alone, 100 mV (ns) | ≤ 2.5 | 1.43 | 1.61 | 1.63 | 1.87 | 1.58 | 1.82 | 1.28 | 1.43 |
+| Offset sigma, 50/100/150 mV (mV) | ≤ 4 | 2.79/2.63/2.92 | 2.81/2.68/2.44 | | | | | | |
+| Delay mismatch sigma, stretch (ps) | ≤ 40 | 29.6 | 32.3 | | | | | | |
+| Standby power (µW) | ≤ 240 | 159.7 | 159.7 | | | | | | |
+| Hysteresis, full width (mV) | ≥ 5 | 20.0 | 20.0 | 15.9 | 16.3 | 17.4 | 17.7 | 19.9 | 19.8 |
+| Coupling time constant (ns) | ≥ 600 | 1282 | 1299 | | 1552 | | 2062 | | 1025 |
+| TDC stage (ps) | ≤ 70 at slow | 35.5 | | 55.6 | | 55.1 | | 24.0 | |
+| Ring start (ps) | ≤ 150 | 40.9 | | 57.3 | | 60.5 | | 30.4 | |
+| Ring sweep errors (count, late count, hit) | 0 | 0/0/0 | | 0/0/0 | | 0/0/0 | | 0/0/0 | |
+| Whole circuit, main pulse, worst stamp error (LSB) | ≤ 1.5 | | 0.05 | | 0.97 | | 0.93 | | 0.86 |
+| Whole circuit, other cases, worst stamp error (LSB) | ≤ 1.5 | | 0.69/0.79/0.64 | | 0.79/0.85/0.66 | | 1.09/0.45/0.67 | | 0.61/0.81/0.71 |
+| Whole circuit with the package model (LSB) | ≤ 1.5 | | 0.35 | | | | | | |
+| Systematic ToA error, model (ps) | ≤ 20 | model not built | | | | | | | |
 
-The ring bench does not finish within its 30 minutes at slow_cold, so its rows
-stand open there. The model, the calibration mode, the logic's own bench and
-flow, and the layout are not built yet. `signoff/pending` lists every open
-item with its reason.
+The schematic figures of the comparator come from the delay, mismatch,
+hysteresis and standby benches and of the slice from the slice bench, each
+run with `--schematic` on 2026-12-25. The schematic coupling time constant at
+tt comes from the same kind of run, and the other corners were run on the
+extracted cells only. The TDC rows and the whole circuit come from the
+sign-off run alone, where the comparators are extracted and the TDC is
+schematic. Empty cells were not run.
+
+`signoff/pending` lists every open item with its reason.
 
 ## Getting started
 
 The project needs the `signoff` command (the sign-off tool that judges every
 row of the specification), ngspice 45 with the IHP SG13G2 models under
-`$PDK_ROOT`, Icarus Verilog 13 and Python 3.11. Set up and run the main job
-and the tests with:
+`$PDK_ROOT`, Icarus Verilog 13, KLayout with the kit's PCells, Magic and
+Netgen (for the drawn slice's checks) and Python 3.11. Set up and run the
+main job and the tests with:
 
 ```
 python3 -m pip install -r requirements.txt
 make signoff test
 ```
 
-The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS
-is signed off. SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`, which `make pending` prints.
+`make signoff` draws the slice (`make layout`) and then runs `signoff run`
+on each configuration in `signoff/`: `slice.toml` for the drawn slice (DRC,
+LVS, extraction and the slice's delay) and `temtoa.toml` for every row of
+the specification. The last line that `signoff run` prints is its verdict.
+Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is listed in `signoff/pending`, which `make pending` prints.
 
 Daily use:
 
@@ -69,8 +90,14 @@ Daily use:
 |---|---|
 | `make bank CORNER=slow` | delay and coupling benches of the comparator bank at one corner, and the 30-sample mismatch run at tt |
 | `make channel PULSE="A=0.25 B=50e6 TOA=20n"` | the whole circuit with its logic for one pulse, writing `codes.csv` and printing the three stamps |
-| `make ring CORNER=fast` | ring, prescaler and latch banks with the stop sweep |
-| `make test` | pytest of the decode and measurement code |
+| `make ring CORNER=fast` | ring, prescaler and latch banks: the timing deck and the ten parts of the stop sweep |
+| `make ring-sweep CORNER=slow_cold` | the stop sweep alone |
+| `make mismatch CORNER=fast` | the 30-sample mismatch run at any corner |
+| `make hysteresis CORNER=slow` | the static hysteresis of one comparator |
+| `make crossings` | the comparator, coupling and latch benches at the crossings of the supply and temperature ranges, outside CI |
+| `make layout` | draws level_net and comparator into `build/gds` and renders `layout/slice.png` |
+| `make layout-rules` | our own measurement of LU.b and the wide-metal spacing on the drawn cells |
+| `make test` | pytest of the decode, measurement and rule code |
 
 `make estimate` and `make sweep-estimate` come with the model, which is not
 built yet.
@@ -79,28 +106,30 @@ built yet.
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
-| vdd, vss | supply | 1.08 to 1.32 V | one supply for analog, TDC and logic |
+| vdda, vssa | supply | 1.08 to 1.32 V | analog: level networks, comparators, bias |
+| vddd, vssd | supply | 1.08 to 1.32 V | digital: ring, prescaler, latch banks, logic |
 | vin | in | 0 to 0.4 V | envelope-detected pulse, ground referenced |
 | vcm | in | 0.75 V | reference-input common mode, from the bench reference |
 | vset50, vset100, vset150 | in | VCM − threshold | rest level of each signal input |
 | ibias | in | 10 µA | bias mirror reference |
-| start | in | CMOS | opens a measurement: releases the prescaler and ungates the ring |
+| start | in | CMOS | opens a measurement: releases the prescaler, arms the banks and ungates the ring |
 | rst_n | in | CMOS | logic reset, active low |
 | ts0, ts1, ts2 | out | 18 bit | timestamps in LSB from start, read before start falls |
-| valid[2:0] | out | CMOS | timestamp captured |
+| valid[2:0] | out | CMOS | timestamp captured; stays low for a comparator that was already high when start rose |
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the levels above (slice, bank, tdc, temtoa) |
-| benches/ | ngspice decks and the command benches' scripts |
+| benches/ | ngspice decks, the command benches' scripts and the crossings configuration |
+| layout/ | the KLayout script that draws the slice, its PNG and the rule measurement |
 | rtl/ | the SystemVerilog logic |
-| model/ | the Python decode reference and codes file |
+| model/ | the Python decode reference, the codes file and the benches' shared deck module |
 | tests/ | pytest, with our own inputs in tests/cases and planted faults in tests/faults |
-| signoff/ | the configuration, the locked limits and the open items |
-| doc/ | datasheet, design review table and design notes |
+| signoff/ | the configurations, the locked limits and the open items |
+| doc/ | datasheet, design review table, design notes, and the mismatch, crossing and ring-sweep records |
 
 See `doc/datasheet.md` for the circuit and its figures, `doc/design_review.rst`
-for the faults found in the plan, and `doc/design_notes.md` for the failures
-met while building it.
+for the faults found in the plan and the first cut, and `doc/design_notes.md`
+for the failures met while building it.

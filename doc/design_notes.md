@@ -132,17 +132,132 @@ first t0 edge after start and to its bank's own clock.
 
 ## No count for a stop right after start
 
-The prescaler gets no t4 edge at start, so a stop within about seven stages
-of the ring's first edge reads the same codes as a stop one ring period later
-and decodes 10 LSB late. No decode can tell the two apart. The ring bench's
-sweep starts bank 0 at 12 stages, and the case stays open.
+The prescaler was clocked by t4, which rests high, so it got no edge at start,
+and a stop within about seven stages of the ring's first edge read the same
+codes as a stop one ring period later and decoded 10 LSB late. No decode can
+tell the two apart. The prescaler is now clocked by t3, which rests low and
+first rises at stage 3, so q moves near stage 10k + 1 and the reset count 0
+fits the decode from the ring's first edge on. The dummy load moved to t4 and
+the count delay of the decode and the logic became 2. The ring bench sweeps
+stops from stage 0.2 to 12.8 after the first edge on every bank.
+
+## Clock edge during the prescaler's reset
+
+With the clock moved to t3 but not gated, the ring's last edge after start fell
+clocked the prescaler while it was in reset. q1 was left set, and 18 of 21
+stops in the next cycles decoded wrong (ring bench part 0, tt). The clock
+buffer's first stage is now a NAND with start.
+
+## Prescaler bits spread over 1.5 stages
+
+A 0.4 um signal NMOS in the new clock gate slowed the clock edge, the bits'
+delays spread 1.5 stages at tt and at slow_cold counts 6 to 8 came one period
+late (ring timing deck). Buffering the next-state inputs then made count 7 one
+period late at slow. The gate now has 0.8 and 2.4 um NMOS, the tap dummies
+match its input, s0b and s1b carry dummy gates that equal the load of s2b, and
+the pass gate of d0 takes a re-inverted s1. The spread is 0.36 stage at slow
+and slow_cold, from 1.0 to 1.3 before, and the late-count error of the denser
+sweep at slow is gone (ring bench, 2026-12-25).
+
+## Count delay 1 gave late-count errors
+
+With q moving near stage 10k + 0.5 the count delay looked like 1, but the
+latches see q about 1.3 stages into the count period, and three of 84 swept
+stops at slow had a late-count error. The count delay is 2.
+
+## Held stop gave a valid stamp
+
+While start was low the bank's clock followed stop, so a comparator still high
+from an earlier pulse latched the rest code and set the hit flag as start
+rose, and the logic wrote ts = 9. Each bank now has an arm latch that follows
+the inverse of stop while start is low and only sets, on a low stop, once start
+is high. A held stop neither clocks the latches nor sets the flag (ring bench
+part 6, and frontend case 4 with the 50 mV comparator high at start).
 
 ## Ring bench too slow at slow_cold
 
 At −40 °C ngspice takes about 2.7 times longer per iteration than at slow
 (8 ns timing deck: 186 s against 65 s for the same number of iterations),
 and the master-slave latch doubled the banks' transistor count. The ring
-bench does not finish within its 30 minutes at slow_cold. A run outside the
-bench with a 10 ps step limit gave a 54.7 ps stage, 56.1 ps start and one
-late-count error. That step shifts the period by about 0.6 %, so it cannot
-stand in for the bench's 5 ps.
+bench did not finish within its 30 minutes at slow_cold. It is now a timing
+deck and ten sweep parts that signoff runs side by side, each under error
+control without the 5 ps step cap, which moved the tt stage by 0.6 % (35.30
+against 35.51 ps). The longest part took 8 minutes at slow_cold on a loaded
+machine.
+
+## Frontend bench too slow at slow_cold
+
+The frontend ran three measurements in one deck and did not finish in its 60
+minutes at slow_cold. Its cases now run side by side, one deck each, and the
+main pulse arrives 5 ns after start instead of 20 ns. A single case still
+took over 20 minutes at slow_cold against 4 minutes at slow. A looser reltol
+(1e-3) halved the time at tt but moved the stamps by 3 to 4 LSB, and KLU was
+no faster and reported a singular matrix, so neither is used. The cause was
+the conditioning of the gated and dynamic nodes at −40 °C, where the
+transistors leak almost nothing: a 1 TΩ shunt on every node (`rshunt=1e12`
+in the sign-off options) made the ring's timing deck 4.6 times faster at
+slow_cold (41 s against 190 s) and moved its start by 0.5 ps and its eighth
+count edge by 0.2 ps. At tt the stage and start did not move in four digits.
+The main case now takes about 7 minutes at slow_cold.
+
+## Stamps of slow comparators written after start fell
+
+The first split frontend bench kept start high for 2.5 ns of comparator
+delay and 3.5 wraps after the pulse's 150 mV crossing. At slow the 150 mV
+comparator took 3.5 ns on the main pulse, whose slope there is about
+30 mV/ns, and the logic writes a stamp up to 3.5 wraps after the flag, so the
+stamp came after start fell and was missing (frontend, slow, CI run). Start
+now stays high for 4.5 ns and 4 wraps.
+
+## Held level too small for the 50 mV comparator
+
+The frontend case with a comparator high at start first held vin at 75 mV,
+25 mV over the lowest threshold. The low-power comparator took about 5 ns to
+fire on that overdrive, so stop0 was still low when start rose (frontend case
+4, tt). The case holds 85 mV and waits 9 ns before start.
+
+## Tail drawn with short fingers
+
+The kit PCell's w is the total over all fingers, and the layout script first
+passed w/ng, which drew the tail with 1.25 um fingers. LVS found 9 NMOS
+against 6 and a split tail net. The script passes the total width.
+
+## Stacked vias and dummies off the rules
+
+Pads of 0.385 um put the Metal2 to Metal4 edges off the 5 nm grid, and 0.29 um
+middle pads broke the Metal2 minimum area of 0.144 um². A tie bar thinner than
+the gate-contact pad left 0.18 um notches (M1.b), and short Metal2 stubs broke
+M2.d. The pads are 0.39 um, the bar is as tall as the pad and every Metal2
+track is at least 0.6 um long (slice DRC).
+
+## Gate inputs on unequal plates
+
+The first level network took inp on the signal Cc's bottom plate and inn on
+the reference Cc's top plate. Extracted, inp carried 10.9 fF of wiring against
+6.6 fF on inn, and the delay bench's attenuation fell from 0.950 to 0.939 at
+tt. Both gates now take a bottom plate and the reference Cc's top plate goes
+to vssa.
+
+## Extraction slows the slice
+
+Extraction adds 11 to 15 % to the slice delay at every corner (slice bench),
+because nodes a and b carry about 10 fF of wiring each.
+
+## Short pulse too short for the low-power comparator
+
+The split frontend bench drove its short-stop cases with a 0.5 ns, 400 mV
+pulse. With the 40 µA tail the 100 and 150 mV comparators did not fire on it
+at any corner, so those stamps were missing (frontend cases 2 and 3, CI run).
+On a 100 mV/ns ramp the comparator fires once its overdrive integrates to
+about 130 mV·ns at tt and 175 mV·ns at slow, and 250 mV for 0.5 ns is short
+of that. The cases use a 1.2 ns pulse.
+
+## Planted resistor fault shorted in extraction
+
+The planted level-network fault first drew each Rb as one segment (b=0).
+Its terminals then lie at opposite ends, and the layout script, which wires
+both from the same end, shorted vset to inp and vcm to inn, so extraction
+failed and the fault was not caught (CI run). The fault now draws four
+segments (b=3), whose terminals lie at one end like the design's ten, and
+the coupling time constant falls to 406 ns at fast.
+
