@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl bank mismatch hysteresis crossings ring ring-sweep standby coupling frontend channel layout layout-rules test signoff pending clean
+.PHONY: all rtl bank mismatch hysteresis crossings ring ring-sweep standby coupling frontend channel fit estimate sweep-estimate logic flow figures layout layout-rules test signoff pending clean
 
 all: rtl test
 
@@ -49,6 +49,39 @@ ring-sweep:
 channel: layout
 	TEMTOA_PULSE="$(PULSE)" signoff sim signoff/temtoa.toml frontend --corner $(CORNER) --at case=0 --out build/signoff/channel-$(CORNER)
 	cp build/signoff/channel-$(CORNER)/spec/frontend/$(CORNER)_case_0.0/codes.csv codes.csv
+
+# The model bench fits the delay law at one corner and keeps its parameters in build/fit.
+fit: build/fit/$(CORNER).json
+
+GDS := build/gds/level_net.gds build/gds/comparator.gds
+$(GDS) &: layout/slice.py
+	$(MAKE) layout
+
+build/fit/%.json: $(GDS) $(wildcard circuits/*.sp) benches/fit.py
+	signoff sim signoff/temtoa.toml model --corner $* --out build/signoff/fit-$*
+	mkdir -p build/fit
+	cp build/signoff/fit-$*/spec/model/$*/fit.json $@
+
+CODES ?= codes.csv
+estimate: build/fit/$(CORNER).json
+	$(PYTHON) -m model.temtoa.estimate $(CODES) --fit $<
+
+sweep-estimate: build/fit/$(CORNER).json
+	$(PYTHON) -m model.temtoa.sweep --fit $< --out build/sweep-$(CORNER) $(SWEEP_ARGS)
+
+logic:
+	$(PYTHON) benches/logic.py
+
+# the logic through the stock OpenROAD flow, timed at slow and fast
+flow:
+	$(PYTHON) benches/flow.py
+
+# datasheet curves from a sign-off run of temtoa, and the ToA map of the tt fit
+RUN ?= build/signoff/temtoa
+figures:
+	$(PYTHON) -m model.temtoa.plots $(RUN) --out doc/figures
+	$(PYTHON) -m model.temtoa.sweep --fit $(RUN)/spec/model/tt/fit.json --out build/sweep-figures
+	cp build/sweep-figures/toa_error.png doc/figures/toa_error.png
 
 # drawn slice (level_net, comparator) into build/gds, and its view in layout/slice.png
 layout:

@@ -17,7 +17,8 @@ from model.temtoa.measure import (MISSING_ERROR_LSB, MeasureError, crossings, ed
                                   first_after, level_at, read_stamps, split_code, stage_delay,
                                   stamp_error, worst)
 from model.temtoa.spice import (BenchError, deck_head, environment, logic_points, pwl_lines,  # noqa: E402
-                                tdc_lines, tdc_outputs, transient)
+                                calibration_off, crossing_time, exponential_points, ring_stage, tdc_outputs,
+                                transient)
 
 LEVELS = ["tdc.sp", "bank.sp", "slice.sp", "temtoa.sp"]
 BANKS = 3
@@ -36,7 +37,6 @@ SHORT_AMPLITUDE = 0.4
 SHORT_WIDTH = 1.2e-9
 HOLD_LEVEL = 0.085
 RETURN_TIME = 3e-9
-PWL_ERROR = 1e-5
 
 # package, each supply pin
 PACKAGE_R = 0.2
@@ -46,10 +46,11 @@ PACKAGE_L = 1e-9
 RESET = (0.2e-9, 0.6e-9)
 FIRST_START = 1e-9
 # The main pulse's slope at the 150 mV crossing is about 30 mV/ns, where that
-# comparator takes 3.5 ns at slow. The logic writes a stamp up to 3.5 wraps
-# after its flag, through the opposite-edge synchroniser.
+# comparator takes 3.5 ns at slow. The logic writes a stamp up to 4.5 wraps
+# after its flag, through the opposite-edge synchroniser and the register
+# before the stamp's sum.
 COMPARATOR_DELAY = 4.5e-9
-LOGIC_CLOCKS = 4.0
+LOGIC_CLOCKS = 5.0
 MARGIN = 0.5e-9
 LOW_TIME = 2e-9
 SHORT_DELAY = 2e-9
@@ -96,25 +97,6 @@ def case_name():
 
 
 # input pulse
-
-def crossing_time(pulse, level, base=0.0):
-    """Time after the pulse begins at which base + (A - base)(1 - exp(-2πBt)) reaches level."""
-    return -math.log(1 - (level - base) / (pulse["a"] - base)) / (2 * math.pi * pulse["b"])
-
-
-def exponential_points(pulse, begin, end, base=0.0):
-    """base + (A - base)(1 - exp(-2πB(t - begin))) up to end, in steps short enough for the curvature."""
-    omega = 2 * math.pi * pulse["b"]
-    swing = pulse["a"] - base
-    points = [(begin, base)]
-    t = 0.0
-    while begin + t < end:
-        curvature = swing * omega ** 2 * math.exp(-omega * t)
-        step = min(500e-12, max(5e-12, math.sqrt(8 * PWL_ERROR / curvature)))
-        t = min(t + step, end - begin)
-        points.append((begin + t, base + swing * (1 - math.exp(-omega * t))))
-    return points
-
 
 def vin_points(pieces):
     """vin from pieces that follow each other in time.
@@ -217,7 +199,8 @@ def reference_lines():
 
 
 def dut_lines():
-    lines = ["xdut " + " ".join(PORTS) + " vdda vssa vddd vssd temtoa"]
+    lines = ["xdut " + " ".join(PORTS[:7]) + f" {calibration_off('vssd', BANKS)} " + " ".join(PORTS[7:])
+             + " vdda vssa vddd vssd temtoa"]
     for port in ["start"] + PORTS[7:]:
         lines.append(f"xload_{port} {port} vddd vssd logic_load")
     return lines
@@ -240,15 +223,7 @@ def clock_node(bank):
 
 def pilot_run(env):
     """Ring stage of this corner from the TDC alone, for the length of each measurement."""
-    vdd = env["vdd"]
-    lines = deck_head(env, "frontend ring pilot", ["tdc.sp"])
-    lines.append("vsupplyd vddd 0 {vdd}")
-    lines += pwl_lines("startsrc", "start", logic_points([(FIRST_START, 1)], 0, vdd, EDGE), "1k")
-    lines += [f"rstop{bank} stop{bank} 0 1k" for bank in range(BANKS)]
-    lines += tdc_lines("vddd", "0", BANKS)
-    waves = simulate(env, "pilot", lines, ["xtdc.t0"], FIRST_START + PILOT_RING)
-    falls = crossings(waves["time"], waves["xtdc.t0"], vdd / 2, "fall")
-    return stage_delay(edges_within(falls, FIRST_START, math.inf))
+    return ring_stage(env, FIRST_START, PILOT_RING)
 
 
 def compile_logic(workdir):

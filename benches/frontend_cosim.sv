@@ -1,7 +1,7 @@
 `timescale 1ps/1ps
 
 // d_cosim wrapper of the logic for the frontend bench, which writes stamps.log
-module frontend_cosim #(parameter int COUNT_DELAY = 2, parameter int STAMP_OFFSET = 1) (
+module frontend_cosim #(parameter int COUNT_DELAY = 2, parameter int STAMP_OFFSET = -2) (
   input  logic [5:0]  control,
   input  logic [10:0] bank0,
   input  logic [10:0] bank1,
@@ -38,9 +38,11 @@ module frontend_cosim #(parameter int COUNT_DELAY = 2, parameter int STAMP_OFFSE
   end
   assign core_start = start | boot;
 
+  // The frontend runs no calibration, and its measurements end well inside the window.
   temtoa_logic #(.COUNT_DELAY(COUNT_DELAY), .STAMP_OFFSET(STAMP_OFFSET)) logic_core (
     .rst_n, .start(core_start), .wrap, .hit, .taps0, .taps1, .taps2, .count0, .count1, .count2,
-    .late0, .late1, .late2, .ts0, .ts1, .ts2, .valid);
+    .late0, .late1, .late2, .cal(1'b0), .ref_clk(1'b0), .cal_edge(8'd2),
+    .ts0, .ts1, .ts2, .valid, .ref_en(), .overflow());
 
   // stamp log
   initial log = $fopen("stamps.log", "w");

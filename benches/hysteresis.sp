@@ -29,7 +29,7 @@ xdut vin vset100 vcm vbn stop vdd 0 slice
 
 * estimated wire and the latch bank as load
 cws stop 0 10f
-xlb stop 0 0 0 0 0 0 0 0 0 f0 f1 f2 f3 f4 c0 c1 c2 l0 l1 l2 hit vdd 0 latch_bank
+xlb stop 0 0 0 0 0 0 0 0 0 f0 f1 f2 f3 f4 c0 c1 c2 l0 l1 l2 hit 0 0 0 vdd 0 latch_bank
 
 .csparam half={vdd/2}
 

@@ -42,9 +42,9 @@ cws1 stop1 0 10f
 cws2 stop2 0 10f
 
 * next stage: one latch bank a comparator, ring and prescaler quiet
-xlb0 stop0 0 0 0 0 0 0 0 0 0 f00 f01 f02 f03 f04 c00 c01 c02 l00 l01 l02 hit0 vdd 0 latch_bank
-xlb1 stop1 0 0 0 0 0 0 0 0 0 f10 f11 f12 f13 f14 c10 c11 c12 l10 l11 l12 hit1 vdd 0 latch_bank
-xlb2 stop2 0 0 0 0 0 0 0 0 0 f20 f21 f22 f23 f24 c20 c21 c22 l20 l21 l22 hit2 vdd 0 latch_bank
+xlb0 stop0 0 0 0 0 0 0 0 0 0 f00 f01 f02 f03 f04 c00 c01 c02 l00 l01 l02 hit0 0 0 0 vdd 0 latch_bank
+xlb1 stop1 0 0 0 0 0 0 0 0 0 f10 f11 f12 f13 f14 c10 c11 c12 l10 l11 l12 hit1 0 0 0 vdd 0 latch_bank
+xlb2 stop2 0 0 0 0 0 0 0 0 0 f20 f21 f22 f23 f24 c20 c21 c22 l20 l21 l22 hit2 0 0 0 vdd 0 latch_bank
 
 .csparam half={vdd/2}
 

@@ -41,7 +41,10 @@ LOW_STAGES = 12.0
 PULSE_STAGES = 4.0
 SECOND_STOP_STAGES = 12.0
 READ_STAGES = 18.0
-HELD_BEFORE_STAGES = 6.0
+# A held stop rises two stages after start falls. While start is low a rising
+# stop clocks its bank once, by design, and a stop that rose later could clock
+# it just as start rises, which the sweep would count as a clock after start.
+HELD_BEFORE_STAGES = 10.0
 SWEEP_TMAX = 1e-9
 
 OUTPUTS = ["f{b}0", "f{b}1", "f{b}2", "f{b}3", "f{b}4", "c{b}2", "c{b}1", "c{b}0", "l{b}2", "l{b}1", "l{b}0", "hit{b}"]

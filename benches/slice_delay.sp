@@ -32,7 +32,7 @@ xcmp inp inn vbn stop vdd 0 comparator
 
 * wire estimate to the latch bank, and the bank itself with ring and prescaler quiet
 cws stop 0 10f
-xlb stop 0 0 0 0 0 0 0 0 0 f0 f1 f2 f3 f4 c0 c1 c2 l0 l1 l2 hit vdd 0 latch_bank
+xlb stop 0 0 0 0 0 0 0 0 0 f0 f1 f2 f3 f4 c0 c1 c2 l0 l1 l2 hit 0 0 0 vdd 0 latch_bank
 
 .option rshunt=1e12
 .csparam half={vdd/2}

@@ -65,23 +65,31 @@ today, or the open item in ``signoff/pending`` that stands for it.
        high-pass, so stamps move by 41 to 300 ps on the real exponential.
      - blocks toa_systematic
      - The law is applied to the waveform at the comparator input with the
-       attenuation, each corner's tau and the input pole, fitted on
-       exponential-pulse transistor runs.
-     - Open: ``model`` in ``signoff/pending``.
+       attenuation, each corner's tau and the input pole, fitted on ramps
+       and exponential-pulse transistor runs, with a residual table at the
+       pulse nodes.
+     - Model bench at every corner (rows ``model_agreement`` and
+       ``toa_systematic``, with ``table_error_ps`` and
+       ``transistor_toa_error_ps`` between the nodes), and a pytest that
+       plants 1 ps on the 100 mV stop.
    * - 7
      - Quantization is not zero-mean after the nonlinear solve (−21 ps at a
        60 ps LSB), and some start phases have no solution.
      - blocks toa_systematic at slow
-     - The slow LSB is held near 50 ps, quantization is averaged over 200
-       start phases, and a phase with no solution counts as a failure.
-     - Open: ``model`` in ``signoff/pending``. The ring bench prints the
-       slow LSB.
+     - Quantization is averaged over 200 start phases and a phase with no
+       solution counts as a failure. The estimator takes the closest pulse
+       within half an LSB of every stop and takes off a bias table over A
+       and B. The slow LSB is 55.6 ps, above the 50 ps budget.
+     - Model bench ``toa_error_ps`` and ``toa_failed_phases`` at every
+       corner. ``stage_budget`` in ``signoff/pending``.
    * - 8
      - The ring's LSB moves about 0.8 % per 10 mV of supply, so ttoa = 20 ns
        is off by 160 ps per 10 mV.
      - blocks the main figure on a real part
      - Calibration mode against ref_clk (see fault 14 for the formula).
-     - Open: ``cal_mode`` in ``signoff/pending``.
+     - Logic bench calibration cases (N = 2, 16 and 255, two reference
+       periods). No transistor run of cal mode (``cal_transistors`` in
+       ``signoff/pending``).
    * - 9
      - The flow's clock did not match the real clock at any corner, and the
        opposite-edge synchroniser made a half-cycle path.
@@ -89,15 +97,16 @@ today, or the open item in ``signoff/pending`` that stands for it.
      - Each library corner is timed at its own ring-derived period less
        10 %. The opposite-edge result is registered before it meets
        rising-edge logic.
-     - Open: the flow rows in ``signoff/pending``. The RTL registers the
-       opposite-edge result.
+     - Flow bench at slow and fast, each at its own period, rows
+       ``flow_setup_slack``, ``flow_hold_slack`` and ``flow_violations``;
+       logic bench flags within 10 ps of both wrap edges.
    * - 10
      - With three thresholds, 2 mV and 10 ps of noise give about 130 ps rms
        of ToA against the 120 ps stretch row.
      - stretch only
      - None within the specification. The fourth comparator of later work
        is the remedy.
-     - Open with the model bench (``precision_ps``).
+     - Model bench ``precision_ps`` at every corner (stretch row).
    * - 11
      - The plan loaded vin with 3 pF. Each Cc is in series with about 70 fF,
        so the pole is about 10 ps.
@@ -124,22 +133,25 @@ today, or the open item in ``signoff/pending`` that stands for it.
        first and the Nth edge, which is N − 1 periods (6.7 % high at N = 16).
      - blocks calibration
      - LSB = (N − 1)·T_ref/(ts1 − ts0).
-     - Open: ``cal_mode`` in ``signoff/pending``.
+     - Logic bench calibration cases, which check ts1 − ts0 against
+       (N − 1)·T_ref/LSB.
    * - 15
      - No configuration checked the layout or simulated the extracted slice,
        so extracted rows ran on schematics.
      - blocks sign-off of the drawn slice
-     - A configuration of kind analog for the drawn slice with DRC, LVS and
-       extraction, holding the offset, delay, spread and model rows.
-     - Open: ``layout`` in ``signoff/pending``.
+     - The slice is drawn, and a configuration of kind analog signs it off
+       with DRC, LVS and extraction. The offset, delay, spread and model
+       rows run on the extracted cells.
+     - ``signoff/slice.toml`` and the layout keys of ``signoff/temtoa.toml``.
    * - 16
      - A fixed skew between the three stop paths (a selector in two of them
        for calibration) passes into ToA with a gain up to 10 and is not
        modelled.
      - blocks toa_systematic
-     - The same selector in all three stop paths, and each bank's mean
-       stop-to-code offset in the channel model.
-     - Open: ``cal_mode`` and ``bank_skew`` in ``signoff/pending``.
+     - The same selector (two NAND gates) at the stop input of every bank,
+       and each bank's mean stop-to-code offset in the channel model.
+     - Ring bench and frontend bench through the selectors. The model takes
+       the three offsets as equal (``bank_skew`` in ``signoff/pending``).
    * - 17
      - One fixed pulse gives three stamps a corner, which can miss the ring
        phases where the q choice fails.
@@ -232,5 +244,8 @@ clean-clone CI run that ended SIGNOFF FAIL. Faults 18 to 25 come from it.
        100 ns leaves about 18 mV on Cc at slow_cold), which moves the
        stamps of a following pulse. ts wraps silently after 262,144 LSB.
      - limits use
-     - The model carries the memory, and the logic gets an overflow flag.
-     - Open: ``model`` and ``logic_overflow`` in ``signoff/pending``.
+     - The model carries the memory through its sampled network, and the
+       datasheet states the recovery interval. The logic saturates ts and
+       sets overflow past 2^18 LSB.
+     - ``make sweep-estimate`` (second pulse after a first), and the logic
+       bench's overflow cases.

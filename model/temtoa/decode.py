@@ -12,10 +12,15 @@ COUNT_DELAY = 2
 
 # The logic adds this to every stamp, so that a stamp counts from the start
 # edge to the comparator edge. The ring's first t0 edge comes about 4 LSB
-# after start and a bank samples 3 to 4 LSB after its stop (clock path and
-# latch aperture), so without it a stamp reads 0.2 to 1 LSB early over the
-# corners. What varies goes to the model.
-STAMP_OFFSET = 1
+# after start, while a bank samples about 5 LSB after its stop (stop selector,
+# clock gate and latch aperture), so without it a stamp reads 2 to 3 LSB late
+# over the corners. What varies goes to the model.
+STAMP_OFFSET = -2
+
+# The logic's stamps are 18 bits, so a measurement spans 2**18 LSB from start.
+# A later stamp is held at the last value and the logic sets overflow.
+TS_BITS = 18
+WINDOW = 1 << TS_BITS
 
 # u codes of the ten ring phases, f = 0..9
 PHASE_CODES = (
@@ -106,3 +111,15 @@ def bin_to_gray(value):
     """Gray code [q2, q1, q0] of a count 0..7."""
     gray = value ^ (value >> 1)
     return [(gray >> 2) & 1, (gray >> 1) & 1, gray & 1]
+
+
+def count_start(count, delay=COUNT_DELAY):
+    """First stage in which the latches see the prescaler at a count (0, 1, 2, ...), as codes_at places it."""
+    if isinstance(count, bool) or not isinstance(count, int) or count < 0:
+        raise ValueError(f"count must be a count, got {count!r}")
+    return RING_PHASES * count + delay - 1
+
+
+def logic_stamp(taps, q, q_late, wraps, delay=COUNT_DELAY):
+    """The stamp that the logic writes: STAMP_OFFSET added, held at 0 and at the end of the window."""
+    return min(max(stamp(taps, q, q_late, wraps, delay) + STAMP_OFFSET, 0), WINDOW - 1)

@@ -6,10 +6,12 @@ import re
 import subprocess
 from pathlib import Path
 
-from .measure import MeasureError, read_waveforms
+from .measure import MeasureError, crossings, edges_within, read_waveforms, stage_delay
 
 ROOT = Path(__file__).resolve().parents[2]
 TIMEOUT = 3600
+# largest deviation of a PWL pulse from its exponential, V
+PWL_ERROR = 1e-5
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -48,12 +50,13 @@ def environment():
             "netlist": os.environ["SIGNOFF_NETLIST"],
             "dir": Path(os.environ["SIGNOFF_DIR"]),
             "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
             "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
         }
     except KeyError as missing:
         raise BenchError(f"missing environment variable {missing}") from None
     except ValueError:
-        raise BenchError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
+        raise BenchError("SIGNOFF_VDD or SIGNOFF_TEMP is not a number") from None
 
 
 def pdk_root():
@@ -67,6 +70,26 @@ def deck_head(env, title, levels):
     lines += [f".include {ROOT / 'circuits' / level}" for level in levels]
     lines.append(LOGIC_LOAD)
     return lines
+
+
+def crossing_time(pulse, level, base=0.0):
+    """Time after the pulse begins at which base + (A - base)(1 - exp(-2πBt)) reaches level."""
+    return -math.log(1 - (level - base) / (pulse["a"] - base)) / (2 * math.pi * pulse["b"])
+
+
+def exponential_points(pulse, begin, end, base=0.0):
+    """base + (A - base)(1 - exp(-2πB(t - begin))) up to end, in steps short enough for the curvature."""
+    omega = 2 * math.pi * pulse["b"]
+    swing = pulse["a"] - base
+    points = [(begin, base)]
+    span = end - begin
+    t = 0.0
+    while t < span:
+        curvature = swing * omega ** 2 * math.exp(-omega * t)
+        step = min(500e-12, max(5e-12, math.sqrt(8 * PWL_ERROR / curvature)))
+        t = min(t + step, span)
+        points.append((begin + t, base + swing * (1 - math.exp(-omega * t))))
+    return points
 
 
 def pwl_lines(name, node, points, resistance):
@@ -92,11 +115,13 @@ def logic_points(edges, initial, vdd, edge_time):
     return points
 
 
-def run_deck(env, name, lines, transient_op=False, timeout=TIMEOUT):
+def run_deck(env, name, lines, transient_op=False, timeout=TIMEOUT, stepping=False):
     """Write and run one deck in the run folder; returns ngspice's output.
 
     With transient_op, a failed operating point that ngspice replaced by a
     transient one is accepted, for decks whose start-up sets every latch.
+    With stepping, a failed gmin or source stepping that a later stepping
+    completed is accepted, for DC sweeps through a comparator's trip point.
     """
     workdir = env["dir"]
     workdir.mkdir(parents=True, exist_ok=True)
@@ -119,6 +144,8 @@ def run_deck(env, name, lines, transient_op=False, timeout=TIMEOUT):
     reported = text.splitlines()
     if transient_op and "Transient op finished successfully" in text:
         reported = [line for line in reported if line.strip() not in STEPPING_WARNINGS]
+    if stepping and ("True gmin stepping completed" in text or "Source stepping completed" in text):
+        reported = [line for line in reported if line.strip() not in STEPPING_WARNINGS]
     for bad in FAILURES:
         for line in reported:
             if bad in line:
@@ -135,10 +162,16 @@ def tdc_outputs(banks=3):
     return ports
 
 
+def calibration_off(vss_node, banks=3):
+    """cal, ref_clk and each bank's ref_en held low, the logic's levels outside cal mode."""
+    return " ".join([vss_node] * (2 + banks))
+
+
 def tdc_lines(vdd_node, vss_node, banks=3):
     """The TDC alone with a logic load on each output; start and stop0.. are left to the deck."""
     outputs = tdc_outputs(banks)
-    lines = [f"xtdc start {' '.join(f'stop{b}' for b in range(banks))} {' '.join(outputs)} {vdd_node} {vss_node} tdc"]
+    stops = " ".join(f"stop{b}" for b in range(banks))
+    lines = [f"xtdc start {stops} {calibration_off(vss_node, banks)} {' '.join(outputs)} {vdd_node} {vss_node} tdc"]
     lines += [f"xload_{port} {port} {vdd_node} {vss_node} logic_load" for port in outputs]
     return lines
 
@@ -165,6 +198,19 @@ def transient(env, name, lines, nodes, stop_time, step, tmax=None):
     if end < stop_time * (1 - 1e-6):
         raise BenchError(f"{name}: the transient stopped at {end:.4e} s of {stop_time:.4e} s")
     return {node: waves[node.lower()] for node in ["time"] + nodes}
+
+
+def ring_stage(env, start=1e-9, span=3e-9):
+    """Ring stage at this corner, from the TDC alone with its stops held low, started once."""
+    vdd = env["vdd"]
+    lines = deck_head(env, "ring stage", ["tdc.sp"])
+    lines.append("vsupplyd vddd 0 {vdd}")
+    lines += pwl_lines("startsrc", "start", logic_points([(start, 1)], 0, vdd, 50e-12), "1k")
+    lines += [f"rstop{bank} stop{bank} 0 1k" for bank in range(3)]
+    lines += tdc_lines("vddd", "0", 3)
+    waves = transient(env, "pilot", lines, ["xtdc.t0"], start + span, 50e-12)
+    falls = crossings(waves["time"], waves["xtdc.t0"], vdd / 2, "fall")
+    return stage_delay(edges_within(falls, start, math.inf))
 
 
 def measures(text):

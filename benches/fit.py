@@ -1,0 +1,397 @@
+#!/usr/bin/env python3
+"""Model bench: fits the delay law to the comparator bank at one corner and judges the estimator with it."""
+
+import json
+import math
+import os
+import sys
+from dataclasses import asdict, replace
+from pathlib import Path
+
+# one thread for the estimator's batched solves, like every other run of the bench
+for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_name, "1")
+
+import numpy as np  # noqa: E402
+from scipy.optimize import least_squares, lsq_linear  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.temtoa.estimate import (ACCEPT_LSB, Predictor, debias, decode_times, grid_amplitudes, grid_bandwidths,  # noqa: E402
+                                   precision, solve_batch, stamp)
+from model.temtoa.law import Comparator, Fit, Table, fire_bank, ramp_delay  # noqa: E402
+from model.temtoa.spice import (BenchError, crossing_time, deck_head, environment, exponential_points,  # noqa: E402
+                                measures, need, pwl_lines, ring_stage, run_deck)
+
+LEVELS = ["slice.sp", "bank.sp"]
+THRESHOLDS = (0.05, 0.10, 0.15)
+VCM = 0.75
+
+# Ramps fit the law, and the 100 mV/ns ramp of the delay row is held out to check it.
+FIT_SLOPES = (25e6, 50e6, 200e6, 400e6)
+CHECK_SLOPE = 100e6
+RAMP_TOP = 0.4
+
+# Exponential pulses: the nodes of the correction table, and points between them
+# that only check it.
+GRID_A = (0.2, 0.3, 0.4)
+GRID_B = (20e6, 50e6, 100e6)
+BETWEEN = ((0.25, 30e6), (0.35, 70e6))
+
+PULSE_AT = 5e-9
+SETTLE = 4e-9
+STEP = 10e-12
+
+# estimator runs
+TTOA = 20e-9
+PHASES = 200
+# nodes of the quantization bias table; the judged grid lies between them
+BIAS_A = (0.2, 0.25, 0.3, 0.35, 0.4)
+BIAS_B = tuple(np.geomspace(20e6, 100e6, 5))
+BIAS_ITERATIONS = 1
+PRECISION_SEED = 1
+PICOSECOND = 1e-12
+NANOSECOND = 1e-9
+
+TRIP_SPAN = 0.025
+TRIP_STEP = 0.25e-3
+
+NOISE_BAND = (1e3, 1e9)
+# drawn cap_cmim of each level network, 26 x 26 um
+COUPLING_C = 1.0e-12
+BOLTZMANN = 1.380649e-23
+
+
+def bank_lines(vset=None):
+    """Bias, the three slices on one vin, wire estimates and each bank's stop selector."""
+    vset = vset or {50: VCM - 0.05, 100: VCM - 0.10, 150: VCM - 0.15}
+    lines = ["vsupply vdd 0 {vdd}", f"vref_cm refcm 0 {VCM}", "rref_cm refcm vcm 1k", "cref_cm vcm 0 10p"]
+    for mv, level in vset.items():
+        lines += [f"vref{mv} ref{mv} 0 {level:.6f}", f"rref{mv} ref{mv} vset{mv} 1k", f"cref{mv} vset{mv} 0 10p"]
+    lines += ["iref vdd ibias 10u", "rref_out vdd ibias 10meg"]
+    lines += ["cwin vin 0 30f", "xdut vin vcm vset50 vset100 vset150 ibias stop0 stop1 stop2 vdd 0 bank"]
+    # Each stop drives its bank's stop selector, whose two gates isolate the
+    # latches, so the selector alone stands for the bank.
+    for bank in range(3):
+        lines += [f"cws{bank} stop{bank} 0 10f",
+                  f"xsa{bank} stop{bank} vdd sela{bank} vdd 0 lb_nand wn=1.2u wp=0.9u",
+                  f"xsb{bank} sela{bank} vdd sel{bank} vdd 0 lb_nand wn=1.6u wp=2.4u",
+                  f"csel{bank} sel{bank} 0 8f"]
+    return lines
+
+
+def source_lines(points):
+    return pwl_lines("src", "vin", points, "50")
+
+
+def stop_times(env, name, points, end):
+    """Times at which each stop crosses half the supply, from a transient of the bank."""
+    half = env["vdd"] / 2
+    lines = deck_head(env, f"model {name}", LEVELS) + bank_lines() + source_lines(points)
+    lines.append(f".tran {STEP:.1e} {end:.4e}")
+    lines += [f".meas tran stop{bank} when v(stop{bank})={half:.4f} rise=1" for bank in range(3)]
+    values = measures(run_deck(env, name, lines))
+    return [need(values, f"stop{bank}") for bank in range(3)]
+
+
+# transistor runs
+
+def ramp_delays(env, slope):
+    """Delay of each comparator from the source's threshold crossing on a ramp to its stop edge."""
+    top = PULSE_AT + RAMP_TOP / slope
+    stops = stop_times(env, f"ramp_{slope / 1e6:.0f}", [(0, 0), (PULSE_AT, 0), (top, RAMP_TOP)], top + SETTLE)
+    return [stop - (PULSE_AT + threshold / slope) for stop, threshold in zip(stops, THRESHOLDS)]
+
+
+def pulse_stops(env, a, b, expected):
+    """Stop times of each comparator after an exponential pulse that starts at PULSE_AT, from its start.
+
+    The run lasts until SETTLE after the latest stop that the law expects.
+    """
+    pulse = {"a": a, "b": b}
+    end = PULSE_AT + max(expected, crossing_time(pulse, THRESHOLDS[-1])) + SETTLE
+    points = [(0, 0)] + exponential_points(pulse, PULSE_AT, end)
+    stops = stop_times(env, f"pulse_{a * 1e3:.0f}mv_{b / 1e6:.0f}mhz", points, end)
+    return [stop - PULSE_AT for stop in stops]
+
+
+def coupling(env):
+    """Attenuation k, coupling time constant and input pole at each comparator's gate, from an AC run."""
+    lines = deck_head(env, "model coupling", LEVELS) + bank_lines()
+    lines += ["vsrc vsrc 0 dc 0 ac 1", "rsrc vsrc vin 50", ".control", "ac dec 40 10k 200g"]
+    for mv in (50, 100, 150):
+        gate = f"xdut.xs{mv}.inp"
+        lines += [f"let gain{mv} = mag(v({gate}))", f"meas ac pass{mv} find gain{mv} at=10e6",
+                  f"let corner{mv} = pass{mv}*0.70711",
+                  f"meas ac low{mv} when gain{mv}=corner{mv} rise=1",
+                  f"meas ac high{mv} when gain{mv}=corner{mv} fall=1",
+                  f"echo k{mv} = $&pass{mv}", f"echo flow{mv} = $&low{mv}", f"echo fhigh{mv} = $&high{mv}"]
+    lines.append(".endc")
+    values = measures(run_deck(env, "coupling", lines))
+    result = []
+    for mv in (50, 100, 150):
+        result.append({"k": need(values, f"k{mv}"),
+                       "tau": 1 / (2 * math.pi * need(values, f"flow{mv}")),
+                       "pole": 1 / (2 * math.pi * need(values, f"fhigh{mv}"))})
+    return result
+
+
+def trip_levels(env):
+    """Static trip points of each comparator at its gate, rising and falling, against its threshold.
+
+    A comparator whose gate never trips within the sweep gets None, and the
+    bench prints how many did not.
+    """
+    half = env["vdd"] / 2
+    result = []
+    for bank, mv in enumerate((50, 100, 150)):
+        # The rest level is swept through vcm, where the gate trips, each sweep
+        # from outside the hysteresis, and each point starts from the last one.
+        lines = deck_head(env, f"model trip levels {mv} mV", LEVELS) + bank_lines()
+        lines += ["vsrc vsrc 0 0", "rsrc vsrc vin 50", ".control", f"save stop{bank}",
+                  f"dc vref{mv} {VCM - TRIP_SPAN:.4f} {VCM + TRIP_SPAN:.4f} {TRIP_STEP}",
+                  f"meas dc up{mv} when v(stop{bank})={half:.4f} rise=1",
+                  f"dc vref{mv} {VCM + TRIP_SPAN:.4f} {VCM - TRIP_SPAN:.4f} -{TRIP_STEP}",
+                  f"meas dc down{mv} when v(stop{bank})={half:.4f} fall=1", ".endc"]
+        try:
+            values = measures(run_deck(env, f"trip{mv}", lines, stepping=True))
+        except BenchError as error:
+            if f"meas dc up{mv}" in str(error) or f"meas dc down{mv}" in str(error):
+                result.append(None)
+                continue
+            raise
+        # In DC the rhigh holds the gate at its rest level, so a rest level of x
+        # above its own acts as a vin step of x at the gate.
+        rest = VCM - mv * 1e-3
+        up, down = need(values, f"up{mv}"), need(values, f"down{mv}")
+        result.append({"trip_up": up - rest, "trip_down": down - rest,
+                       "hysteresis": up - down, "offset": (up + down) / 2 - VCM})
+    return result
+
+
+def noise(env):
+    """Input-referred noise of the 100 mV comparator at its trip point.
+
+    ngspice's devices are silent in transient, so the model takes this figure.
+    The band runs from a ranging exchange (1 kHz) to the comparator's
+    regeneration (1 GHz).
+    """
+    balanced = {50: VCM, 100: VCM, 150: VCM}
+    lines = deck_head(env, "model noise", LEVELS) + bank_lines(balanced)
+    lines += ["vsrc vsrc 0 dc 0 ac 1", "rsrc vsrc vin 50", ".control"]
+    low, high = NOISE_BAND
+    lines += [f"noise v(xdut.xs100.xcmp.a, xdut.xs100.xcmp.b) vsrc dec 20 {low:.0e} {high:.0e}",
+              "setplot noise2", "echo input_noise_v = $&inoise_total", ".endc"]
+    values = measures(run_deck(env, "noise", lines))
+    return need(values, "input_noise_v")
+
+
+def network_noise(env):
+    """Noise of one level network at its gate, which its rhigh makes, against kT/Cc.
+
+    The band stops at 100 MHz, above the network's corner near 130 kHz and
+    below the 0.9 nV/rtHz that the 50 ohm source puts on the gate up to the
+    input pole.
+    """
+    lines = deck_head(env, "model network noise", [])
+    lines += [f"vcm vcm 0 {VCM}", f"vset vset 0 {VCM - 0.1}", "vsrc vsrc 0 dc 0 ac 1", "rsrc vsrc vin 50",
+              "xnet vin vset vcm inp inn 0 level_net", ".control",
+              "noise v(inp) vsrc dec 20 1e2 1e8", "setplot noise2", "echo gate_noise_v = $&onoise_total",
+              ".endc"]
+    values = measures(run_deck(env, "network_noise", lines))
+    gate = need(values, "gate_noise_v")
+    ktc = math.sqrt(BOLTZMANN * (env["temp"] + 273.15) / COUPLING_C)
+    if not 0.7 < gate / ktc < 1.3:
+        raise BenchError(f"the level network's gate noise is {gate * 1e6:.1f} uV against {ktc * 1e6:.1f} uV "
+                         "of kT/C: its rhigh makes no noise, or makes too much")
+    return gate, ktc
+
+
+# fit
+
+def fit_law(delays_by_slope, coupling_network, threshold):
+    """t0, K and trip_v of one comparator from its ramp delays.
+
+    On a ramp of slope S the law gives delay = (trip_v/k - VTH)/S + sqrt(K/(k S)) + t0 + pole,
+    which is linear in 1/S, 1/sqrt(S) and 1.
+    """
+    slopes = np.array(sorted(delays_by_slope))
+    delays = np.array([delays_by_slope[s] for s in slopes])
+    # The square-root term is held at zero or above. At slow_cold the output
+    # stage's fixed delay dominates and a free fit made it negative.
+    basis = np.column_stack([1 / slopes, 1 / np.sqrt(slopes), np.ones_like(slopes)])
+    scale = np.abs(basis).max(axis=0)
+    result = lsq_linear(basis / scale, delays / NANOSECOND, bounds=([-np.inf, 0, -np.inf], [np.inf] * 3))
+    if not result.success:
+        raise BenchError(f"the {threshold * 1e3:.0f} mV ramps could not be fitted")
+    a, b, c = result.x / scale * NANOSECOND
+    k = coupling_network["k"]
+    return {"threshold_v": threshold, "k": k, "tau": coupling_network["tau"], "pole": coupling_network["pole"],
+            "trip_v": k * (a + threshold), "K": k * b * b, "t0": c - coupling_network["pole"]}
+
+
+def refine(comparator, ramps, points, stops):
+    """trip_v, K and t0 of one comparator by least squares over its fit ramps and the pulses at the nodes."""
+    slopes = np.array(FIT_SLOPES)
+    measured_ramps = np.array([ramps[slope] for slope in FIT_SLOPES])
+
+    def build(x):
+        return replace(comparator, trip_v=x[0] * 1e-3, K=x[1] * 1e-11, t0=x[2] * 1e-9)
+
+    def residual(x):
+        trial = build(x)
+        on_ramps = [ramp_delay(slope, trial) for slope in slopes] - measured_ramps
+        on_pulses = fire_bank(0.0, points[:, 0], points[:, 1], [trial])[:, 0] - stops
+        return np.nan_to_num(np.concatenate([on_ramps, on_pulses]) / PICOSECOND, nan=1e4)
+
+    # K is held above zero, where the square root of the law is defined
+    lower, upper = [0.0, 1e-6, -np.inf], [np.inf, np.inf, np.inf]
+    start = np.clip([comparator.trip_v * 1e3, comparator.K * 1e11, comparator.t0 * 1e9], lower, upper)
+    result = least_squares(residual, start, bounds=(lower, upper))
+    if not result.success:
+        raise BenchError(f"the law's fit of the {comparator.threshold_v * 1e3:.0f} mV comparator did not converge")
+    return build(result.x)
+
+
+def phase_runs(fit, a, b):
+    """Stamps of a pulse at each (A, B) over the start phases, solved with the fit's law and table."""
+    phases = (np.arange(PHASES) + 0.5) / PHASES
+    latency = np.zeros(3)
+    stops = Predictor.of(fit)(np.full(len(a), TTOA), a, b)
+    ts = stamp(np.repeat(stops, PHASES, axis=0), latency, fit.lsb_s, np.tile(phases, len(a)))
+    return solve_batch(decode_times(ts, latency, fit.lsb_s), Predictor.of(fit), accept_s=ACCEPT_LSB * fit.lsb_s)
+
+
+def phase_means(values, points):
+    """Mean over the start phases of each point, over the phases that have a solution."""
+    values = values.reshape(points, PHASES)
+    solved = np.isfinite(values)
+    return np.array([values[n][solved[n]].mean() if solved[n].any() else math.nan for n in range(points)])
+
+
+def bias_table(fit):
+    """Quantization bias of ToA at the bias nodes, to be taken off at each estimate's own A and B, or None
+    where a node has no phase with a solution.
+
+    The bias at a node is the mean error over the start phases. Each phase
+    is corrected at the A and B that it estimated, so the node values are
+    refined once by what the corrections miss on average. Further steps of
+    the same kind fitted the nodes better and the points between them worse
+    at the slow corner's LSB.
+    """
+    a, b = (value.ravel() for value in np.meshgrid(BIAS_A, BIAS_B, indexing="ij"))
+    solutions = phase_runs(fit, a, b)
+    bias = phase_means(solutions.ttoa - TTOA, len(a))
+    if not np.all(np.isfinite(bias)):
+        return None
+    estimated_a = np.where(solutions.converged, solutions.a, BIAS_A[0])
+    estimated_b = np.where(solutions.converged, solutions.b, BIAS_B[0])
+    values = bias.copy()
+    for _ in range(BIAS_ITERATIONS):
+        table = Table(BIAS_A, BIAS_B, values.reshape(len(BIAS_A), len(BIAS_B), 1).tolist())
+        applied = np.where(solutions.converged, table.correction(estimated_a, estimated_b)[:, 0], np.nan)
+        values = values + bias - phase_means(applied, len(a))
+    return Table(BIAS_A, BIAS_B, values.reshape(len(BIAS_A), len(BIAS_B), 1).tolist())
+
+
+def main():
+    try:
+        env = environment()
+        lsb = ring_stage(env)
+        network = coupling(env)
+        trips = trip_levels(env)
+        comparator_noise = noise(env)
+        gate_noise, ktc = network_noise(env)
+        ramps = {slope: ramp_delays(env, slope) for slope in FIT_SLOPES + (CHECK_SLOPE,)}
+        first = [Comparator(**fit_law({slope: ramps[slope][index] for slope in FIT_SLOPES}, network[index],
+                                      threshold))
+                 for index, threshold in enumerate(THRESHOLDS)]
+
+        # transistors on exponential pulses, at the table's nodes and between them
+        nodes = np.array([(a, b) for a in GRID_A for b in GRID_B])
+        points = np.concatenate([nodes, np.array(BETWEEN)])
+        expected = fire_bank(0.0, points[:, 0], points[:, 1], first)
+        if not np.all(np.isfinite(expected)):
+            raise BenchError("the law gives no edge for a pulse of the grid")
+        measured = np.array([pulse_stops(env, a, b, max(stops)) for (a, b), stops in zip(points, expected)])
+
+        # law refined on the fit ramps and the nodes; the 100 mV/ns ramp and the
+        # points between the nodes stay out of the fit
+        comparators = [refine(comparator, {slope: ramps[slope][index] for slope in FIT_SLOPES}, nodes,
+                              measured[:len(nodes), index])
+                       for index, comparator in enumerate(first)]
+        for index, comparator in enumerate(comparators):
+            model, transistors = ramp_delay(CHECK_SLOPE, comparator), ramps[CHECK_SLOPE][index]
+            print(f"delay_error_pct = {100 * abs(model - transistors) / transistors:.3f}")
+        law = fire_bank(0.0, points[:, 0], points[:, 1], comparators)
+        misfit = measured - law
+        table = Table(GRID_A, GRID_B, misfit[:len(nodes)].reshape(len(GRID_A), len(GRID_B), 3).tolist())
+        model = Fit(env["corner"], lsb, (0.0, 0.0, 0.0), tuple(comparators), table)
+        predict = Predictor.of(model)
+        between = measured[len(nodes):] - predict(np.zeros(len(BETWEEN)), points[len(nodes):, 0],
+                                                  points[len(nodes):, 1])
+        print(f"law_misfit_ps = {np.max(np.abs(misfit)) / PICOSECOND:.2f}")
+        print(f"table_error_ps = {np.max(np.abs(between)) / PICOSECOND:.2f}")
+
+        # The estimator on the transistors' own stop times between the nodes, unquantized
+        direct = solve_batch(measured[len(nodes):], predict)
+        print(f"transistor_toa_unsolved = {int(np.count_nonzero(~direct.converged))}")
+        if np.any(direct.converged):
+            print(f"transistor_toa_error_ps = {np.max(np.abs(direct.ttoa[direct.converged])) / PICOSECOND:.2f}")
+
+        # systematic error of the model over A x B with 200 start phases, less
+        # the quantization bias that the estimator takes out, judged between
+        # the bias table's nodes
+        bias = bias_table(model)
+        model = replace(model, bias=bias)
+        amplitudes, bandwidths = (value.ravel() for value in np.meshgrid(grid_amplitudes(), grid_bandwidths(),
+                                                                          indexing="ij"))
+        plain = phase_runs(model, amplitudes, bandwidths)
+        means = phase_means(debias(plain, model).ttoa - TTOA, len(amplitudes))
+        failures = int(np.count_nonzero(~plain.converged))
+        uncorrected = phase_means(plain.ttoa - TTOA, len(amplitudes))
+        if bias is None:
+            means = uncorrected
+        if not np.any(np.isfinite(means)):
+            raise BenchError("no start phase of the A x B grid has a solution")
+        print(f"toa_uncorrected_ps = {np.nanmax(np.abs(uncorrected)) / PICOSECOND:.2f}")
+        print(f"toa_bias_table = {int(bias is not None)}")
+        print(f"toa_failed_phases = {failures}")
+        worst = int(np.nanargmax(np.abs(means)))
+        print(f"toa_worst_a_mv = {amplitudes[worst] * 1e3:.0f}")
+        print(f"toa_worst_b_mhz = {bandwidths[worst] / 1e6:.1f}")
+        print(f"toa_error_ps = {np.abs(means[worst]) / PICOSECOND:.2f}")
+
+        spread = precision(model, model, lsb=lsb, seed=PRECISION_SEED)
+        print(f"precision_ps = {spread.rms_s / PICOSECOND:.1f}")
+        print(f"precision_failed_trials = {spread.failures}")
+
+        record = {"corner": env["corner"], "lsb_s": lsb, "latency_s": [0.0, 0.0, 0.0],
+                  "comparators": [asdict(comparator) for comparator in comparators],
+                  "table": {"amplitudes": list(GRID_A), "bandwidths": list(GRID_B),
+                            "residual_s": table.residual_s},
+                  "bias": None if bias is None else {"amplitudes": list(BIAS_A), "bandwidths": list(BIAS_B),
+                                                     "residual_s": bias.residual_s},
+                  "trips": trips, "noise_v": comparator_noise, "gate_noise_v": gate_noise, "ktc_v": ktc,
+                  "ramps": {f"{slope:.0f}": ramps[slope] for slope in ramps},
+                  "pulses": {"points": points.tolist(), "measured_s": measured.tolist(), "law_s": law.tolist()}}
+        (env["dir"] / "fit.json").write_text(json.dumps(record, indent=2))
+        print(f"lsb_ps = {lsb / PICOSECOND:.3f}")
+        print(f"noise_mv = {comparator_noise * 1e3:.3f}")
+        for index, comparator in enumerate(comparators):
+            print(f"t0_ns = {comparator.t0 * 1e9:.4f}")
+            print(f"k = {comparator.k:.4f}")
+            print(f"tau_ns = {comparator.tau * 1e9:.1f}")
+            print(f"trip_mv = {comparator.trip_v * 1e3:.2f}")
+            if trips[index] is not None:
+                print(f"hysteresis_mv = {trips[index]['hysteresis'] * 1e3:.2f}")
+        print(f"trips_missing = {sum(trip is None for trip in trips)}")
+    except BenchError as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,529 @@
+"""Delay law of the comparator bank: the level network's two filters and the firing rule."""
+
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+TWO_PI = 2 * math.pi
+
+# Newton steps below this end a root search (seconds).
+TIME_TOLERANCE = 1e-16
+SEARCH_STEPS = 200
+
+# Three rates that span less than CONFLUENT_SPAN / x are taken as one. The
+# confluent formula is then good to about 1e-10, where the divided one would
+# start to cancel.
+CONFLUENT_SPAN = 1e-5
+
+
+class FitError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Comparator:
+    """One comparator with its level network (volts, seconds, K in volt-seconds)."""
+
+    threshold_v: float
+    k: float
+    tau: float
+    pole: float
+    trip_v: float
+    K: float
+    t0: float
+
+
+@dataclass(frozen=True)
+class Pulse:
+    """vin = a (1 - exp(-2 pi b (t - ttoa))) from ttoa on, 0 before."""
+
+    ttoa: float
+    a: float
+    b: float
+
+
+@dataclass(frozen=True)
+class Table:
+    """Transistor stop times less the law's, per comparator, at the nodes of an A x B grid.
+
+    residual_s has the shape (len(amplitudes), len(bandwidths), comparators).
+    Between nodes it is interpolated in A and log B, and it is held at the
+    grid's edges outside it.
+    """
+
+    amplitudes: tuple
+    bandwidths: tuple
+    residual_s: tuple
+
+    def correction(self, a, b):
+        amplitudes = np.asarray(self.amplitudes, float)
+        rates = np.log(np.asarray(self.bandwidths, float))
+        residual = np.asarray(self.residual_s, float)
+        a = np.atleast_1d(np.asarray(a, float))
+        rate = np.log(np.atleast_1d(np.asarray(b, float)))
+        i = np.clip(np.searchsorted(amplitudes, a) - 1, 0, len(amplitudes) - 2)
+        j = np.clip(np.searchsorted(rates, rate) - 1, 0, len(rates) - 2)
+        u = np.clip((a - amplitudes[i]) / (amplitudes[i + 1] - amplitudes[i]), 0, 1)[:, None]
+        v = np.clip((rate - rates[j]) / (rates[j + 1] - rates[j]), 0, 1)[:, None]
+        return ((1 - u) * (1 - v) * residual[i, j] + u * (1 - v) * residual[i + 1, j]
+                + (1 - u) * v * residual[i, j + 1] + u * v * residual[i + 1, j + 1])
+
+
+@dataclass(frozen=True)
+class Fit:
+    corner: str
+    lsb_s: float
+    latency_s: tuple
+    comparators: tuple
+    table: Table = None
+    bias: Table = None
+
+
+# closed form for the exponential pulse
+#
+# With rates a = 1/pole, c = 1/tau and w = 2 pi B, the gate sees
+#   G(s) U(s) = k a A w / ((s + a)(s + c)(s + w)),
+# and the inverse transform of 1 / prod(s + r) over three rates is the second
+# divided difference of exp(-r x) over them. With the rates sorted to
+# q1 <= q2 <= q3 this gives, for x = t - ttoa,
+#   g   = k a A w f[q1, q2, q3]
+#   g'  = -k a A w (q1 f[q1, q2, q3] + f[q2, q3])
+#   g'' = k a A w (q1^2 f[q1, q2, q3] + (q1 + q2) f[q2, q3] + exp(-q3 x))
+#   integral of g from 0 = k a A w (f[0, q1, q2] - f[q1, q2, q3]) / q3.
+
+def _phi(z):
+    """(exp(z) - 1) / z, continued to 1 at z = 0."""
+    zero = z == 0
+    return np.where(zero, 1.0, np.expm1(z) / np.where(zero, 1.0, z))
+
+
+def _phi2(z):
+    """(exp(z) - 1 - z) / z^2, continued to 1/2 at z = 0."""
+    small = np.abs(z) < 1e-2
+    safe = np.where(small, 1.0, z)
+    series = 0.5 + z / 6 * (1 + z / 4 * (1 + z / 5 * (1 + z / 6)))
+    return np.where(small, series, (np.expm1(safe) - safe) / (safe * safe))
+
+
+def _difference2(x, low, high):
+    return -x * np.exp(-low * x) * _phi(-(high - low) * x)
+
+
+def _difference3(x, r1, r2, r3, pair=None):
+    if pair is None:
+        pair = _difference2(x, r2, r3)
+    span = r3 - r1
+    confluent = span * x < CONFLUENT_SPAN
+    split = (pair - _difference2(x, r1, r2)) / np.where(confluent, 1.0, span)
+    mean = (r1 + r2 + r3) / 3
+    return np.where(confluent, 0.5 * x * x * np.exp(-mean * x), split)
+
+
+class _Network:
+    """Closed-form gate deviation of a batch of pulses and comparators, on flat arrays."""
+
+    def __init__(self, a, b, k, tau, pole):
+        a, b, k, tau, pole = (np.asarray(value, float) for value in np.broadcast_arrays(a, b, k, tau, pole))
+        self.q1, self.q2, self.q3 = np.sort(np.stack((1 / tau, TWO_PI * b, 1 / pole)), axis=0)
+        self.scale = k * a * TWO_PI * b / pole
+
+    def take(self, index):
+        part = object.__new__(_Network)
+        part.q1, part.q2, part.q3, part.scale = self.q1[index], self.q2[index], self.q3[index], self.scale[index]
+        return part
+
+    def gate(self, x):
+        """g, g' and g'' at x >= 0."""
+        pair = _difference2(x, self.q2, self.q3)
+        triple = _difference3(x, self.q1, self.q2, self.q3, pair)
+        g = self.scale * triple
+        slope = -self.scale * (self.q1 * triple + pair)
+        curve = self.scale * (self.q1 ** 2 * triple + (self.q1 + self.q2) * pair + np.exp(-self.q3 * x))
+        return g, slope, curve
+
+    def integral(self, x):
+        zero = np.zeros_like(self.q1)
+        lower = _difference3(x, zero, self.q1, self.q2)
+        upper = _difference3(x, self.q1, self.q2, self.q3)
+        return self.scale * (lower - upper) / self.q3
+
+    def peak_estimate(self):
+        # peak of exp(-q1 x) - exp(-q2 x), late by the fast pole
+        ratio = self.q2 / self.q1
+        close = ratio < 1 + 1e-9
+        spread = np.where(close, 1.0, self.q2 - self.q1)
+        return np.where(close, 1 / self.q1, np.log(np.where(close, 2.0, ratio)) / spread) + 1 / self.q3
+
+
+def _newton(function, x, low, high):
+    """Root of an increasing function bracketed by low and high, by Newton steps kept in the bracket.
+
+    function(x) returns the value and its slope. Returns the root and whether it converged.
+    """
+    done = np.zeros(x.shape, bool)
+    for _ in range(SEARCH_STEPS):
+        value, slope = function(x)
+        below = value < 0
+        low = np.where(below, x, low)
+        high = np.where(below, high, x)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            trial = x - value / slope
+        outside = ~((trial > low) & (trial < high))
+        trial = np.where(outside, 0.5 * (low + high), trial)
+        done = (np.abs(trial - x) <= TIME_TOLERANCE) | (high - low <= TIME_TOLERANCE)
+        x = trial
+        if done.all():
+            break
+    return x, done
+
+
+def _expand(test, start, span):
+    """First start + span * 2^n (n >= 0) where test holds, elementwise, and whether one was found."""
+    span = np.array(span, float)
+    found = test(start + span)
+    for _ in range(80):
+        if found.all():
+            break
+        span = np.where(found, span, 2 * span)
+        found = test(start + span)
+    return start + span, found
+
+
+def fire(ttoa, a, b, k, tau, pole, trip_v, K, t0):
+    """Stop times of rested comparators on exponential pulses, all arguments broadcast together.
+
+    The crossing tc is where g first reaches trip_v, and the stop edge is
+    T + t0, where the integral of (g - trip_v) from tc first reaches K/2.
+    An element with no edge (g stays below trip_v, or droops back below it
+    before the integral is reached) is NaN.
+    """
+    ttoa, a, b, k, tau, pole, trip_v, K, t0 = (np.asarray(value, float) for value in
+                                                np.broadcast_arrays(ttoa, a, b, k, tau, pole, trip_v, K, t0))
+    shape = ttoa.shape
+    ttoa, a, b, k, tau, pole, trip_v, K, t0 = (value.ravel() for value in (ttoa, a, b, k, tau, pole, trip_v, K, t0))
+    stop = np.full(ttoa.shape, np.nan)
+    live = (a > 0) & (b > 0) & (k > 0) & (trip_v > 0)
+    index = np.flatnonzero(live)
+    if index.size == 0:
+        return stop.reshape(shape)
+    network = _Network(a[index], b[index], k[index], tau[index], pole[index])
+    trip, half = trip_v[index], 0.5 * K[index]
+
+    # peak of g, where g' changes sign
+    guess = network.peak_estimate()
+    high, found = _expand(lambda x: network.gate(x)[1] < 0, 0.0, 2 * guess)
+    peak, converged = _newton(lambda x: tuple(-part for part in network.gate(x)[1:]), guess, np.zeros_like(guess), high)
+    rising = np.flatnonzero(found & converged & (network.gate(peak)[0] >= trip))
+
+    # crossing of trip_v on the rise, from the plain crossing of trip_v / k
+    network, trip, half, peak = network.take(rising), trip[rising], half[rising], peak[rising]
+    index = index[rising]
+    guess = -np.log1p(-np.minimum(trip / (k[index] * a[index]), 0.999)) / (TWO_PI * b[index]) + pole[index]
+    guess = np.where((guess > 0) & (guess < peak), guess, 0.5 * peak)
+
+    def rise(x):
+        g, slope, _ = network.gate(x)
+        return g - trip, slope
+
+    tc, converged = _newton(rise, guess, np.zeros_like(guess), peak)
+    base = network.integral(tc)
+
+    def excess(x):
+        return network.integral(x) - base - trip * (x - tc) - half
+
+    # The integral grows until g droops below trip_v again. Past the peak we
+    # need that droop time only where the integral is still short at the peak.
+    limit = np.where(converged, peak, np.nan)
+    short = np.flatnonzero(converged & (excess(peak) < 0))
+    if short.size:
+        tail, level, top = network.take(short), trip[short], peak[short]
+        high, found = _expand(lambda x: tail.gate(x)[0] < level, top, np.maximum(top, 1 / tail.q1))
+
+        def fall(x):
+            g, slope, _ = tail.gate(x)
+            return level - g, -slope
+
+        droop, settled = _newton(fall, 0.5 * (top + high), top, high)
+        limit[short] = np.where(found & settled, droop, np.nan)
+    reached = np.isfinite(limit) & (excess(np.where(np.isfinite(limit), limit, peak)) >= 0)
+
+    # stop edge where the integral reaches K/2
+    slope = np.maximum(network.gate(tc)[1], 1e-30)
+    bound = np.where(reached, limit, peak)
+    guess = tc + np.sqrt(2 * half / slope)
+    guess = np.where((guess > tc) & (guess < bound), guess, 0.5 * (tc + bound))
+    T, settled = _newton(lambda x: (excess(x), network.gate(x)[0] - trip), guess, tc, bound)
+    end = np.where(reached & settled, T, np.nan)
+
+    stop[index] = ttoa[index] + end + t0[index]
+    return stop.reshape(shape)
+
+
+def fire_bank(ttoa, a, b, comparators, trip_v=None):
+    """Stop times of a bank on pulses given as arrays (shape n); returns shape (n, len(comparators))."""
+    ttoa, a, b = (np.asarray(value, float).reshape(-1, 1) for value in np.broadcast_arrays(ttoa, a, b))
+    table = {name: np.array([getattr(comparator, name) for comparator in comparators], float)
+             for name in ("k", "tau", "pole", "trip_v", "K", "t0")}
+    if trip_v is not None:
+        table["trip_v"] = np.asarray(trip_v, float)
+    return fire(ttoa, a, b, table["k"], table["tau"], table["pole"], table["trip_v"], table["K"], table["t0"])
+
+
+def gate(t, pulse, comparator):
+    """Closed-form gate deviation g(t) of a rested comparator on an exponential pulse."""
+    t = np.asarray(t, float)
+    x = np.maximum(t - pulse.ttoa, 0.0)
+    network = _Network(np.full(x.shape, float(pulse.a)), pulse.b, comparator.k, comparator.tau, comparator.pole)
+    return network.gate(x)[0]
+
+
+def stop_times(pulse, comparators):
+    """Stop time of each comparator on the pulse, or None where it gives no edge."""
+    stops = fire_bank(pulse.ttoa, pulse.a, pulse.b, comparators)[0]
+    return [float(stop) if np.isfinite(stop) else None for stop in stops]
+
+
+def ramp_delay(slope, comparator):
+    """Delay from the vin crossing of the threshold to the stop, for a vin ramp of slope V/s.
+
+    Exact for a coupling time constant far above the delay, where the
+    low-pass lags the ramp by its pole. The coupling droop is left out.
+    """
+    c = comparator
+    return (c.trip_v / c.k - c.threshold_v) / slope + c.t0 + math.sqrt(c.K / (c.k * slope)) + c.pole
+
+
+# sampled input
+#
+# The network's states are y, the low-pass output (pole dy/dt = vin - y), and
+# z, the coupling capacitor's side (tau dz/dt = y - z). The gate deviation is
+# g = k (y - z), and its integral is k tau (z - z0). On a sample interval of
+# length h where vin = u + m s, both filters are solved exactly.
+
+def _span(h, r1, r2):
+    """Integral over 0 <= s <= h of exp(-(h - s) r1 - s r2)."""
+    return h * np.exp(-h * np.minimum(r1, r2)) * _phi(-h * np.abs(r1 - r2))
+
+
+def _coefficients(h, u, m, pole, tau):
+    """y' = decay_pole y + drive_y and z' = decay_tau z + cross y + drive_z after a step h."""
+    lag = u - m * pole
+    decay_pole, decay_tau = np.exp(-h / pole), np.exp(-h / tau)
+    cross = _span(h, 1 / tau, 1 / pole) / tau
+    drive_y = lag + m * h - lag * decay_pole
+    drive_z = -lag * np.expm1(-h / tau) + m * h * h / tau * _phi2(-h / tau) - lag * cross
+    return decay_pole, drive_y, decay_tau, cross, drive_z
+
+
+def _checked_samples(t, vin):
+    t, vin = np.asarray(t, float), np.asarray(vin, float)
+    if t.ndim != 1 or t.shape != vin.shape or t.size < 2:
+        raise ValueError("t and vin must be vectors of one length, at least two samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(vin))):
+        raise ValueError("t and vin must be finite")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("t must rise strictly")
+    return t, vin
+
+
+def _states(t, vin, comparator, state):
+    """y and z at every sample, from state (y, z) or rested at vin[0]."""
+    h = np.diff(t)
+    steps = _coefficients(h, vin[:-1], np.diff(vin) / h, comparator.pole, comparator.tau)
+
+    y, z = (vin[0], vin[0]) if state is None else (float(state[0]), float(state[1]))
+    ys, zs = [y], [z]
+    for decay_pole, drive_y, decay_tau, cross, drive_z in zip(*(part.tolist() for part in steps)):
+        y, z = decay_pole * y + drive_y, decay_tau * z + cross * y + drive_z
+        ys.append(y)
+        zs.append(z)
+    return np.array(ys), np.array(zs)
+
+
+def gate_sampled(t, vin, comparator, state=None):
+    """g at the samples of a piecewise-linear vin."""
+    t, vin = _checked_samples(t, vin)
+    y, z = _states(t, vin, comparator, state)
+    return comparator.k * (y - z)
+
+
+def settle(t, vin, comparators, state=None):
+    """State (y, z) of each comparator's network at the last sample, to start a later record from."""
+    t, vin = _checked_samples(t, vin)
+    states = state or [None] * len(comparators)
+    result = []
+    for comparator, start in zip(comparators, states):
+        y, z = _states(t, vin, comparator, start)
+        result.append((float(y[-1]), float(z[-1])))
+    return result
+
+
+def _fire_sampled(t, vin, comparator, state):
+    y, z = _states(t, vin, comparator, state)
+    k, tau, pole, trip = comparator.k, comparator.tau, comparator.pole, comparator.trip_v
+    half = 0.5 * comparator.K
+    g = k * (y - z)
+    count = t.size
+
+    def within(n, s):
+        slope = (vin[n + 1] - vin[n]) / (t[n + 1] - t[n])
+        decay_pole, drive_y, decay_tau, cross, drive_z = _coefficients(s, vin[n], slope, pole, tau)
+        return decay_pole * y[n] + drive_y, decay_tau * z[n] + cross * y[n] + drive_z
+
+    def gate_at(n, s):
+        y_s, z_s = within(n, s)
+        return k * (y_s - z_s)
+
+    def root(function, low, high):
+        return brentq(function, low, high, xtol=1e-21, rtol=4 * np.finfo(float).eps, maxiter=200)
+
+    index = 0
+    while index < count:
+        # a comparator still high must fall below trip_v before it can fire
+        below = np.flatnonzero(g[index:] < trip)
+        if below.size == 0:
+            return None
+        armed = index + below[0]
+        above = np.flatnonzero(g[armed:] >= trip)
+        if above.size == 0:
+            return None
+        first = armed + above[0]
+        n = first - 1
+        s_c = root(lambda s: gate_at(n, s) - trip, 0.0, t[first] - t[n])
+        tc = t[n] + s_c
+        z_c = within(n, s_c)[1]
+
+        def excess(n, s):
+            return k * tau * (within(n, s)[1] - z_c) - trip * (t[n] + s - tc) - half
+
+        stay = np.flatnonzero(g[first:] < trip)
+        droop = first + stay[0] if stay.size else count
+        totals = k * tau * (z[first:droop] - z_c) - trip * (t[first:droop] - tc) - half
+        reach = np.flatnonzero(totals >= 0)
+        if reach.size:
+            m = first + reach[0]
+            low = s_c if m == first else 0.0
+            s_t = root(lambda s: excess(m - 1, s), low, t[m] - t[m - 1])
+            return float(t[m - 1] + s_t + comparator.t0)
+        if droop == count:
+            return None
+
+        # g fell below trip_v within the interval ending at sample droop
+        n = droop - 1
+        s_d = root(lambda s: gate_at(n, s) - trip, 0.0, t[droop] - t[n])
+        if excess(n, s_d) >= 0:
+            s_t = root(lambda s: excess(n, s), 0.0, s_d)
+            return float(t[n] + s_t + comparator.t0)
+        index = droop
+    return None
+
+
+def stop_times_sampled(t, vin, comparators, state=None):
+    """Stop time of each comparator on a piecewise-linear vin, or None where it gives no edge in the record.
+
+    state holds one (y, z) a comparator, from settle(), and by default every
+    network is rested at vin[0]. A comparator whose g starts at or above
+    trip_v must fall below it first. After a droop before the integral is
+    reached, the next crossing starts a new integral.
+    """
+    t, vin = _checked_samples(t, vin)
+    states = state or [None] * len(comparators)
+    if len(states) != len(comparators):
+        raise ValueError(f"{len(states)} states for {len(comparators)} comparators")
+    return [_fire_sampled(t, vin, comparator, start) for comparator, start in zip(comparators, states)]
+
+
+# fit file
+
+COMPARATOR_KEYS = ("threshold_v", "k", "tau", "pole", "trip_v", "K", "t0")
+POSITIVE_KEYS = ("threshold_v", "k", "tau", "pole", "trip_v", "K")
+
+
+def load_fit(path):
+    """Fit of one corner from its JSON file.
+
+    The file holds one object, with times in seconds, levels in volts and K
+    in volt-seconds:
+
+        {"corner": "tt",
+         "lsb_s": 35.5e-12,
+         "latency_s": [9.5e-11, 9.6e-11, 9.7e-11],
+         "comparators": [{"threshold_v": 0.05, "k": 0.939, "tau": 1.299e-6, "pole": 1.22e-11,
+                          "trip_v": 0.06, "K": 6e-11, "t0": 5e-10}, ...]}
+
+    latency_s[i] is the mean offset from bank i's stop to its code, and bank
+    i belongs to comparators[i].
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"fit file {path} is missing")
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise FitError(f"{path}: not JSON ({error})") from None
+    if not isinstance(data, dict):
+        raise FitError(f"{path}: the fit must be one JSON object")
+    for key in ("corner", "lsb_s", "latency_s", "comparators"):
+        if key not in data:
+            raise FitError(f"{path}: the key {key} is missing")
+    if not isinstance(data["corner"], str):
+        raise FitError(f"{path}: corner must be a name")
+    lsb = _number(data["lsb_s"], f"{path}: lsb_s")
+    if lsb <= 0:
+        raise FitError(f"{path}: lsb_s must be positive")
+    entries = data["comparators"]
+    if not isinstance(entries, list) or not entries:
+        raise FitError(f"{path}: comparators must be a list of objects")
+    latency = data["latency_s"]
+    if not isinstance(latency, list) or len(latency) != len(entries):
+        raise FitError(f"{path}: latency_s must hold one time for each of the {len(entries)} comparators")
+    latency = tuple(_number(value, f"{path}: latency_s[{n}]") for n, value in enumerate(latency))
+    comparators = []
+    for n, entry in enumerate(entries):
+        if not isinstance(entry, dict):
+            raise FitError(f"{path}: comparators[{n}] is not an object")
+        for key in COMPARATOR_KEYS:
+            if key not in entry:
+                raise FitError(f"{path}: comparators[{n}] lacks the key {key}")
+        values = {key: _number(entry[key], f"{path}: comparators[{n}].{key}") for key in COMPARATOR_KEYS}
+        for key in POSITIVE_KEYS:
+            if values[key] <= 0:
+                raise FitError(f"{path}: comparators[{n}].{key} must be positive")
+        comparators.append(Comparator(**values))
+    return Fit(data["corner"], lsb, latency, tuple(comparators), _table(data.get("table"), len(comparators), path),
+               _table(data.get("bias"), 1, path))
+
+
+def _table(data, count, path):
+    if data is None:
+        return None
+    if not isinstance(data, dict) or any(key not in data for key in ("amplitudes", "bandwidths", "residual_s")):
+        raise FitError(f"{path}: table must hold amplitudes, bandwidths and residual_s")
+    try:
+        amplitudes = np.asarray(data["amplitudes"], float)
+        bandwidths = np.asarray(data["bandwidths"], float)
+        residual = np.asarray(data["residual_s"], float)
+    except (TypeError, ValueError):
+        raise FitError(f"{path}: the table holds a value that is not a number") from None
+    shape = (len(amplitudes), len(bandwidths), count)
+    if amplitudes.ndim != 1 or bandwidths.ndim != 1 or residual.shape != shape or min(shape[:2]) < 2:
+        raise FitError(f"{path}: the table's residuals must have the shape {shape}, with two nodes or more a side")
+    if not (np.all(np.diff(amplitudes) > 0) and np.all(np.diff(bandwidths) > 0) and bandwidths[0] > 0):
+        raise FitError(f"{path}: the table's amplitudes and bandwidths must rise")
+    if not np.all(np.isfinite(residual)):
+        raise FitError(f"{path}: the table holds a value that is not finite")
+    return Table(tuple(amplitudes), tuple(bandwidths), tuple(_rows(plane) for plane in residual))
+
+
+def _rows(plane):
+    return tuple(tuple(float(value) for value in row) for row in plane)
+
+
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise FitError(f"{where} is not a finite number")
+    return float(value)

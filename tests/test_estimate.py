@@ -1,0 +1,308 @@
+import json
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.temtoa.estimate import (Predictor, decode_times, delay_free, grid_amplitudes, grid_bandwidths, memory,
+                                   precision, solve, solve_batch, stamp, systematic, toa_grid)
+from model.temtoa.law import Pulse, fire_bank, load_fit, stop_times
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases" / "estimate"
+PS = 1e-12
+NS = 1e-9
+LSB = 35e-12
+
+# A test set, not a fitted corner (see test_law.py), with bank latencies of
+# 94, 95 and 96 ps.
+FIT = load_fit(CASES / "fit.json")
+PREDICT = Predictor(FIT.comparators)
+
+
+def exact_stops(ttoa, a, b, comparators=FIT.comparators):
+    return fire_bank(ttoa, a, b, comparators)[0]
+
+
+def jacobian(ttoa, a, b):
+    """Central differences of the stop times in (ttoa, A, B)."""
+    steps = (1 * PS, 1e-4, b * 1e-4)
+    columns = []
+    for n, step in enumerate(steps):
+        up, down = [ttoa, a, b], [ttoa, a, b]
+        up[n] += step
+        down[n] -= step
+        columns.append((exact_stops(*up) - exact_stops(*down)) / (2 * step))
+    return np.column_stack(columns)
+
+
+# exact stops
+
+@pytest.mark.parametrize("a, b", [(0.4, 100e6), (0.2, 20e6), (0.3, 45e6), (0.25, 250e6), (0.7, 8e6)])
+def test_exact_stops_are_recovered(a, b):
+    result = solve(exact_stops(20 * NS, a, b), PREDICT)
+    assert result.converged and result.iterations < 20
+    assert abs(result.ttoa - 20 * NS) < 0.1 * PS
+    assert result.a == pytest.approx(a, rel=1e-4)
+    assert result.b == pytest.approx(b, rel=1e-4)
+
+
+def test_thresholds_in_any_order():
+    stops = exact_stops(20 * NS, 0.3, 60e6) + np.array([7, -4, 11]) * PS
+    reference = solve(stops, PREDICT)
+    assert reference.converged
+    for order in ([2, 1, 0], [1, 2, 0], [0, 2, 1]):
+        shuffled = Predictor([FIT.comparators[n] for n in order])
+        result = solve(stops[order], shuffled)
+        assert result.converged
+        assert result.ttoa == pytest.approx(reference.ttoa, abs=1e-3 * PS)
+        assert result.a == pytest.approx(reference.a, rel=1e-6)
+
+
+def test_plain_predict_with_a_guess():
+    def predict(ttoa, a, b):
+        return stop_times(Pulse(ttoa, a, b), FIT.comparators)
+
+    result = solve(exact_stops(20 * NS, 0.35, 70e6), predict, guess=(19.5 * NS, 0.3, 50e6))
+    assert result.converged and abs(result.ttoa - 20 * NS) < 0.1 * PS
+
+
+def test_delay_free_guess_inverts_plain_crossings():
+    thresholds = np.array([0.05, 0.1, 0.15])
+    times = 20 * NS - np.log1p(-thresholds / 0.3) / (2 * math.pi * 40e6)
+    ttoa, a, b = delay_free(times[[2, 0, 1]], thresholds[[2, 0, 1]])
+    assert ttoa[0] == pytest.approx(20 * NS, abs=1e-3 * PS)
+    assert a[0] == pytest.approx(0.3, rel=1e-6) and b[0] == pytest.approx(40e6, rel=1e-6)
+
+
+def test_gain_from_the_middle_stop():
+    stops = exact_stops(20 * NS, 0.4, 100e6)
+    base = solve(stops, PREDICT)
+    moved = solve(stops + np.array([0, 1, 0]) * PS, PREDICT)
+    gain = (moved.ttoa - base.ttoa) / PS
+    expected = np.linalg.inv(jacobian(20 * NS, 0.4, 100e6))[0, 1]
+    print(f"ToA moves {gain:.3f} ps per ps on the 100 mV stop (Jacobian {expected:.3f})")
+    assert -8 < gain < -3
+    assert gain == pytest.approx(expected, rel=0.05)
+
+
+# quantization
+
+def test_decode_is_unbiased_over_start_phase():
+    generator = np.random.default_rng(1)
+    stops = 20 * NS + generator.random(50) * 10 * NS
+    phase = (np.arange(200) + 0.5) / 200
+    for latency in (0.0, 95 * PS):
+        codes = stamp(np.repeat(stops[None, :], 200, axis=0), latency, LSB, phase)
+        assert np.all(codes == np.floor(codes))
+        bias = np.mean(decode_times(codes, latency, LSB), axis=0) - stops
+        assert np.max(np.abs(bias)) < 0.01 * LSB
+
+
+def test_stamp_counts_from_start_with_latency():
+    assert stamp(10 * LSB, 0.0, LSB, 0.5) == 10
+    assert stamp(10 * LSB, 2 * LSB, LSB, 0.49) == 11
+    assert stamp(10 * LSB, 2 * LSB, LSB, 0.51) == 12
+
+
+def test_latency_mismatch_shows_as_bias():
+    phase = (np.arange(200) + 0.5) / 200
+    codes = stamp(np.full((200, 1), 20 * NS), 95 * PS, LSB, phase)
+    assert np.mean(decode_times(codes, 90 * PS, LSB)) - 20 * NS == pytest.approx(5 * PS, abs=0.01 * LSB)
+
+
+# failures
+
+def test_no_solution_is_reported():
+    # the 150 mV stop only 1 ps after the 100 mV one fits no rising exponential
+    result = solve(np.array([21.0, 22.0, 22.001]) * NS, PREDICT)
+    assert not result.converged
+    assert math.isnan(result.ttoa) and math.isnan(result.a) and math.isnan(result.b)
+    assert result.residual_s > 1 * PS
+
+
+def test_missing_stop_is_a_failure():
+    stops = exact_stops(20 * NS, 0.3, 50e6)
+    stops[2] = np.nan
+    result = solve_batch(stops[None, :], PREDICT)
+    assert not result.converged[0] and np.isnan(result.ttoa[0])
+
+
+def test_channel_without_an_edge_fails_every_phase():
+    result = systematic(FIT, FIT, 0.16, 50e6, LSB, phases=20)
+    assert result.failures == 20 and math.isnan(result.mean_s)
+
+
+# figures
+
+def test_systematic_error_at_one_point():
+    result = systematic(FIT, FIT, 0.3, 50e6, LSB)
+    assert result.failures == 0
+    assert abs(result.mean_s) < 5 * PS
+    assert 10 * PS < result.rms_s < 200 * PS
+
+
+def test_grid_covers_the_range_between_nodes():
+    assert list(grid_amplitudes()) == pytest.approx([0.2 + 0.025 * n for n in range(9)])
+    bandwidths = grid_bandwidths()
+    assert len(bandwidths) == 9 and bandwidths[0] == pytest.approx(20e6) and bandwidths[-1] == pytest.approx(100e6)
+    grid = toa_grid(FIT, FIT, LSB, phases=40, amplitudes=[0.25, 0.4], bandwidths=[30e6, 100e6])
+    assert len(grid.points) == 4
+    assert grid.worst_mean_s == max(abs(point[2]) for point in grid.points)
+    assert grid.failures == sum(point[4] for point in grid.points)
+    single = systematic(FIT, FIT, grid.worst_a, grid.worst_b, LSB, phases=40)
+    assert abs(single.mean_s) == pytest.approx(grid.worst_mean_s, rel=1e-9)
+
+
+def test_precision_is_repeatable():
+    first = precision(FIT, FIT, lsb=LSB, trials=200)
+    second = precision(FIT, FIT, lsb=LSB, trials=200)
+    assert first == second
+    assert 30 * PS < first.rms_s < 300 * PS
+    # without noise the random phase alone gives the quantization spread of systematic()
+    quiet = precision(FIT, FIT, lsb=LSB, comparator_noise_v=0.0, timing_noise_s=0.0, trials=200)
+    assert quiet.rms_s < first.rms_s
+    assert quiet.rms_s == pytest.approx(systematic(FIT, FIT, 0.4, 100e6, LSB).rms_s, rel=0.2)
+    assert abs(quiet.mean_s) < 20 * PS
+
+
+def test_precision_follows_the_jacobian():
+    # with a 0.01 ps LSB only the noise is left, and small noise stays linear
+    row = np.linalg.inv(jacobian(20 * NS, 0.4, 100e6))[0]
+    timing = precision(FIT, FIT, lsb=0.01 * PS, comparator_noise_v=0.0, timing_noise_s=5 * PS, trials=400)
+    assert timing.failures == 0
+    assert timing.rms_s == pytest.approx(5 * PS * np.linalg.norm(row), rel=0.15)
+
+    trips = np.array([comparator.trip_v for comparator in FIT.comparators])
+    up = fire_bank(20 * NS, 0.4, 100e6, FIT.comparators, trip_v=trips + 1e-4)[0]
+    down = fire_bank(20 * NS, 0.4, 100e6, FIT.comparators, trip_v=trips - 1e-4)[0]
+    per_volt = (up - down) / 2e-4
+    level = precision(FIT, FIT, lsb=0.01 * PS, comparator_noise_v=0.5e-3, timing_noise_s=0.0, trials=400)
+    assert level.failures == 0
+    assert level.rms_s == pytest.approx(0.5e-3 * np.linalg.norm(row * per_volt), rel=0.15)
+
+
+def test_memory_of_a_held_pulse():
+    # a 400 mV pulse held 101 ns leaves the threshold higher by about
+    # 0.4 (1 - exp(-101 ns / tau)) exp(-100.5 ns / tau), 27.7 mV, and the fit
+    # then sees a later pulse of less amplitude
+    tau = FIT.comparators[0].tau
+    offset = 0.4 * -math.expm1(-101 * NS / tau) * math.exp(-100.5 * NS / tau)
+    expected = math.log(0.4 / (0.4 - offset)) / (2 * math.pi * 100e6)
+    error = memory(FIT, FIT, 100 * NS)
+    assert error == pytest.approx(expected, rel=0.15)
+    assert abs(memory(FIT, FIT, 20 * tau)) < 0.1 * PS
+
+
+# command line
+
+def run(*arguments):
+    return subprocess.run([sys.executable, "-m", "model.temtoa.estimate", *map(str, arguments)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=120)
+
+
+def printed(output):
+    return {key.strip(): float(value) for key, value in (line.split("=") for line in output.splitlines())}
+
+
+def test_command_line_on_good_codes():
+    # stamps of A = 300 mV, B = 60 MHz, ttoa = 20 ns at start phase 0.37
+    done = run(CASES / "good_codes.csv", "--fit", CASES / "fit.json")
+    assert done.returncode == 0, done.stderr
+    values = printed(done.stdout)
+    assert set(values) == {"ttoa_ns", "a_mv", "b_mhz"}
+    times = decode_times([631, 654, 687], FIT.latency_s, LSB)
+    reference = solve(times, PREDICT)
+    assert values["ttoa_ns"] == pytest.approx(reference.ttoa / NS, abs=1e-4)
+    assert values["a_mv"] == pytest.approx(reference.a * 1e3, abs=0.01)
+    assert values["b_mhz"] == pytest.approx(reference.b / 1e6, abs=1e-3)
+    assert abs(values["ttoa_ns"] - 20) < 0.1 and abs(values["a_mv"] - 300) < 30
+
+
+def test_command_line_with_comparators_in_another_order(tmp_path):
+    data = json.loads((CASES / "fit.json").read_text())
+    data["comparators"].reverse()
+    data["latency_s"].reverse()
+    fit = tmp_path / "fit.json"
+    fit.write_text(json.dumps(data))
+    good = run(CASES / "good_codes.csv", "--fit", CASES / "fit.json")
+    reversed_fit = run(CASES / "good_codes.csv", "--fit", fit)
+    assert reversed_fit.returncode == 0, reversed_fit.stderr
+    assert printed(reversed_fit.stdout) == pytest.approx(printed(good.stdout), abs=2e-4)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("truncated_codes.csv", "2 fields, expected 4"),
+    ("garbled_codes.csv", "garbled row"),
+    ("missing_codes.csv", "is missing"),
+])
+def test_command_line_on_bad_codes(name, message):
+    assert not (name == "missing_codes.csv" and (CASES / name).exists())
+    done = run(CASES / name, "--fit", CASES / "fit.json")
+    assert done.returncode == 2
+    assert done.stdout == ""
+    assert message in done.stderr and name in done.stderr
+
+
+def test_command_line_on_a_fit_without_a_key(tmp_path):
+    data = json.loads((CASES / "fit.json").read_text())
+    del data["latency_s"]
+    fit = tmp_path / "fit.json"
+    fit.write_text(json.dumps(data))
+    done = run(CASES / "good_codes.csv", "--fit", fit)
+    assert done.returncode == 2 and done.stdout == ""
+    assert "latency_s" in done.stderr
+
+
+def test_command_line_without_a_solution(tmp_path):
+    codes = tmp_path / "codes.csv"
+    codes.write_text("threshold_mv,ts_lsb,lsb_ps,edge_ns\n50,600,35.0,0\n100,630,35.0,0\n150,631,35.0,0\n")
+    done = run(codes, "--fit", CASES / "fit.json")
+    assert done.returncode == 1 and done.stdout == ""
+    assert "no solution" in done.stderr
+
+
+# residual and bias tables
+
+def test_table_is_exact_at_nodes_and_bilinear_between():
+    from model.temtoa.law import Table
+    residual = [[[1e-12, 2e-12], [3e-12, 4e-12]], [[5e-12, 6e-12], [7e-12, 10e-12]]]
+    table = Table((0.2, 0.4), (20e6, 80e6), residual)
+    at_nodes = table.correction([0.2, 0.4, 0.4], [20e6, 20e6, 80e6])
+    assert np.allclose(at_nodes, [[1e-12, 2e-12], [5e-12, 6e-12], [7e-12, 10e-12]])
+    # halfway in A and in log B (40 MHz) takes the mean of the four corners
+    middle = table.correction(0.3, 40e6)[0]
+    assert np.allclose(middle, [4e-12, 5.5e-12])
+    # held at the edges outside the grid
+    assert np.allclose(table.correction(0.6, 200e6)[0], [7e-12, 10e-12])
+
+
+def test_table_moves_the_prediction_and_the_estimate_follows():
+    from dataclasses import replace
+
+    from model.temtoa.estimate import estimate_batch
+    from model.temtoa.law import Table
+    shift = 3e-12
+    table = Table((0.2, 0.4), (20e6, 100e6), [[[0.0, shift, 0.0]] * 2] * 2)
+    corrected = replace(FIT, table=table)
+    stops = Predictor.of(corrected)(np.array([20e-9]), np.array([0.3]), np.array([50e6]))
+    assert np.allclose(stops - exact_stops(20e-9, 0.3, 50e6), [[0.0, shift, 0.0]])
+    # the law alone reads the shifted middle stop as a different pulse, the table does not
+    plain = solve_batch(stops, Predictor.of(FIT))
+    assert abs(plain.ttoa[0] - 20e-9) > 5e-12
+    assert abs(estimate_batch(stops, corrected, 35e-12).ttoa[0] - 20e-9) < 0.01e-12
+
+
+def test_bias_table_is_taken_off_ttoa():
+    from dataclasses import replace
+
+    from model.temtoa.estimate import estimate_batch
+    from model.temtoa.law import Table
+    bias = Table((0.2, 0.4), (20e6, 100e6), [[[4e-12]] * 2] * 2)
+    stops = exact_stops(20e-9, 0.3, 50e6)
+    result = estimate_batch(stops, replace(FIT, bias=bias), 35e-12)
+    assert result.converged[0]
+    assert math.isclose(result.ttoa[0], 20e-9 - 4e-12, abs_tol=0.01e-12)

@@ -1,0 +1,235 @@
+import dataclasses
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.temtoa.law import (Comparator, FitError, Pulse, fire_bank, gate, gate_sampled, load_fit, ramp_delay, settle,
+                              stop_times, stop_times_sampled)
+
+FIT = Path(__file__).resolve().parent / "cases" / "estimate" / "fit.json"
+PS = 1e-12
+NS = 1e-9
+
+# A test set, not a fitted corner: k 0.93, tau 1.3 us, pole 10 ps, trip_v
+# VTH + 8 mV, t0 0.5 ns and K such that sqrt(K/S') is 0.8 ns on a 100 mV/ns
+# vin ramp.
+BANK = load_fit(FIT).comparators
+
+
+def sampled_pulse(pulse, end, step=1e-12):
+    t = pulse.ttoa + np.arange(0.0, end - pulse.ttoa, step)
+    if pulse.ttoa > 0:
+        t = np.concatenate([[0.0], t])
+    vin = np.where(t >= pulse.ttoa, pulse.a * -np.expm1(-2 * math.pi * pulse.b * (t - pulse.ttoa)), 0.0)
+    return t, vin
+
+
+def test_test_set_is_as_described():
+    for comparator in BANK:
+        assert comparator.trip_v == pytest.approx(comparator.threshold_v + 8e-3)
+        assert math.sqrt(comparator.K / (comparator.k * 0.1 / NS)) == pytest.approx(0.8 * NS, rel=1e-3)
+
+
+# closed form against the sampled network
+
+@pytest.mark.parametrize("a, b", [(0.4, 100e6), (0.2, 20e6), (0.3, 300e6), (0.8, 5e6)])
+def test_closed_form_matches_sampled_network(a, b):
+    pulse = Pulse(5 * NS, a, b)
+    end = pulse.ttoa + 4 / (2 * math.pi * b) + 8 * NS
+    t, vin = sampled_pulse(pulse, end)
+    for comparator in BANK:
+        closed = gate(t, pulse, comparator)
+        assert np.max(np.abs(gate_sampled(t, vin, comparator) - closed)) < 1e-6
+        assert np.max(closed) > 0.8 * comparator.k * a
+    closed = stop_times(pulse, BANK)
+    sampled = stop_times_sampled(t, vin, BANK)
+    assert None not in closed and None not in sampled
+    assert np.max(np.abs(np.subtract(closed, sampled))) < 0.01 * PS
+
+
+def test_gate_droops_with_the_coupling_time_constant():
+    comparator = BANK[1]
+    pulse = Pulse(0.0, 0.4, 100e6)
+    late = np.array([100e-9, 1.4e-6])
+    rate, coupling = 2 * math.pi * pulse.b, 1 / comparator.tau
+    expected = comparator.k * 0.4 * rate / (rate - coupling) * np.exp(-coupling * late)
+    assert np.max(np.abs(gate(late, pulse, comparator) / expected - 1)) < 1e-4
+
+
+# ramp delay against the firing rule
+
+@pytest.mark.parametrize("slope", [0.03 / NS, 0.1 / NS, 0.3 / NS])
+def test_ramp_delay_matches_firing_rule(slope):
+    # a coupling time constant of 1 s leaves the ramp undrooped
+    bank = [dataclasses.replace(comparator, tau=1.0) for comparator in BANK]
+    t = np.array([0.0, 20 * NS])
+    stops = stop_times_sampled(t, slope * t, bank)
+    for comparator, stop in zip(bank, stops):
+        assert stop - comparator.threshold_v / slope == pytest.approx(ramp_delay(slope, comparator), abs=0.01 * PS)
+
+
+def test_ramp_delay_of_test_set():
+    # (0.108/0.93 - 0.1) / (0.1 V/ns) + 0.5 + 0.8 ns + 10 ps
+    assert ramp_delay(0.1 / NS, BANK[1]) == pytest.approx(1.4713 * NS, abs=0.1 * PS)
+
+
+def test_ramp_droop_of_coupling_is_small():
+    slope = 0.1 / NS
+    t = np.array([0.0, 20 * NS])
+    for comparator, stop in zip(BANK, stop_times_sampled(t, slope * t, BANK)):
+        droop = stop - comparator.threshold_v / slope - ramp_delay(slope, comparator)
+        assert 0 < droop < 3 * PS
+
+
+def test_gate_ramp_gives_square_root_delay():
+    # k = 1 and no pole or threshold offset leave t0 + sqrt(K / S')
+    comparator = Comparator(0.1, 1.0, 1e-3, 1e-15, 0.1, 6e-11, 0.5 * NS)
+    for slope in (0.05 / NS, 0.2 / NS):
+        t = np.array([0.0, 20 * NS])
+        stop = stop_times_sampled(t, slope * t, [comparator])[0]
+        assert stop - 0.1 / slope == pytest.approx(0.5 * NS + math.sqrt(6e-11 / slope), abs=0.01 * PS)
+
+
+# equal time constants
+
+def test_input_pole_equal_to_pulse_rate():
+    comparator = BANK[1]
+    b = 1 / (2 * math.pi * comparator.pole)
+    pulse = Pulse(1 * NS, 0.3, b)
+    t, vin = sampled_pulse(pulse, 3 * NS, step=0.1 * PS)
+    closed = gate(t, pulse, comparator)
+    assert np.all(np.isfinite(closed))
+    assert np.max(np.abs(closed - gate_sampled(t, vin, comparator))) < 1e-5
+    nearby = gate(t, Pulse(1 * NS, 0.3, b * (1 + 1e-7)), comparator)
+    assert np.max(np.abs(closed - nearby)) < 1e-7
+    closed, sampled = stop_times(pulse, [comparator])[0], stop_times_sampled(t, vin, [comparator])[0]
+    assert abs(closed - sampled) < 0.01 * PS
+
+
+def test_all_time_constants_equal():
+    comparator = dataclasses.replace(BANK[1], tau=BANK[1].pole)
+    rate = 1 / comparator.pole
+    pulse = Pulse(1 * NS, 0.3, rate / (2 * math.pi))
+    t = np.linspace(0.0, 2 * NS, 2001)
+    x = np.maximum(t - pulse.ttoa, 0.0)
+    expected = comparator.k * pulse.a * rate ** 2 * x ** 2 * np.exp(-rate * x) / 2
+    assert np.max(np.abs(gate(t, pulse, comparator) - expected)) < 1e-12
+
+
+def test_coupling_equal_to_pulse_rate():
+    b = 50e6
+    comparator = dataclasses.replace(BANK[1], tau=1 / (2 * math.pi * b))
+    t = np.linspace(0.0, 30 * NS, 3001)
+    exact = gate(t, Pulse(0.0, 0.3, b), comparator)
+    near = gate(t, Pulse(0.0, 0.3, b * (1 + 1e-6)), comparator)
+    assert np.all(np.isfinite(exact)) and np.max(exact) > 0.05
+    assert np.max(np.abs(exact - near)) < 1e-6
+
+
+# no edge
+
+def test_no_edge_below_threshold():
+    comparator = BANK[2]
+    a = 0.99 * comparator.trip_v / comparator.k
+    pulse = Pulse(5 * NS, a, 100e6)
+    assert stop_times(pulse, [comparator]) == [None]
+    t, vin = sampled_pulse(pulse, 60 * NS, step=5 * PS)
+    assert stop_times_sampled(t, vin, [comparator]) == [None]
+    assert np.isnan(fire_bank(5 * NS, a, 100e6, [comparator])[0, 0])
+
+
+def test_no_edge_when_gate_droops_before_the_integral():
+    comparator = BANK[1]
+    pulse = Pulse(20 * NS, 0.119, 100e6)
+    t, vin = sampled_pulse(pulse, 300 * NS, step=5 * PS)
+    assert np.max(gate(t, pulse, comparator)) > comparator.trip_v
+    assert stop_times(pulse, [comparator]) == [None]
+    assert stop_times_sampled(t, vin, [comparator]) == [None]
+    # a little more amplitude fires, late
+    stronger = Pulse(20 * NS, 0.12, 100e6)
+    closed = stop_times(stronger, [comparator])[0]
+    t, vin = sampled_pulse(stronger, 300 * NS, step=5 * PS)
+    assert closed - stronger.ttoa > 15 * NS
+    assert closed == pytest.approx(stop_times_sampled(t, vin, [comparator])[0], abs=0.01 * PS)
+
+
+def test_mixed_batch_marks_only_missing_edges():
+    stops = fire_bank(20 * NS, np.array([0.1, 0.119, 0.12, 0.4]), 100e6, [BANK[1]])[:, 0]
+    assert np.isnan(stops[:2]).all() and np.isfinite(stops[2:]).all()
+
+
+# memory of the level network
+
+def held_pulse(amplitude, width, edge=1 * NS):
+    return np.cumsum([0.0, edge, width, edge]), [0.0, amplitude, amplitude, 0.0]
+
+
+def test_network_remembers_a_held_pulse():
+    comparator = BANK[1]
+    t, vin = held_pulse(0.4, 100 * NS)
+    t, vin = np.append(t, t[-1] + 100 * NS), vin + [0.0]
+    g = gate_sampled(t, vin, comparator)
+    expected = -comparator.k * 0.4 * -math.expm1(-101 * NS / comparator.tau) * math.exp(-100.5 * NS / comparator.tau)
+    assert g[-1] == pytest.approx(expected, rel=0.01)
+
+
+def test_second_pulse_after_rest_matches_closed_form():
+    pulse = Pulse(0.0, 0.4, 100e6)
+    t, vin = sampled_pulse(pulse, 20 * NS)
+    rested = stop_times(pulse, BANK)
+    first_t, first_vin = held_pulse(0.4, 100 * NS)
+    long_rest = settle(np.append(first_t, first_t[-1] + 100 * BANK[0].tau), first_vin + [0.0], BANK)
+    assert np.max(np.abs(np.subtract(stop_times_sampled(t, vin, BANK, long_rest), rested))) < 0.01 * PS
+    short_rest = settle(np.append(first_t, first_t[-1] + 100 * NS), first_vin + [0.0], BANK)
+    later = np.subtract(stop_times_sampled(t, vin, BANK, short_rest), rested)
+    assert np.all(later > 50 * PS)
+
+
+def test_comparator_high_at_start_must_fall_first():
+    comparator = BANK[1]
+    high = [(0.3, 0.0)]
+    t = np.array([0.0, 10 * NS])
+    assert stop_times_sampled(t, [0.3, 0.3], [comparator], high) == [None]
+    t = np.array([0.0, 1 * NS, 5 * NS, 7 * NS, 20 * NS])
+    vin = [0.3, 0.0, 0.0, 0.3, 0.3]
+    stop = stop_times_sampled(t, vin, [comparator], high)[0]
+    assert 5 * NS < stop < 7 * NS + 3 * NS
+
+
+# fit file
+
+def test_fit_loads():
+    fit = load_fit(FIT)
+    assert fit.corner == "test" and len(fit.latency_s) == 3
+    assert [comparator.threshold_v for comparator in fit.comparators] == [0.05, 0.1, 0.15]
+
+
+@pytest.mark.parametrize("drop", ["lsb_s", "latency_s", "comparators", "corner"])
+def test_fit_without_a_key_fails(tmp_path, drop):
+    data = json.loads(FIT.read_text())
+    del data[drop]
+    path = tmp_path / "fit.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(FitError, match=drop):
+        load_fit(path)
+
+
+def test_fit_without_a_comparator_key_fails(tmp_path):
+    data = json.loads(FIT.read_text())
+    del data["comparators"][1]["K"]
+    path = tmp_path / "fit.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(FitError, match=r"comparators\[1\] lacks the key K"):
+        load_fit(path)
+
+
+def test_garbled_and_missing_fit_fail(tmp_path):
+    path = tmp_path / "fit.json"
+    path.write_text(FIT.read_text()[:200])
+    with pytest.raises(FitError, match="not JSON"):
+        load_fit(path)
+    with pytest.raises(FitError, match="missing"):
+        load_fit(tmp_path / "none.json")

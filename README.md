@@ -97,10 +97,13 @@ Daily use:
 | `make crossings` | the comparator, coupling and latch benches at the crossings of the supply and temperature ranges, outside CI |
 | `make layout` | draws level_net and comparator into `build/gds` and renders `layout/slice.png` |
 | `make layout-rules` | our own measurement of LU.b and the wide-metal spacing on the drawn cells |
-| `make test` | pytest of the decode, measurement and rule code |
-
-`make estimate` and `make sweep-estimate` come with the model, which is not
-built yet.
+| `make test` | pytest of the decode, measurement, model, estimator, logic-bench and rule code |
+| `make fit CORNER=slow` | the model bench at one corner: fits the delay law to the extracted bank and keeps `build/fit/slow.json` |
+| `make estimate CODES=codes.csv` | ttoa, A and B of one pulse from its codes file, with the fit of `CORNER` (default tt) |
+| `make sweep-estimate` | the model's ToA error over A and B (table and PNG in `build/sweep-tt`), after an earlier pulse, and over mismatch with `SWEEP_ARGS="--offset-sigma-mv 2.7 --delay-sigma-ps 32"` |
+| `make logic` | the self-checking logic testbench, the reset test and the lint |
+| `make flow` | the logic through the stock OpenROAD flow, timed at the slow and fast corners |
+| `make figures RUN=build/signoff/temtoa` | the datasheet curves from a sign-off run |
 
 ## Top-level ports
 
@@ -114,8 +117,12 @@ built yet.
 | ibias | in | 10 µA | bias mirror reference |
 | start | in | CMOS | opens a measurement: releases the prescaler, arms the banks and ungates the ring |
 | rst_n | in | CMOS | logic reset, active low |
-| ts0, ts1, ts2 | out | 18 bit | timestamps in LSB from start, read before start falls |
+| cal | in | CMOS | calibration mode: the banks take ref_clk edges instead of the comparators |
+| ref_clk | in | CMOS | calibration reference, up to 200 MHz |
+| cal_edge[7:0] | in | CMOS | N, the ref_clk edge that bank 1 stamps in calibration mode (2 to 255) |
+| ts0, ts1, ts2 | out | 18 bit | timestamps in LSB from start, read after valid and before start falls |
 | valid[2:0] | out | CMOS | timestamp captured; stays low for a comparator that was already high when start rose |
+| overflow | out | CMOS | the measurement passed 2^18 LSB; a later stamp reads 262,143 |
 
 ## Repository
 
@@ -125,7 +132,9 @@ built yet.
 | benches/ | ngspice decks, the command benches' scripts and the crossings configuration |
 | layout/ | the KLayout script that draws the slice, its PNG and the rule measurement |
 | rtl/ | the SystemVerilog logic |
-| model/ | the Python decode reference, the codes file and the benches' shared deck module |
+| tb/ | the logic's self-checking testbench, its case generator and the reset test |
+| flow/ | the OpenROAD configuration, constraints and the script that runs the stock flow |
+| model/ | the delay law, the estimator, the decode reference, the codes file, the datasheet plots and the benches' shared deck module |
 | tests/ | pytest, with our own inputs in tests/cases and planted faults in tests/faults |
 | signoff/ | the configurations, the locked limits and the open items |
 | doc/ | datasheet, design review table, design notes, and the mismatch, crossing and ring-sweep records |

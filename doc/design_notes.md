@@ -261,3 +261,71 @@ failed and the fault was not caught (CI run). The fault now draws four
 segments (b=3), whose terminals lie at one end like the design's ten, and
 the coupling time constant falls to 406 ns at fast.
 
+
+## Stop selector added two LSB of latency
+
+The calibration selector put two NAND gates in front of each bank's clock
+gate. The stop-to-clock path grew from 2.4 to 4.8 LSB at tt (ring bench), and
+every stamp read 2 to 3 LSB late (frontend bench, case 0, at tt). The path is
+made of gates, so it stays near 4.8 LSB at every corner, and the decode's
+stamp offset went from +1 to −2. The frontend's errors were then −0.4 to
+0.1 LSB at slow and −0.6 to 0.0 at fast (case 0 of each). At tt the run with
+the old offset, less the 3 LSB, gives −0.9 to 0.1. The logic holds a stamp
+that comes out below zero at 0.
+
+## Held stop clocked its bank as start rose
+
+With the selector in place, the ring sweep's held stop, which rose 6 stages
+before start and 6 stages after start fell, clocked its bank 0.3 ps after
+the start crossing at tt (ring bench, part 6). While start is low the clock
+gate opens again about 8 stages after start falls, so a stop that rises in
+that window clocks the bank once, by design, and here the clock landed on
+the start edge. The latches took the rest code and no flag set. The sweep's
+held stop now rises 2 stages after start falls, as a comparator left high
+by an earlier pulse would.
+
+## Trip levels swept around the wrong level
+
+The model's first DC sweeps moved each rest level 50 mV about its own value,
+which never reaches the trip point at vcm, so no measure found an edge. The
+sweeps now run about vcm, 25 mV each way in 0.25 mV steps.
+
+## Exponential pulse writer never ended
+
+The PWL writer looped while begin + t was below the end time. For some
+values begin + (end − begin) rounds below end, so the loop never ended and
+the model bench hung at its first pulse. It now counts t up to the span.
+
+## Network noise swamped by the source
+
+The first check of the level network's noise integrated v(inp) up to
+100 GHz and gave 264 µV against 64 µV of kT/C at tt. The 50 Ω source puts
+0.9 nV/√Hz on the gate through Cc up to the input pole, which adds about
+260 µV. Integrated to 100 MHz, above the network's 130 kHz corner, the gate
+carries 63.5 µV, and the check now asks for 0.7 to 1.3 times kT/C.
+
+## Delay law misses exponential pulses
+
+Fitted on ramps alone, the law t0 + sqrt(K/S) with the trip level as a third
+term missed the transistors by up to 1.4 ns on exponential pulses at tt, at
+A = 200 mV and B = 20 MHz where the 150 mV comparator sees little overdrive
+(model bench). The trip level from the ramps was 5.7 mV above the static one.
+Refitted on the fit ramps and the nine pulse nodes together, the law misses
+by up to 51 ps, and a residual table at the nodes, interpolated in A and
+log B, takes the rest. Between the nodes the table misses by up to 14 ps at
+tt and 22 ps at slow, and the estimator fed with the transistors' own stop
+times there is off by 7 and 31 ps. The law leaves out the comparator's
+finite gain, which turns the integral into a leaky one at low overdrive.
+
+## ToA bias from quantization
+
+With a plain Gauss-Newton solve on bin-centre stop times, the mean ToA error
+over 200 start phases reached 28 ps at tt (A = 400 mV, B = 100 MHz) and the
+solve found no pulse for 30 phases at slow, where the LSB is 55.6 ps (model
+bench). The estimator now takes the closest pulse where it misses no stop by
+more than half an LSB, and takes off a bias table over A and B that the model
+computes for its LSB. We tried three forms of the table at tt and slow:
+the mean bias at each node (19.3 and 8.7 ps worst between the nodes), one
+refinement for the spread of the estimated A and B (16.4 and 12.9 ps) and six
+refinements (12.3 and 34.6 ps). The six diverged between the nodes at slow,
+so the estimator keeps one.
