@@ -43,6 +43,11 @@ PULSE_AT = 5e-9
 SETTLE = 4e-9
 STEP = 10e-12
 
+# starts of the law's fit: trip level above the threshold (mV), K (1e-11 V s), t0 (ns)
+REFINE_TRIP_MV = (5, 15, 25)
+REFINE_K = (0.5, 3, 8)
+REFINE_T0_NS = (0.3, 0.8, 1.2)
+
 # estimator runs
 TTOA = 20e-9
 PHASES = 200
@@ -245,13 +250,21 @@ def refine(comparator, ramps, points, stops):
         on_pulses = fire_bank(0.0, points[:, 0], points[:, 1], [trial])[:, 0] - stops
         return np.nan_to_num(np.concatenate([on_ramps, on_pulses]) / PICOSECOND, nan=1e4)
 
-    # K is held above zero, where the square root of the law is defined
+    # K is held above zero, where the square root of the law is defined. At
+    # the slow corners the fit from the ramps alone started it in a poor
+    # minimum, so it also starts from a grid and keeps the best.
     lower, upper = [0.0, 1e-6, -np.inf], [np.inf, np.inf, np.inf]
-    start = np.clip([comparator.trip_v * 1e3, comparator.K * 1e11, comparator.t0 * 1e9], lower, upper)
-    result = least_squares(residual, start, bounds=(lower, upper))
-    if not result.success:
+    starts = [[comparator.trip_v * 1e3, comparator.K * 1e11, comparator.t0 * 1e9]]
+    starts += [[comparator.threshold_v * 1e3 + trip, k, t0] for trip in REFINE_TRIP_MV for k in REFINE_K
+               for t0 in REFINE_T0_NS]
+    best = None
+    for start in starts:
+        result = least_squares(residual, np.clip(start, lower, upper), bounds=(lower, upper), x_scale="jac")
+        if result.success and (best is None or result.cost < best.cost):
+            best = result
+    if best is None:
         raise BenchError(f"the law's fit of the {comparator.threshold_v * 1e3:.0f} mV comparator did not converge")
-    return build(result.x)
+    return build(best.x)
 
 
 def phase_runs(fit, a, b):

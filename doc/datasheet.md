@@ -1,89 +1,146 @@
 # temtoa datasheet
 
 temtoa stamps the rising edge of an envelope-detected UWB pulse at 50, 100
-and 150 mV. Three continuous-time comparators fire at those levels and one
-gated ring-oscillator TDC counts from start to each comparator edge in ring
-stages. The circuit uses sg13_lv devices of IHP SG13G2 on an analog and a
-digital supply, each 1.08 to 1.32 V, from −40 to 85 °C.
+and 150 mV. Three continuous-time comparators fire at those levels, one gated
+ring-oscillator TDC counts from start to each comparator edge in ring stages,
+and a Gauss-Newton fit of A·(1 − exp(−2πB(t − ttoa))) to the three stamps
+recovers the arrival time. The circuit uses sg13_lv devices of IHP SG13G2 on
+an analog and a digital supply, each 1.08 to 1.32 V, from −40 to 85 °C.
+
+Each comparator sees the pulse through a 1 pF cap_cmim, and a 1.2 MΩ rhigh
+rests its signal input at VCM minus its threshold while its reference input
+rests at VCM. All three comparators therefore fire with both gates near VCM,
+at one operating point, and one delay law in the input slope serves them all.
 
 The level network and the comparator are drawn (one slice, repeated three
-times in the bank) and simulated from their extracted netlists, with
+times in the bank) and simulated from their extracted netlists with
 capacitance only. The bias, the ring, the prescaler and the latch banks are
-not drawn yet, so their figures are from the schematic with junction areas
-and estimated wire loads. Each table says which.
+not drawn, so their figures come from the schematic with junction areas and
+estimated wire loads. Every table says where its figures come from.
+
+## Ports and supply domains
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdda, vssa | supply | 1.08 to 1.32 V | analog domain: level networks, comparators, bias |
+| vddd, vssd | supply | 1.08 to 1.32 V | digital domain: ring, prescaler, stop selectors, latch banks, logic |
+| vin | in | 0 to 0.4 V | envelope-detected pulse from a 50 Ω source, ground referenced |
+| vcm | in | 0.75 V | common mode of every reference input |
+| vset50, vset100, vset150 | in | VCM − threshold | rest level of each signal input |
+| ibias | in | 10 µA | bias mirror reference |
+| start | in | CMOS | high for a measurement, low between measurements |
+| rst_n | in | CMOS | logic reset, active low |
+| cal, ref_clk, cal_edge[7:0] | in | CMOS | calibration mode, its reference clock (up to 200 MHz) and N |
+| ts0, ts1, ts2 | out | 18 bit | stamps in LSB from start, for 50, 100 and 150 mV |
+| valid[2:0] | out | CMOS | stamp written |
+| overflow | out | CMOS | the measurement ran past 2^18 LSB |
+
+Each reference-side Cc returns to vssa, so a bounce of the digital ground does
+not reach the comparator inputs. The top level carries 10 pF of cap_cmim
+decoupling on the digital domain and 5 pF on the analog one.
 
 ## Operation
 
-The user holds start low between measurements. Start low resets the
-prescaler and gates its clock, stops the ring with its nodes at 1, 0, 1, 0, 1,
-clears the three hit flags and clears the logic's counter, synchronisers and
-valid flags. Raising start releases the ring, and its first transition is the
+Start is held low between measurements. Start low resets the prescaler and
+gates its clock, stops the ring with its nodes at 1, 0, 1, 0, 1, clears the
+three hit flags and clears the logic's wrap counter, synchronisers, valid and
+overflow. Raising start releases the ring, whose first transition is the
 NAND's.
 
 Each latch bank arms only once it has seen its stop low with start high. A
 comparator that is low when start rises finds its bank armed already, so
 arming adds no delay. A comparator that is still high from an earlier pulse
 leaves its bank disarmed until it falls, so it gives no stamp and its valid
-stays low, instead of the rest code that an unarmed bank would latch.
+stays low.
 
-Each armed comparator edge clocks its latch bank once: five latches take the
-ring taps, three take the Gray count q, and three more take q four stages
-later (q_late). The bank's hit flag then blocks its clock, so ringing or a
-second pulse cannot overwrite the code. The logic synchronises each flag to
-the prescaler's wrap, picks q or q_late by the ring phase and writes
+The first armed edge of a comparator clocks its latch bank once: five latches
+take the ring taps, three take the Gray count q, and three more take q four
+stages later (q_late). The bank's hit flag then blocks its clock, so ringing
+or a second pulse cannot overwrite the code. The logic synchronises each flag
+to the prescaler's wrap, picks q or q_late by the ring phase and writes
 
-ts = 80·n + 10·bin(q) + f + 1
+ts = 80·n + 10·bin(q) + f − 2
 
 where n counts wraps, bin(q) is the Gray count in binary and f is the
-bubble-corrected ring phase. The constant 1 brings the count, which runs from
-the ring's first tap edge to the bank's sampling instant, close to the time
-from start to the comparator edge. Read ts while start is still high.
+bubble-corrected ring phase. The constant −2 refers the count, which runs from
+the ring's first tap edge to the bank's sampling instant, to the time from
+start to the comparator edge: the ring's first edge comes about 4 LSB after
+start, and a bank samples about 4.8 LSB after its stop, through the stop
+selector and the clock gate. A stamp that would come out below 0 reads 0. The
+logic writes a stamp 280 to 360 LSB after its hit flag, sets valid and holds
+both until start falls.
 
-For example, at tt one LSB is about 35.2 ps, so a comparator edge 7.7 ns
-after start reads about 218 LSB.
+For example, at tt one LSB is about 35.5 ps, so a comparator edge 7.7 ns
+after start reads about 217 LSB.
+
+### Calibration
+
+The ring's LSB moves with supply and temperature, so the user measures it
+against ref_clk. With cal high, each bank's stop selector takes ref_clk
+pulses that the logic lets through instead of its comparator: banks 0 and 2
+take the first rising edge of ref_clk after start, and bank 1 the N-th, with
+N = cal_edge. Then
+
+LSB = (N − 1)·T_ref / (ts1 − ts0),
+
+and ts2 − ts0 is the skew between banks 2 and 0. The logic bench checks this
+with N = 2, 16 and 255 at 24 and 55.6 ps LSB, within one LSB of ts1 − ts0.
 
 ## Limits of use
 
 | Condition | Limit |
 |---|---|
-| Measurement window | ts is 18 bits and wraps after 262,144 LSB, 6.3 µs at fast; no overflow flag yet |
-| Start high to the stamps | up to 3.5 prescaler wraps after the last comparator edge (10 ns at tt, 15.5 ns at slow_cold) |
+| Measurement window | 262,143 LSB from start: 6.29 µs at fast (24.0 ps), 9.3 µs at tt, 14.6 µs at slow (55.6 ps); past it overflow is set and a later stamp reads 262,143 |
+| Shortest start-to-stop time | none: a comparator edge from the start edge on decodes right (ring sweep from 0.2 LSB after the ring's first edge, which comes about 4 LSB after start) |
+| Start high after the last comparator edge | the logic writes up to 4.5 wraps after the flag: ⟨settle⟩ |
+| Recovery after a held pulse | ⟨recovery⟩ |
 | Comparator high at start | no stamp and no valid for that comparator until it falls and fires again |
 | Second edge on one comparator | blocked by the hit flag from about 8 stages after the first |
-| Recovery after a held pulse | the level network keeps about 18 mV on Cc after a 400 mV pulse held 100 ns at slow_cold; the model will state the interval |
+
+## Specification
+
+⟨spec table⟩
 
 ## Comparator and level network
 
-Each comparator input is coupled through a 26 × 26 µm cap_cmim (about 1 pF),
-and a 1.2 MΩ rhigh resistor rests the signal input at VCM minus the threshold.
-The reference input sees the same capacitor, to vssa, and the same resistor
-to VCM, and both gates sit on a capacitor's bottom plate. The pair is 16 µm /
-0.5 µm with a 40 µA tail, with 3 µm diode and 5.1 µm cross-coupled PMOS loads
-(a ratio of 1.7) at 0.25 µm, a PMOS common-source stage with a 5 µA load and
-an inverter buffer.
+⟨comparator table⟩
 
-| Figure | tt | slow | slow_cold | fast |
-|---|---|---|---|---|
-| Delay at 100 mV/ns, 50/100/150 mV (ns) | 1.57/1.60/1.62 | 1.83/1.86/1.89 | 1.78/1.81/1.82 | 1.39/1.42/1.43 |
-| Spread against 100 mV, 50/150 mV (%) | 1.8/1.0 | 1.8/1.2 | 1.3/0.5 | 1.9/0.8 |
-| Input attenuation | 0.939 | 0.945 | 0.944 | 0.933 |
-| Input pole delay (ps) | 12.2 | 12.1 | 12.6 | 12.4 |
-| Coupling time constant (ns) | 1299 | 1552 | 2062 | 1025 |
-| Hysteresis, full width at the gate (mV) | 20.0 | 16.3 | 17.7 | 19.8 |
-| Drawn slice alone, delay at 100 mV (ns) | 1.61 | 1.87 | 1.82 | 1.43 |
+## Model and estimator
 
-All figures are from the extracted level network and comparator in the
-sign-off run of `.ci/run` on 2026-12-25: delay, spread, attenuation and pole
-from the delay bench, the time constant from the coupling bench (an AC run),
-the hysteresis from DC sweeps up and down of the 100 mV slice (hysteresis
-bench) and the slice alone from the slice configuration's bench, loaded by
-one latch bank. Extraction adds 11 to 15 % to the delay. The whole bank draws
-159.7 µW at tt with the ring gated off (standby bench, a transient).
+The model applies the delay law to the waveform at each comparator's gate. The
+gate sees vin through the input pole (the 50 Ω source against Cc in series
+with the gate) and the coupling high-pass of time constant tau, attenuated by
+k = Cc/(Cc + Cin):
 
-At tt the 30 fixed-seed samples of the mismatch bench give an offset sigma of
-2.81, 2.68 and 2.44 mV at 50, 100 and 150 mV and a delay sigma of 32.3 ps at 100 mV (sign-off run, extracted), referred to vin through the level network. `doc/mismatch.md`
-records the same run at slow_cold and fast, and `doc/crossings.md` the
-comparator at the crossings of the supply and temperature ranges.
+v_g(t) = k · HP_tau(LP_pole(vin))(t).
+
+The comparator fires when the integral of v_g − V_trip from its crossing
+reaches K/2, and its stop edge follows t0 later. On a gate ramp of slope S'
+this is the law t0 + sqrt(K/S'), with K = 2·C_L·V_sw/g_m.
+
+`make fit CORNER=...` runs the model bench at one corner on the extracted
+bank. An AC run gives k, tau and the pole of each comparator. Ramps at 25, 50,
+200 and 400 mV/ns and exponential pulses at A = 200, 300 and 400 mV and
+B = 20, 50 and 100 MHz give V_trip, K and t0 by least squares, and what the
+law misses at the nine pulses stays in a residual table, interpolated in A
+and log B. DC sweeps give each comparator's trip levels and hysteresis,
+.noise at the trip point its input-referred noise (1 kHz to 1 GHz), and a
+.noise run of one level network alone checks that its rhigh makes kT/C noise.
+A run of the TDC gives the LSB. The 100 mV/ns ramp and two pulses between the
+nodes (250 mV at 30 MHz, 350 mV at 70 MHz) stay out of the fit and check it.
+
+The estimator decodes each stamp to (ts + 0.5)·LSB, solves for ttoa, A and B
+by Gauss-Newton with the law and its table, takes the closest pulse where it
+misses no stop by more than half an LSB, and takes off a table of the
+quantization bias over A and B that the model computes for its LSB.
+`make estimate CODES=codes.csv` runs it on a codes file, and
+`make sweep-estimate` maps its error over A and B.
+
+⟨model table⟩
+
+![Delay against input slope, law and transistors](figures/delay_slope.png)
+
+![Systematic ToA error over A and B at tt](figures/toa_error.png)
 
 ## TDC
 
@@ -93,28 +150,14 @@ the latches and the prescaler. The tap t3, which rests low, clocks the
 prescaler through a gate that start holds closed during reset, so the first
 count edge comes at stage 3 and the reset count fits from the ring's first
 edge on. The prescaler is three TSPC flip-flops counting in Gray code, and
-the other taps carry a dummy that loads them as the clock gate loads t3. Each latch
-bank holds eleven static master-slave flip-flops (five taps, q and q_late),
-an arm latch and a set-only hit flag.
+the other taps carry a dummy that loads them as the clock gate loads t3. Each
+latch bank holds its stop selector (two NAND gates), eleven static
+master-slave flip-flops (five taps, q and q_late), an arm latch and a set-only
+hit flag.
 
-| Figure | tt | slow | slow_cold | fast |
-|---|---|---|---|---|
-| Stage, one LSB (ps) | 35.5 | 55.6 | 55.1 | 24.0 |
-| Start edge to first NAND transition (ps) | 40.9 | 57.3 | 60.5 | 30.4 |
-| Start to the first t0 edge (stages) | 4.10 | 3.95 | 4.04 | 4.20 |
-| Bin spread, largest minus smallest over mean (%) | 0.9 | 18.9 | 15.0 | 13.1 |
-| Prescaler delay from the t3 edge, mean and spread (stages) | 7.39, 0.44 | 7.46, 0.36 | 7.66, 0.35 | 7.33, 0.56 |
-| q edge as the latches see it (stages after 10k) | 0.36 | 0.53 | 0.72 | 0.25 |
-| Late clock after the bank clock (stages) | 4.14 | 4.20 | 4.25 | 4.06 |
-| Swept stops with a count, late-count or hit error | 0/0/0 | 0/0/0 | 0/0/0 | 0/0/0 |
+⟨tdc table⟩
 
-All from the ring bench in the sign-off run of 2026-12-25 (schematic with
-estimated wire loads). Its timing deck gives the first seven rows, and its
-ten sweep parts put stops through the first 13 stages after the ring's first
-edge and next to the first q1 and q2 edges and the wrap on all three banks,
-with a held stop across the start rise. At slow, slow_cold and fast the bins
-alternate between the rising and the falling tap edges, which the model must
-carry. `doc/ring_sweep.md` describes the sweep.
+![Code error of the swept stops over the ring phase](figures/ring_phase.png)
 
 ## Whole circuit
 
@@ -130,26 +173,15 @@ side by side, one deck each.
 | 3 | two such pulses 3 ns apart; the first one counts |
 | 4 | vin held at 85 mV across the start rise, so the 50 mV comparator is high at start, then the main pulse from there |
 
-Each stamp is compared with its comparator's stop crossing, counted from the
-start crossing, in the LSB measured from the ring's period in the same run.
+Each stamp + 0.5 is compared with its comparator's stop crossing, counted from
+the start crossing, in the LSB measured from the ring's period in the same run.
 A missing stamp counts as 1000 LSB.
 
-| Figure | tt | slow | slow_cold | fast |
-|---|---|---|---|---|
-| Main pulse, worst stamp error (LSB, row ≤ 1.5) | 0.05 | 0.97 | 0.93 | 0.86 |
-| Cases 2, 3 and 4, worst stamp error (LSB) | 0.69/0.79/0.64 | 0.79/0.85/0.66 | 1.09/0.45/0.67 | 0.61/0.81/0.71 |
-| Case 1, package model, worst stamp error (LSB) | 0.35 | | | |
-| Main pulse stamps, 50/100/150 mV (LSB) | 218/255/314 | 144/168/206 | 143/167/204 | 313/367/453 |
-| Start to the first t0 edge (LSB) | 4.17 | 4.02 | 4.11 | 4.29 |
-| Stop to bank clock, banks 0/1/2 (LSB) | 2.68/2.70/2.73 | 2.69/2.69/2.71 | 2.70/2.70/2.71 | 2.72/2.74/2.79 |
-| Case 2 stop width (ns) | 2.86 | 2.65 | 2.64 | 2.84 |
+⟨frontend table⟩
 
-From the frontend bench in the sign-off run of 2026-12-25, with the drawn
-cells extracted and the TDC on its schematic. Case 4 wrote no stamp for the
-comparator that was high at start at any corner. With the package model the
-supply pins moved by up to 5.0/7.0/13.9/13.0 mV (vdda, vssa, vddd, vssd) while the ring
-ran. The bank-to-bank differences of the stop-to-clock path are what the
-model's bank skew will carry.
+## Logic
+
+⟨logic⟩
 
 ## Layout
 
@@ -159,11 +191,9 @@ The slice is drawn by `layout/slice.py` with the kit's PCells and hand-placed
 wires. The input pair is a cross-quad of four 8 µm units with a dummy at
 each end of both rows, the diode and cross-coupled loads share one common
 centroid row, and the two Rb of the level network lie on its axis, mirrored,
-with the two Cc outside them. The comparator is 995.7 µm² and the level
-network 3147.7 µm² (sign-off run, slice configuration).
+with the two Cc outside them. ⟨areas⟩
 
 ## Open items
 
-The model and estimator, the calibration mode, the logic's own bench and
-flow, an overflow flag and the layout of the TDC are not built yet.
-`signoff/pending` lists them with every figure that is not met.
+`signoff/pending` lists every figure that is not met, with its best figure
+and reason. ⟨open⟩

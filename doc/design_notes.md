@@ -329,3 +329,15 @@ the mean bias at each node (19.3 and 8.7 ps worst between the nodes), one
 refinement for the spread of the estimated A and B (16.4 and 12.9 ps) and six
 refinements (12.3 and 34.6 ps). The six diverged between the nodes at slow,
 so the estimator keeps one.
+
+## Law fit stuck at the slow corners
+
+In the first sign-off run with the model (CI run of 2026-12-25) the law's
+least-squares fit started from the ramps alone and ended in a poor minimum at
+slow and slow_cold: the law missed the pulses by up to 132 ps, the table by
+64 ps between its nodes, the estimator found no pulse for 192 start phases at
+slow, and the systematic ToA error was 195 ps at slow and 34 ps at slow_cold.
+The fit now also starts from a grid of 27 points of trip level, K and t0 and
+keeps the best. On the same transistor runs the law then misses by up to
+101 ps at slow and 125 ps at slow_cold, no phase fails, and the systematic
+error is 12.9 and 13.8 ps (recomputed from that run's records).
