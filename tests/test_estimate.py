@@ -306,3 +306,16 @@ def test_bias_table_is_taken_off_ttoa():
     result = estimate_batch(stops, replace(FIT, bias=bias), 35e-12)
     assert result.converged[0]
     assert math.isclose(result.ttoa[0], 20e-9 - 4e-12, abs_tol=0.01e-12)
+
+
+# sweep over A and B
+
+def test_sweep_matches_the_estimator_at_each_point():
+    from model.temtoa import sweep
+    amplitudes, bandwidths, means, failures = sweep.sweep(FIT)
+    assert means.shape == (len(amplitudes), len(bandwidths)) == failures.shape
+    assert failures.sum() == 0 and np.all(np.isfinite(means))
+    # one point again through systematic(), which solves the same stamps
+    i, j = 4, 4
+    point = systematic(FIT, FIT, amplitudes[i], bandwidths[j], FIT.lsb_s)
+    assert math.isclose(means[i, j], point.mean_s, abs_tol=0.01 * PS)

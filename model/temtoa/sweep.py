@@ -9,8 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .estimate import (PICOSECOND, Predictor, debias, decode_times, grid_amplitudes, grid_bandwidths,
-                       recovery_interval, solve_batch, stamp)
+from .estimate import (PICOSECOND, Predictor, decode_times, estimate_batch, grid_amplitudes, grid_bandwidths,
+                       recovery_interval, stamp)
 from .law import FitError, load_fit
 
 TTOA = 20e-9
@@ -24,8 +24,7 @@ def phase_errors(channel, estimator, a, b):
     phases = (np.arange(PHASES) + 0.5) / PHASES
     stops = Predictor.of(channel)(np.full(len(a), TTOA), a, b)
     ts = stamp(np.repeat(stops, PHASES, axis=0), channel.latency_s, channel.lsb_s, np.tile(phases, len(a)))
-    solutions = debias(solve_batch(decode_times(ts, estimator.latency_s, estimator.lsb_s), Predictor.of(estimator)),
-                       estimator)
+    solutions = estimate_batch(decode_times(ts, estimator.latency_s, estimator.lsb_s), estimator, estimator.lsb_s)
     errors = (solutions.ttoa - TTOA).reshape(len(a), PHASES)
     solved = solutions.converged.reshape(len(a), PHASES)
     means = np.array([errors[n][solved[n]].mean() if solved[n].any() else math.nan for n in range(len(a))])

@@ -28,48 +28,51 @@ bounce of the digital ground does not reach the comparator inputs.
 
 ## Results
 
-Figures marked sch are from the schematic with junction areas and estimated
-wire loads, `signoff sim --schematic` runs of 2026-12-25. Figures marked ext
-run the drawn level network and comparator from their extracted netlists
-(capacitance only) and come from the sign-off run of `.ci/run` on
-2026-12-25. The TDC and the bias are not drawn, so every TDC figure is from
-the schematic with estimated wire loads, also in the sign-off run. Mismatch
-figures are the sigma of 30 fixed-seed samples at tt.
+Figures marked ext run the drawn level network and comparator from their
+extracted netlists (capacitance only) and come from the sign-off run of
+`.ci/run` on 2026-12-25. Figures marked sch are from the schematic with
+junction areas and estimated wire loads, from `signoff sim --schematic` runs
+of the same day. The TDC, the bias and the logic are not drawn, so their
+figures and the whole circuit's are from the sign-off run with the TDC on its
+schematic and estimated wire loads. The model's figures come from the model
+bench in the sign-off run, fitted on the extracted bank. Mismatch figures are
+the sigma of 30 fixed-seed samples at tt.
 
 | Row | Limit | tt sch | tt ext | slow sch | slow ext | slow_cold sch | slow_cold ext | fast sch | fast ext |
 |---|---|---|---|---|---|---|---|---|---|
-| Delay at 100 mV/ns, 50/100/150 mV (ns) | ≤ 2.5 | 1.40/1.42/1.43 | 1.57/1.60/1.62 | 1.60/1.62/1.64 | 1.83/1.86/1.89 | 1.55/1.57/1.57 | 1.78/1.81/1.82 | 1.25/1.27/1.28 | 1.39/1.42/1.43 |
-| Delay spread, 50 and 150 mV against 100 mV (%) | ≤ 10 | 0.8/1.7 | 1.8/1.0 | 1.2/1.8 | 1.8/1.2 | 0.4/1.2 | 1.3/0.5 | 0.5/1.7 | 1.9/0.8 |
-| Drawn slice alone, 100 mV (ns) | ≤ 2.5 | 1.43 | 1.61 | 1.63 | 1.87 | 1.58 | 1.82 | 1.28 | 1.43 |
-| Offset sigma, 50/100/150 mV (mV) | ≤ 4 | 2.79/2.63/2.92 | 2.81/2.68/2.44 | | | | | | |
-| Delay mismatch sigma, stretch (ps) | ≤ 40 | 29.6 | 32.3 | | | | | | |
+| Delay at 100 mV/ns, 50/100/150 mV (ns) | ≤ 2.5 | 1.39/1.42/1.43 | 1.57/1.60/1.61 | 1.59/1.62/1.64 | 1.82/1.86/1.88 | 1.55/1.56/1.57 | 1.78/1.80/1.81 | 1.25/1.27/1.27 | 1.39/1.42/1.43 |
+| Delay spread, 50 and 150 mV against 100 mV (%) | ≤ 10 | 1.7/0.8 | 1.8/1.0 | 1.8/1.2 | 1.8/1.2 | 1.2/0.4 | 1.3/0.5 | 1.7/0.5 | 1.9/0.8 |
+| Drawn slice alone, 100 mV (ns) | ≤ 2.5 | | 1.60 | | 1.86 | | 1.82 | | 1.43 |
+| Offset sigma, 50/100/150 mV (mV) | ≤ 4 | | 2.81/2.68/2.44 | | | | | | |
+| Delay mismatch sigma, stretch (ps) | ≤ 40 | | 32.3 | | | | | | |
 | Standby power (µW) | ≤ 240 | 159.7 | 159.7 | | | | | | |
 | Hysteresis, full width (mV) | ≥ 5 | 20.0 | 20.0 | 15.9 | 16.3 | 17.4 | 17.7 | 19.9 | 19.8 |
-| Coupling time constant (ns) | ≥ 600 | 1282 | 1299 | | 1552 | | 2062 | | 1025 |
+| Coupling time constant (ns) | ≥ 600 | 1282 | 1299 | 1534 | 1552 | 2038 | 2062 | 1011 | 1025 |
 | TDC stage (ps) | ≤ 70 at slow | 35.5 | | 55.6 | | 55.1 | | 24.0 | |
 | Ring start (ps) | ≤ 150 | 40.9 | | 57.3 | | 60.5 | | 30.4 | |
 | Ring sweep errors (count, late count, hit) | 0 | 0/0/0 | | 0/0/0 | | 0/0/0 | | 0/0/0 | |
-| Whole circuit, main pulse, worst stamp error (LSB) | ≤ 1.5 | | 0.05 | | 0.97 | | 0.93 | | 0.86 |
-| Whole circuit, other cases, worst stamp error (LSB) | ≤ 1.5 | | 0.69/0.79/0.64 | | 0.79/0.85/0.66 | | 1.09/0.45/0.67 | | 0.61/0.81/0.71 |
-| Whole circuit with the package model (LSB) | ≤ 1.5 | | 0.35 | | | | | | |
-| Systematic ToA error, model (ps) | ≤ 20 | model not built | | | | | | | |
+| Whole circuit, main pulse, worst stamp error (LSB) | ≤ 1.5 | | 0.87 | | 0.35 | | 0.73 | | 0.59 |
+| Whole circuit, cases 2/3/4, worst stamp error (LSB) | ≤ 1.5 | | 0.93/0.83/0.64 | | 0.70/0.64/0.84 | | 0.50/0.75/0.51 | | 0.83/0.63/0.74 |
+| Whole circuit with the package model (LSB) | ≤ 1.5 | | 0.65 | | | | | | |
+| Model against transistors, 100 mV/ns, 50/100/150 mV (%) | ≤ 10 | | 1.8/1.8/1.7 | | 3.2/3.4/2.1 | | 4.3/4.9/3.4 | | 1.1/1.2/1.4 |
+| Systematic ToA error, model (ps) | ≤ 20 | | 16.4 | | 12.9 | | 13.8 | | 2.2 |
+| ToA precision, model, stretch (ps rms) | ≤ 120 | | 103.1 | | 118.4 | | 115.5 | | 96.1 |
+| Logic bench failures | 0 | 0 | | | | | | | |
+| Flow setup / hold slack at slow (4.00 ns) and fast (1.73 ns), 5 % derate (ns) | ≥ 0 | | | 0.152/0.194 | | | | 0.083/0.065 | |
+| Flow violations | 0 | 0 | | | | | | | |
 
-The schematic figures of the comparator come from the delay, mismatch,
-hysteresis and standby benches and of the slice from the slice bench, each
-run with `--schematic` on 2026-12-25. The schematic coupling time constant at
-tt comes from the same kind of run, and the other corners were run on the
-extracted cells only. The TDC rows and the whole circuit come from the
-sign-off run alone, where the comparators are extracted and the TDC is
-schematic. Empty cells were not run.
-
-`signoff/pending` lists every open item with its reason.
+The mismatch bench was not run on the schematic after the stop selector was
+added, and the slice bench not on the schematic at all. Empty cells were not
+run. `signoff/pending` lists every open item with its reason.
 
 ## Getting started
 
 The project needs the `signoff` command (the sign-off tool that judges every
-row of the specification), ngspice 45 with the IHP SG13G2 models under
-`$PDK_ROOT`, Icarus Verilog 13, KLayout with the kit's PCells, Magic and
-Netgen (for the drawn slice's checks) and Python 3.11. Set up and run the
+row of the specification; only a last line of SIGNOFF PASS is signed off),
+ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, Icarus Verilog 13,
+Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout
+with the kit's PCells, Magic and Netgen (for the drawn slice's checks) and
+Python 3.11 with the packages of `requirements.txt`. Set up and run the
 main job and the tests with:
 
 ```

@@ -92,18 +92,81 @@ with N = 2, 16 and 255 at 24 and 55.6 ps LSB, within one LSB of ts1 − ts0.
 |---|---|
 | Measurement window | 262,143 LSB from start: 6.29 µs at fast (24.0 ps), 9.3 µs at tt, 14.6 µs at slow (55.6 ps); past it overflow is set and a later stamp reads 262,143 |
 | Shortest start-to-stop time | none: a comparator edge from the start edge on decodes right (ring sweep from 0.2 LSB after the ring's first edge, which comes about 4 LSB after start) |
-| Start high after the last comparator edge | the logic writes up to 4.5 wraps after the flag: ⟨settle⟩ |
-| Recovery after a held pulse | ⟨recovery⟩ |
+| Start high after the last comparator edge | the stamp is written up to 4.5 wraps after the flag: 13 ns at tt, 20 ns at slow_cold |
+| Recovery after a held pulse | a 400 mV pulse held 100 ns leaves charge on Cc that moves the next 400 mV, 100 MHz pulse's ToA by more than 20 ps for 2.5 µs (3.1 µs at slow_cold), from the model |
 | Comparator high at start | no stamp and no valid for that comparator until it falls and fires again |
 | Second edge on one comparator | blocked by the hit flag from about 8 stages after the first |
 
 ## Specification
 
-⟨spec table⟩
+Every row of the specification, with its worst figure at each corner in the
+sign-off run of `.ci/run` on 2026-12-25. The comparator rows run on the
+extracted level network and comparator, the TDC rows on the schematic with
+estimated wire loads, and the model rows on the model fitted to the
+extracted bank. The sections below give each figure's schematic value where
+one was run.
+
+| Row | Limit | tt | slow | slow_cold | fast | From |
+|---|---|---|---|---|---|---|
+| Offset sigma, 50/100/150 mV | ≤ 4 mV | 2.81/2.68/2.44 | | | | extracted, 30 samples |
+| Propagation delay, 100 mV/ns | ≤ 2.5 ns | 1.61 | 1.88 | 1.81 | 1.43 | extracted |
+| Delay spread, 50 and 150 mV against 100 mV | ≤ 10 % | 1.8 | 1.8 | 1.3 | 1.9 | extracted |
+| TDC stage delay | ≤ 70 ps at slow | 35.5 | 55.6 | 55.1 | 24.0 | schematic |
+| Systematic ToA error | ≤ 20 ps | 16.4 | 12.9 | 13.8 | 2.2 | model |
+| Standby power, ring gated off | ≤ 240 µW at tt | 159.7 | | | | extracted bank, schematic TDC |
+| Model against transistors on delay | ≤ 10 % | 1.8 | 3.4 | 4.9 | 1.4 | model and extracted |
+| Whole circuit, each stamp against its comparator edge | ≤ 1.5 LSB | 0.93 | 0.84 | 0.75 | 0.83 | extracted bank, schematic TDC |
+| Ring start | ≤ 150 ps | 40.9 | 57.3 | 60.5 | 30.4 | schematic |
+| Logic bench and reset test | 0 failures | 0 | | | | Icarus |
+| Flow setup and hold slack, 5 % derate | ≥ 0 ns | | 0.152/0.194 | | 0.083/0.065 | routed logic |
+| Flow violations | 0 | 0 | | | | routed logic |
+| ToA precision, stretch | ≤ 120 ps rms | 103.1 | 118.4 | 115.5 | 96.1 | model |
+| Delay mismatch sigma, stretch | ≤ 40 ps | 32.3 | | | | extracted, 30 samples |
+
+The whole-circuit row is the worst over the main pulse and cases 1 to 4. The
+project adds its own rows: the coupling time constant (at least 600 ns), the
+static hysteresis (at least 5 mV), the ring sweep's count, late-count and
+hit errors (none), the start phases with no solution (none), no stamp for a
+comparator high at start, and the slice's delay alone (at most 2.5 ns). All
+are met at every corner.
 
 ## Comparator and level network
 
-⟨comparator table⟩
+Each comparator input is coupled through a 26 × 26 µm cap_cmim (about 1 pF),
+and a 1.2 MΩ rhigh rests the signal input at VCM minus the threshold. The
+reference input sees the same capacitor, to vssa, and the same resistor to
+VCM, and both gates sit on a capacitor's bottom plate. The pair is 16 µm /
+0.5 µm with a 40 µA tail, with 3 µm diode and 5.1 µm cross-coupled PMOS loads
+(a ratio of 1.7) at 0.25 µm, a PMOS common-source stage with a 5 µA load and
+an inverter buffer. Its stop drives one NAND input of its bank's selector.
+
+| Figure | tt sch | tt ext | slow sch | slow ext | slow_cold sch | slow_cold ext | fast sch | fast ext |
+|---|---|---|---|---|---|---|---|---|
+| Delay at 100 mV/ns, 50/100/150 mV (ns) | 1.39/1.42/1.43 | 1.57/1.60/1.61 | 1.59/1.62/1.64 | 1.82/1.86/1.88 | 1.55/1.56/1.57 | 1.78/1.80/1.81 | 1.25/1.27/1.27 | 1.39/1.42/1.43 |
+| Spread against 100 mV, 50/150 mV (%) | 1.7/0.8 | 1.8/1.0 | 1.8/1.2 | 1.8/1.2 | 1.2/0.4 | 1.3/0.5 | 1.7/0.5 | 1.9/0.8 |
+| Drawn slice alone, 100 mV (ns) | | 1.60 | | 1.86 | | 1.82 | | 1.43 |
+| Input attenuation (delay bench) | 0.950 | 0.939 | 0.955 | 0.945 | 0.954 | 0.944 | 0.944 | 0.933 |
+| Input pole delay (ps) | 10.4 | 12.2 | 10.2 | 12.1 | 10.8 | 12.6 | 10.6 | 12.4 |
+| Coupling time constant (ns) | 1282 | 1299 | 1534 | 1552 | 2038 | 2062 | 1011 | 1025 |
+| Hysteresis, full width at the gate (mV) | 20.0 | 20.0 | 15.9 | 16.3 | 17.4 | 17.7 | 19.9 | 19.8 |
+| Standby power, ring gated off (µW) | 159.7 | 159.7 | 140.4 | | 132.5 | | 179.2 | |
+
+The ext figures are from the sign-off run of `.ci/run` on 2026-12-25, with
+the drawn level network and comparator extracted: delay, spread,
+attenuation and pole from the delay bench, the time constant from the
+coupling bench (an AC run), the hysteresis from DC sweeps up and down of the
+100 mV slice (hysteresis bench), the slice alone from the slice
+configuration's bench and the standby power from the standby bench (a
+transient). The sch figures come from `signoff sim --schematic` runs of the
+same benches on the same day. Extraction adds 11 to 15 % to the delay.
+
+At tt the 30 fixed-seed samples of the mismatch bench give an offset sigma of
+2.81, 2.68 and 2.44 mV at 50, 100 and 150 mV and a delay sigma of 32.3 ps at
+100 mV (sign-off run, extracted), referred to vin through the level network.
+The schematic mismatch run was not repeated after the stop selector was
+added. `doc/mismatch.md` records the mismatch run at slow_cold and fast, and
+`doc/crossings.md` the comparator at the crossings of the supply and
+temperature ranges.
 
 ## Model and estimator
 
@@ -136,11 +199,61 @@ quantization bias over A and B that the model computes for its LSB.
 `make estimate CODES=codes.csv` runs it on a codes file, and
 `make sweep-estimate` maps its error over A and B.
 
-⟨model table⟩
+| Figure | tt | slow | slow_cold | fast |
+|---|---|---|---|---|
+| LSB from the bench's own TDC run (ps) | 35.5 | 55.6 | 55.1 | 24.0 |
+| Law against transistors at 100 mV/ns, 50/100/150 mV (%, row ≤ 10) | 1.8/1.8/1.7 | 3.2/3.4/2.1 | 4.3/4.9/3.4 | 1.1/1.2/1.4 |
+| Law's largest miss on the nine pulses (ps) | 51 | 101 | 125 | 39 |
+| Law and table, largest miss between the nodes (ps) | 14.3 | 22.0 | 35.7 | 11.7 |
+| Estimator on the transistors' own stop times between the nodes (ps) | 7.3 | 30.5 | 42.0 | 3.4 |
+| Systematic ToA error over A and B, 200 start phases (ps, row ≤ 20) | 16.4 | 12.9 | 13.8 | 2.2 |
+| The same without the bias table (ps) | 28.0 | 18.6 | 19.5 | 3.3 |
+| Start phases with no solution | 0 | 0 | 0 | 0 |
+| ToA precision at 400 mV and 100 MHz (ps rms, stretch ≤ 120) | 103.1 | 118.4 | 115.5 | 96.1 |
+| Trials of 2000 with no solution, left out of the precision | 425 | 136 | 106 | 349 |
+| Comparator noise at the trip point, 1 kHz to 1 GHz (mV rms) | 1.71 | 1.72 | 1.08 | 1.82 |
+| Recovery after a 400 mV pulse held 100 ns (µs) | 2.5 | 2.5 | 3.1 | 2.5 |
+
+All figures are from the model bench in the sign-off run of `.ci/run` on
+2026-12-25, except the recovery, which `make sweep-estimate` computed from
+that run's fits. The systematic error is the worst over A from 200 to 400 mV
+in 25 mV steps and B from 20 to 100 MHz at nine points, each the mean over 200
+start phases, and its worst point lies at A = 350 to 400 mV and B = 67 to
+100 MHz at every corner. The bias table's nodes lie at every other point of
+that grid. The precision run adds 2 mV rms to each trip level and 10 ps rms
+to each stop (seed 1). The trials for which the estimator found no pulse
+within half an LSB of every stop are left out of its rms, so the precision
+reads better than it is. The noise is an estimate from .noise, since
+ngspice's devices are silent in a transient, and the level network's gate
+carries 63 to 64 µV of kT/C noise at tt from its rhigh (network .noise run).
+
+The systematic row judges the model, whose table is exact at its nodes. Fed
+with the transistors' own stop times at the two pulses between the nodes,
+the estimator is off by up to 42 ps at slow_cold, because the law misses the
+slow corners by up to 125 ps and the table interpolates that between nodes.
+The model leaves out the comparator's finite gain and each bank's own
+stop-to-code offset, and treats the ten ring bins as equal (`model_fidelity`,
+`bank_skew` and `ring_bins` in `signoff/pending`).
+
+With 2.7 mV of offset and 32 ps of delay mismatch on each comparator, drawn
+for 30 fixed-seed parts and left untrimmed, the worst systematic error over A
+and B is 372 ps for the median part and 1.32 ns for the worst of the 30 (tt
+fit of the sign-off run, `make sweep-estimate` with
+`SWEEP_ARGS="--offset-sigma-mv 2.7 --delay-sigma-ps 32"`). The estimator
+multiplies the differences between the three stamps, so an untrimmed part
+needs its offsets and delays measured and put into its own fit, which the
+project does not do yet.
 
 ![Delay against input slope, law and transistors](figures/delay_slope.png)
 
+The delay of the 100 mV comparator on ramps at each corner: the fitted law
+(lines) against the extracted transistors (dots), from the model bench in the
+sign-off run. The 100 mV/ns point is held out of the fit.
+
 ![Systematic ToA error over A and B at tt](figures/toa_error.png)
+
+The mean ToA error over 200 start phases at each point of the grid at tt,
+from the model fitted in the sign-off run (`make sweep-estimate`).
 
 ## TDC
 
@@ -155,9 +268,34 @@ latch bank holds its stop selector (two NAND gates), eleven static
 master-slave flip-flops (five taps, q and q_late), an arm latch and a set-only
 hit flag.
 
-⟨tdc table⟩
+| Figure | tt | slow | slow_cold | fast |
+|---|---|---|---|---|
+| Stage, one LSB (ps) | 35.5 | 55.6 | 55.1 | 24.0 |
+| Start edge to first NAND transition (ps) | 40.9 | 57.3 | 60.5 | 30.4 |
+| Start to the first t0 edge (stages) | 4.10 | 3.95 | 4.03 | 4.20 |
+| Bin spread, largest minus smallest over mean (%) | 0.9 | 18.9 | 15.0 | 13.1 |
+| Prescaler delay from the t3 edge, mean and spread (stages) | 7.39, 0.43 | 7.46, 0.36 | 7.65, 0.35 | 7.33, 0.56 |
+| q edge as the latches see it (stages after 10k) | 0.36 | 0.53 | 0.72 | 0.25 |
+| Stop to bank clock, through the selector (stages) | 4.55 | 4.58 | 4.60 | 4.58 |
+| Late clock after the bank clock (stages) | 4.14 | 4.18 | 4.25 | 4.06 |
+| Swept stops with a count, late-count or hit error | 0/0/0 | 0/0/0 | 0/0/0 | 0/0/0 |
+
+All from the ring bench in the sign-off run of 2026-12-25 (schematic with
+estimated wire loads). Its timing deck gives the first eight rows, and its
+ten sweep parts put stops through the first 13 stages after the ring's first
+edge and next to the first q1 and q2 edges and the wrap on all three banks,
+with a held stop across the start rise and one held through the whole
+measurement. The plot shows the code error of every swept stop against its
+position in the ring period, from the same run. At slow, slow_cold and fast
+the bins alternate between the rising and the falling tap edges, which the
+model leaves out. `doc/ring_sweep.md` describes the sweep.
 
 ![Code error of the swept stops over the ring phase](figures/ring_phase.png)
+
+The decoded code less the stop time (the bank's clock counted from the ring's
+first edge) of every swept stop at each corner, ring bench in the sign-off
+run. The error runs from −0.4 to +1.0 LSB within each bin, as quantization
+and the latch aperture give, and no stop is off by a bin or a count.
 
 ## Whole circuit
 
@@ -177,11 +315,48 @@ Each stamp + 0.5 is compared with its comparator's stop crossing, counted from
 the start crossing, in the LSB measured from the ring's period in the same run.
 A missing stamp counts as 1000 LSB.
 
-⟨frontend table⟩
+| Figure | tt | slow | slow_cold | fast |
+|---|---|---|---|---|
+| Main pulse, worst stamp error (LSB, row ≤ 1.5) | 0.87 | 0.35 | 0.73 | 0.59 |
+| Cases 2, 3 and 4, worst stamp error (LSB) | 0.93/0.83/0.64 | 0.70/0.64/0.84 | 0.50/0.75/0.51 | 0.83/0.63/0.74 |
+| Case 1, package model, worst stamp error (LSB) | 0.65 | | | |
+| Main pulse stamps, 50/100/150 mV (LSB) | 217/255/313 | 143/167/205 | 142/166/203 | 312/366/452 |
+| LSB from the ring's period in the same run (ps) | 35.2 | 55.2 | 54.8 | 23.8 |
+| Start to the first t0 edge (LSB) | 4.17 | 4.02 | 4.11 | 4.29 |
+| Stop to bank clock, banks 0/1/2 (LSB) | 4.82/4.84/4.87 | 4.85/4.85/4.87 | 4.88/4.88/4.89 | 4.86/4.89/4.93 |
+
+From the frontend bench in the sign-off run of 2026-12-25, with the drawn
+cells extracted and the TDC on its schematic. Case 4 wrote no stamp for the
+comparator that was high at start at any corner. With the package model the
+supply pins moved by up to 4.6, 6.8, 13.9 and 13.3 mV (vdda, vssa, vddd,
+vssd) while the ring ran. The bank-to-bank differences of the stop-to-clock
+path, 0.02 to 0.07 LSB, are not in the model yet.
 
 ## Logic
 
-⟨logic⟩
+The logic counts the wraps, synchronises each hit flag on both edges of wrap,
+decodes the latched codes and writes the stamps. Its testbench (tb/) drives it
+with the codes that the reference decode gives for each stop and checks every
+stamp, valid and overflow: a stop at each of the 80 phases of a counter
+period over 5 wraps on all three banks at 24 and 55.6 ps LSB, hit flags from
+10 ps before to 10 ps after both wrap edges, 1 ns and double stops,
+back-to-back measurements without rst_n, a comparator high at start,
+calibration and overflow. The bench ran 892 measurements with 17,836 checks
+and no failure, the reset test found no unknown output after rst_n, and
+Verilator's lint gave no warning (logic bench, sign-off run).
+
+The stock OpenROAD flow takes the logic to a routed block of 2,217 cells with
+242 flip-flops on a 290 × 290 µm die (84,000 µm²). Each library corner is
+timed at its own clock, 80 ring stages less 10 %, with a 5 % derate:
+
+| Corner | Period (ns) | Setup slack (ns) | Hold slack (ns) |
+|---|---|---|---|
+| slow (1.08 V, 125 °C) | 4.00 | 0.152 | 0.194 |
+| fast (1.32 V, −40 °C) | 1.73 | 0.083 | 0.065 |
+
+Routing, antenna and electrical checks found no violation (flow bench,
+sign-off run). The worst half-cycle path, from the opposite-edge synchroniser
+to the wrap capture, has 0.54 ns of slack at slow and 0.28 ns at fast.
 
 ## Layout
 
@@ -191,9 +366,13 @@ The slice is drawn by `layout/slice.py` with the kit's PCells and hand-placed
 wires. The input pair is a cross-quad of four 8 µm units with a dummy at
 each end of both rows, the diode and cross-coupled loads share one common
 centroid row, and the two Rb of the level network lie on its axis, mirrored,
-with the two Cc outside them. ⟨areas⟩
+with the two Cc outside them. The comparator is 995.7 µm² and the level network 3147.7 µm² (sign-off run, slice configuration).
 
 ## Open items
 
 `signoff/pending` lists every figure that is not met, with its best figure
-and reason. ⟨open⟩
+and reason. Among them: the model's
+fidelity between its nodes, each bank's own offset and the uneven ring bins
+are not carried by the model, the slow corner's LSB is above the 50 ps
+budget, calibration mode has no transistor run, and the ring and prescaler
+have not been run at the crossings of the supply and temperature ranges.

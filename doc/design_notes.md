@@ -341,3 +341,15 @@ The fit now also starts from a grid of 27 points of trip level, K and t0 and
 keeps the best. On the same transistor runs the law then misses by up to
 101 ps at slow and 125 ps at slow_cold, no phase fails, and the systematic
 error is 12.9 and 13.8 ps (recomputed from that run's records).
+
+## CI longer than its aim
+
+The clean-clone CI run took 2895 s with the model, the logic bench and the
+flow added, and 2658 s after the law's fit was mended (CI runs of
+2026-12-25), against an aim of 30 minutes. The frontend's 17 runs take about
+8 minutes each, the ring's 44 runs about 2 minutes and the 30 mismatch
+samples about 2.5 minutes, about 320 CPU-minutes in all, and the frontend's
+cases start only after every other bench's corners. Putting the frontend
+first among the benches of the configuration did not change that order,
+which follows the specification's rows. It stays open as ci_time in
+`signoff/pending`.
