@@ -45,10 +45,12 @@ ring:
 ring-sweep:
 	signoff sim signoff/temtoa.toml ring --corner $(CORNER) --at part=0,1,2,3,4,5,6,7,8,9 -j $(JOBS) --out build/signoff/ring-sweep-$(CORNER)
 
-# The frontend bench runs the single pulse alone when TEMTOA_PULSE is set.
-channel: layout
+# The frontend bench runs the single pulse alone when TEMTOA_PULSE is set, and
+# the model's stamps for the same pulse are printed beside the transistors'.
+channel: layout build/fit/$(CORNER).json
 	TEMTOA_PULSE="$(PULSE)" signoff sim signoff/temtoa.toml frontend --corner $(CORNER) --at case=0 --out build/signoff/channel-$(CORNER)
 	cp build/signoff/channel-$(CORNER)/spec/frontend/$(CORNER)_case_0.0/codes.csv codes.csv
+	$(PYTHON) -m model.temtoa.channel --codes codes.csv --fit build/fit/$(CORNER).json --pulse "$(PULSE)"
 
 # The model bench fits the delay law at one corner and keeps its parameters in build/fit.
 fit: build/fit/$(CORNER).json

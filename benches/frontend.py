@@ -3,7 +3,6 @@
 
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -17,8 +16,8 @@ from model.temtoa.measure import (MISSING_ERROR_LSB, MeasureError, crossings, ed
                                   first_after, level_at, read_stamps, split_code, stage_delay,
                                   stamp_error, worst)
 from model.temtoa.spice import (BenchError, deck_head, environment, logic_points, pwl_lines,  # noqa: E402
-                                calibration_off, crossing_time, exponential_points, ring_stage, tdc_outputs,
-                                transient)
+                                calibration_off, crossing_time, exponential_points, parse_pulse, ring_stage,
+                                tdc_outputs, transient)
 
 LEVELS = ["tdc.sp", "bank.sp", "slice.sp", "temtoa.sp"]
 BANKS = 3
@@ -63,30 +62,6 @@ PILOT_RING = 3e-9
 PORTS = ["vin", "vcm", "vset50", "vset100", "vset150", "ibias", "start"] + tdc_outputs(BANKS)
 LOGIC_INPUTS = ["rst_n", "start"] + PORTS[7:]
 T0_NODE = "xdut.xtdc.t0"
-
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def parse_pulse(text):
-    """Pulse of the form "A=0.25 B=50e6 TOA=20n", with SPICE suffixes."""
-    pulse = {}
-    for item in text.split():
-        match = re.fullmatch(r"(a|b|toa)=([-+0-9.e]+)(meg|[fpnumkg])?", item.lower())
-        if not match:
-            raise BenchError(f"pulse item '{item}' is not A=, B= or TOA= with a number")
-        key, number, suffix = match.groups()
-        if key in pulse:
-            raise BenchError(f"pulse gives {key.upper()} twice")
-        try:
-            pulse[key] = float(number) * SUFFIXES.get(suffix, 1.0)
-        except ValueError:
-            raise BenchError(f"pulse item '{item}' is not a number") from None
-    if set(pulse) != {"a", "b", "toa"}:
-        raise BenchError(f"pulse '{text}' must give A, B and TOA")
-    if not (THRESHOLDS_MV[-1] * 1e-3 < pulse["a"] <= 0.4 and pulse["b"] > 0 and pulse["toa"] > 0):
-        raise BenchError(f"pulse '{text}' is out of range (A from 0.15 to 0.4 V, B and TOA positive)")
-    return pulse
-
 
 def case_name():
     text = os.environ.get("SIGNOFF_CASE", "0").strip()

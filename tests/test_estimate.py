@@ -319,3 +319,22 @@ def test_sweep_matches_the_estimator_at_each_point():
     i, j = 4, 4
     point = systematic(FIT, FIT, amplitudes[i], bandwidths[j], FIT.lsb_s)
     assert math.isclose(means[i, j], point.mean_s, abs_tol=0.01 * PS)
+
+
+# model beside transistors for one pulse
+
+def test_channel_compares_the_same_pulse(tmp_path):
+    from model.temtoa import channel
+    from model.temtoa.codes import read_codes, write_codes
+    pulse = {"a": 0.3, "b": 60e6, "toa": 20e-9}
+    ttoa = pulse["toa"] - channel.START_CROSSING
+    stops = np.ravel(exact_stops(ttoa, pulse["a"], pulse["b"]))
+    rows = [(round(c.threshold_v * 1000), int(np.floor(stop / LSB)), LSB / PS, stop / NS)
+            for c, stop in zip(FIT.comparators, stops)]
+    write_codes(tmp_path / "codes.csv", rows)
+    compared, estimate, reference = channel.compare(read_codes(tmp_path / "codes.csv"), FIT, pulse)
+    assert reference == ttoa
+    for (threshold, stamp, edge, model, model_ts), stop in zip(compared, stops):
+        assert abs(model - edge) < 1e-3 * PS
+        assert abs(model_ts - (stop / LSB - 0.5)) < 1e-9
+    assert estimate.converged[0]

@@ -6,6 +6,7 @@ import re
 import subprocess
 from pathlib import Path
 
+from .codes import THRESHOLDS_MV
 from .measure import MeasureError, crossings, edges_within, read_waveforms, stage_delay
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -70,6 +71,30 @@ def deck_head(env, title, levels):
     lines += [f".include {ROOT / 'circuits' / level}" for level in levels]
     lines.append(LOGIC_LOAD)
     return lines
+
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def parse_pulse(text):
+    """Pulse of the form "A=0.25 B=50e6 TOA=20n", with SPICE suffixes."""
+    pulse = {}
+    for item in text.split():
+        match = re.fullmatch(r"(a|b|toa)=([-+0-9.e]+)(meg|[fpnumkg])?", item.lower())
+        if not match:
+            raise BenchError(f"pulse item '{item}' is not A=, B= or TOA= with a number")
+        key, number, suffix = match.groups()
+        if key in pulse:
+            raise BenchError(f"pulse gives {key.upper()} twice")
+        try:
+            pulse[key] = float(number) * SUFFIXES.get(suffix, 1.0)
+        except ValueError:
+            raise BenchError(f"pulse item '{item}' is not a number") from None
+    if set(pulse) != {"a", "b", "toa"}:
+        raise BenchError(f"pulse '{text}' must give A, B and TOA")
+    if not (THRESHOLDS_MV[-1] * 1e-3 < pulse["a"] <= 0.4 and pulse["b"] > 0 and pulse["toa"] > 0):
+        raise BenchError(f"pulse '{text}' is out of range (A from 0.15 to 0.4 V, B and TOA positive)")
+    return pulse
 
 
 def crossing_time(pulse, level, base=0.0):

@@ -244,6 +244,25 @@ multiplies the differences between the three stamps, so an untrimmed part
 needs its offsets and delays measured and put into its own fit, which the
 project does not do yet.
 
+The main figure sets the model beside the whole circuit. For the frontend's
+main pulse (A = 250 mV, B = 50 MHz, 5 ns after start) the model's stop times
+come out later than the transistors' by:
+
+| Comparator | tt | slow | slow_cold | fast |
+|---|---|---|---|---|
+| 50 mV (ps) | 19.5 | 20.1 | 21.0 | 21.2 |
+| 100 mV (ps) | 20.2 | 22.2 | 23.5 | 21.5 |
+| 150 mV (ps) | 7.2 | 16.8 | 20.9 | 8.0 |
+| Estimate from the transistors' stamps, ttoa less the pulse's (ps) | −120 | −48 | −108 | −31 |
+
+From `python3 -m model.temtoa.channel` (what `make channel` runs) on the codes
+and fits of the sign-off run. The model counts the pulse from 25 ps before
+the start crossing, which leaves out the start node's own delay, so the
+common part of about 20 ps is partly the reference. The spread between the
+comparators, 13 ps at tt and fast, 5 ps at slow and 3 ps at slow_cold, is what the
+estimator amplifies. One pulse at one start phase carries the quantization
+of its three stamps, which the precision row puts at about 100 ps rms.
+
 ![Delay against input slope, law and transistors](figures/delay_slope.png)
 
 The delay of the 100 mV comparator on ramps at each corner: the fitted law
