@@ -18,8 +18,8 @@ from scipy.optimize import least_squares, lsq_linear  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.temtoa.estimate import (ACCEPT_LSB, Predictor, debias, decode_times, grid_amplitudes, grid_bandwidths,  # noqa: E402
-                                   precision, solve_batch, stamp)
+from model.temtoa.estimate import (ACCEPT_LSB, Predictor, debias, decode_times, grid_amplitudes,  # noqa: E402
+                                   grid_bandwidths, precision, solve_batch, stamp)
 from model.temtoa.law import Comparator, Fit, Table, fire_bank, ramp_delay  # noqa: E402
 from model.temtoa.spice import (BenchError, crossing_time, deck_head, environment, exponential_points,  # noqa: E402
                                 measures, need, pwl_lines, ring_stage, run_deck)

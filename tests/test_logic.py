@@ -96,7 +96,7 @@ def test_start_near_the_overflow_wrap_is_refused():
         expect(Measurement("edge", "fast", high, [Bank(), Bank(), Bank()]))
 
 
-def test_cases_cover_the_brief():
+def test_cases_cover_every_kind():
     cases = all_cases()
     names = [case.name for case in cases]
     assert len(set(names)) == len(names)
