@@ -224,8 +224,9 @@ that grid. The precision run adds 2 mV rms to each trip level and 10 ps rms
 to each stop (seed 1). The trials for which the estimator found no pulse
 within half an LSB of every stop are left out of its rms, so the precision
 reads better than it is. The noise is an estimate from .noise, since
-ngspice's devices are silent in a transient, and the level network's gate
-carries 63 to 64 µV of kT/C noise at tt from its rhigh (network .noise run).
+ngspice's devices are silent in a transient. The rhigh of one level network
+puts 63.5 µV rms on its gate at tt against 64.4 µV of kT/C (network .noise
+run, 100 Hz to 100 MHz), and 53 to 66 µV at the other corners.
 
 The systematic row judges the model, whose table is exact at its nodes. Fed
 with the transistors' own stop times at the two pulses between the nodes,
@@ -259,8 +260,8 @@ From `python3 -m model.temtoa.channel` (what `make channel` runs) on the codes
 and fits of the sign-off run. The model counts the pulse from 25 ps before
 the start crossing, which leaves out the start node's own delay, so the
 common part of about 20 ps is partly the reference. The spread between the
-comparators, 13 ps at tt and fast, 5 ps at slow and 3 ps at slow_cold, is what the
-estimator amplifies. One pulse at one start phase carries the quantization
+comparators, 13 ps at tt and fast, 5 ps at slow and 3 ps at slow_cold, is
+what the estimator amplifies. One pulse at one start phase carries the quantization
 of its three stamps, which the precision row puts at about 100 ps rms.
 
 ![Delay against input slope, law and transistors](figures/delay_slope.png)
