@@ -18,8 +18,8 @@ from scipy.optimize import least_squares, lsq_linear  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.temtoa.estimate import (ACCEPT_LSB, Predictor, debias, decode_times, grid_amplitudes,  # noqa: E402
-                                   grid_bandwidths, precision, solve_batch, stamp)
+from model.temtoa.estimate import (Predictor, debias, grid_amplitudes, grid_bandwidths, phase_means,  # noqa: E402
+                                   phase_solutions, precision, solve_batch)
 from model.temtoa.law import Comparator, Fit, Table, fire_bank, ramp_delay  # noqa: E402
 from model.temtoa.spice import (BenchError, crossing_time, deck_head, environment, exponential_points,  # noqa: E402
                                 measures, need, pwl_lines, ring_stage, run_deck)
@@ -86,14 +86,10 @@ def bank_lines(vset=None):
     return lines
 
 
-def source_lines(points):
-    return pwl_lines("src", "vin", points, "50")
-
-
 def stop_times(env, name, points, end):
     """Times at which each stop crosses half the supply, from a transient of the bank."""
     half = env["vdd"] / 2
-    lines = deck_head(env, f"model {name}", LEVELS) + bank_lines() + source_lines(points)
+    lines = deck_head(env, f"model {name}", LEVELS) + bank_lines() + pwl_lines("src", "vin", points, "50")
     lines.append(f".tran {STEP:.1e} {end:.4e}")
     lines += [f".meas tran stop{bank} when v(stop{bank})={half:.4f} rise=1" for bank in range(3)]
     values = measures(run_deck(env, name, lines))
@@ -267,22 +263,6 @@ def refine(comparator, ramps, points, stops):
     return build(best.x)
 
 
-def phase_runs(fit, a, b):
-    """Stamps of a pulse at each (A, B) over the start phases, solved with the fit's law and table."""
-    phases = (np.arange(PHASES) + 0.5) / PHASES
-    latency = np.zeros(3)
-    stops = Predictor.of(fit)(np.full(len(a), TTOA), a, b)
-    ts = stamp(np.repeat(stops, PHASES, axis=0), latency, fit.lsb_s, np.tile(phases, len(a)))
-    return solve_batch(decode_times(ts, latency, fit.lsb_s), Predictor.of(fit), accept_s=ACCEPT_LSB * fit.lsb_s)
-
-
-def phase_means(values, points):
-    """Mean over the start phases of each point, over the phases that have a solution."""
-    values = values.reshape(points, PHASES)
-    solved = np.isfinite(values)
-    return np.array([values[n][solved[n]].mean() if solved[n].any() else math.nan for n in range(points)])
-
-
 def bias_table(fit):
     """Quantization bias of ToA at the bias nodes, to be taken off at each estimate's own A and B, or None
     where a node has no phase with a solution.
@@ -294,7 +274,7 @@ def bias_table(fit):
     at the slow corner's LSB.
     """
     a, b = (value.ravel() for value in np.meshgrid(BIAS_A, BIAS_B, indexing="ij"))
-    solutions = phase_runs(fit, a, b)
+    solutions = phase_solutions(fit, fit, a, b, fit.lsb_s, PHASES, TTOA)
     bias = phase_means(solutions.ttoa - TTOA, len(a))
     if not np.all(np.isfinite(bias)):
         return None
@@ -360,7 +340,7 @@ def main():
         model = replace(model, bias=bias)
         amplitudes, bandwidths = (value.ravel() for value in np.meshgrid(grid_amplitudes(), grid_bandwidths(),
                                                                           indexing="ij"))
-        plain = phase_runs(model, amplitudes, bandwidths)
+        plain = phase_solutions(model, model, amplitudes, bandwidths, lsb, PHASES, TTOA)
         means = phase_means(debias(plain, model).ttoa - TTOA, len(amplitudes))
         failures = int(np.count_nonzero(~plain.converged))
         uncorrected = phase_means(plain.ttoa - TTOA, len(amplitudes))

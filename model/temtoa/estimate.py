@@ -321,17 +321,30 @@ def _errors(solutions, ttoa):
     return float(np.mean(errors)), float(np.sqrt(np.mean(errors ** 2))), failures
 
 
-def systematic(channel, estimator, a, b, lsb, phases=200, ttoa=20e-9):
-    """Mean and rms ToA error over start phases (j + 0.5) / phases, and the phases with no solution.
+def phase_solutions(channel, estimator, a, b, lsb, phases=200, ttoa=20e-9):
+    """Solutions of the channel's stamps at each (A, B) over start phases (j + 0.5) / phases, in that order.
 
     channel and estimator are fits. The channel's stops are stamped with its
-    own latencies and decoded with the estimator's.
+    own latencies and decoded with the estimator's. No bias is taken off.
     """
-    stops = Predictor.of(channel)(ttoa, a, b)
-    phase = (np.arange(phases) + 0.5) / phases
+    a = np.atleast_1d(np.asarray(a, float))
+    b = np.atleast_1d(np.asarray(b, float))
+    stops = Predictor.of(channel)(np.full(a.size, ttoa), a, b)
+    phase = np.tile((np.arange(phases) + 0.5) / phases, a.size)
     ts = stamp(np.repeat(stops, phases, axis=0), channel.latency_s, lsb, phase)
-    times = decode_times(ts, estimator.latency_s, lsb)
-    return Systematic(*_errors(solve_batch(times, Predictor.of(estimator), accept_s=ACCEPT_LSB * lsb), ttoa))
+    return solve_batch(decode_times(ts, estimator.latency_s, lsb), Predictor.of(estimator), accept_s=ACCEPT_LSB * lsb)
+
+
+def phase_means(values, points):
+    """Mean of each point's values over its phases that have a solution (finite), NaN where none has."""
+    values = np.asarray(values, float).reshape(points, -1)
+    solved = np.isfinite(values)
+    return np.array([values[n][solved[n]].mean() if solved[n].any() else math.nan for n in range(points)])
+
+
+def systematic(channel, estimator, a, b, lsb, phases=200, ttoa=20e-9):
+    """Mean and rms ToA error over the start phases of one pulse, and the phases with no solution."""
+    return Systematic(*_errors(phase_solutions(channel, estimator, a, b, lsb, phases, ttoa), ttoa))
 
 
 def grid_amplitudes():
@@ -349,11 +362,7 @@ def toa_grid(channel, estimator, lsb, phases=200, ttoa=20e-9, amplitudes=None, b
     a, b = (value.ravel() for value in np.meshgrid(amplitudes, bandwidths, indexing="ij"))
 
     # one batch for the whole grid
-    stops = Predictor.of(channel)(ttoa, a, b)
-    phase = np.tile((np.arange(phases) + 0.5) / phases, a.size)
-    ts = stamp(np.repeat(stops, phases, axis=0), channel.latency_s, lsb, phase)
-    solutions = solve_batch(decode_times(ts, estimator.latency_s, lsb), Predictor.of(estimator),
-                            accept_s=ACCEPT_LSB * lsb)
+    solutions = phase_solutions(channel, estimator, a, b, lsb, phases, ttoa)
 
     points = []
     for n in range(a.size):

@@ -9,11 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from .decode import stamp
-from .law import Comparator, ramp_delay
+from .law import FitError, load_fit, ramp_delay
 
 CORNERS = ("tt", "slow", "slow_cold", "fast")
-THRESHOLDS_MV = (50, 100, 150)
-COMPARATOR_KEYS = ("threshold_v", "k", "tau", "pole", "trip_v", "K", "t0")
 
 
 def pyplot():
@@ -23,13 +21,22 @@ def pyplot():
     return plt
 
 
+def log_axis(axes, ticks):
+    """A logarithmic x axis labelled at the given values only."""
+    axes.set_xscale("log")
+    axes.set_xticks(ticks)
+    axes.set_xticklabels([f"{tick:g}" for tick in ticks])
+    axes.minorticks_off()
+
+
 def read_fits(run):
+    """The fit and the ramp delays of the model bench at each corner."""
     fits = {}
     for corner in CORNERS:
         path = run / "spec" / "model" / corner / "fit.json"
         if not path.is_file():
             raise FileNotFoundError(f"{path} is missing: the model bench did not run at {corner}")
-        fits[corner] = json.loads(path.read_text())
+        fits[corner] = (load_fit(path), json.loads(path.read_text())["ramps"])
     return fits
 
 
@@ -37,16 +44,13 @@ def delay_plot(fits, path):
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(5.2, 3.6), dpi=100)
     slopes = np.geomspace(20e6, 500e6, 60)
-    for corner, fit in fits.items():
-        comparator = Comparator(**{key: fit["comparators"][1][key] for key in COMPARATOR_KEYS})
+    for corner, (fit, ramps) in fits.items():
+        comparator = fit.comparators[1]
         line, = axes.plot(slopes / 1e6, [ramp_delay(slope, comparator) * 1e9 for slope in slopes], label=corner)
-        measured = sorted((float(slope), delays[1]) for slope, delays in fit["ramps"].items())
+        measured = sorted((float(slope), delays[1]) for slope, delays in ramps.items())
         axes.plot([slope / 1e6 for slope, _ in measured], [delay * 1e9 for _, delay in measured], "o",
                   color=line.get_color())
-    axes.set_xscale("log")
-    axes.set_xticks([25, 50, 100, 200, 400])
-    axes.set_xticklabels(["25", "50", "100", "200", "400"])
-    axes.minorticks_off()
+    log_axis(axes, [25, 50, 100, 200, 400])
     axes.set_xlabel("input slope (mV/ns)")
     axes.set_ylabel("delay (ns)")
     axes.set_title("100 mV comparator: law (lines), transistors (dots)")
@@ -108,7 +112,7 @@ def main(argv=None):
     try:
         delay_plot(read_fits(run), out / "delay_slope.png")
         ring_plot(run, out / "ring_phase.png")
-    except (FileNotFoundError, KeyError, ValueError) as error:
+    except (FileNotFoundError, FitError, KeyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     return 0

@@ -2,16 +2,16 @@
 
 import argparse
 import csv
-import math
 import sys
 from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
-from .estimate import (PICOSECOND, Predictor, decode_times, estimate_batch, grid_amplitudes, grid_bandwidths,
-                       recovery_interval, stamp)
+from .estimate import (PICOSECOND, debias, grid_amplitudes, grid_bandwidths, phase_means, phase_solutions,
+                       recovery_interval)
 from .law import FitError, load_fit
+from .plots import log_axis, pyplot
 
 TTOA = 20e-9
 PHASES = 200
@@ -21,14 +21,9 @@ MISMATCH_SEED = 1
 
 def phase_errors(channel, estimator, a, b):
     """Mean ToA error over the start phases at each (A, B), with the count of phases with no solution."""
-    phases = (np.arange(PHASES) + 0.5) / PHASES
-    stops = Predictor.of(channel)(np.full(len(a), TTOA), a, b)
-    ts = stamp(np.repeat(stops, PHASES, axis=0), channel.latency_s, channel.lsb_s, np.tile(phases, len(a)))
-    solutions = estimate_batch(decode_times(ts, estimator.latency_s, estimator.lsb_s), estimator, estimator.lsb_s)
-    errors = (solutions.ttoa - TTOA).reshape(len(a), PHASES)
-    solved = solutions.converged.reshape(len(a), PHASES)
-    means = np.array([errors[n][solved[n]].mean() if solved[n].any() else math.nan for n in range(len(a))])
-    return means, PHASES - solved.sum(axis=1)
+    solutions = phase_solutions(channel, estimator, a, b, estimator.lsb_s, PHASES, TTOA)
+    means = phase_means(debias(solutions, estimator).ttoa - TTOA, len(a))
+    return means, PHASES - solutions.converged.reshape(len(a), PHASES).sum(axis=1)
 
 
 def sweep(fit):
@@ -70,17 +65,11 @@ def write_table(path, amplitudes, bandwidths, means, failures):
 
 
 def plot_map(path, fit, amplitudes, bandwidths, means):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
+    plt = pyplot()
     figure, axes = plt.subplots(figsize=(5.2, 3.6), dpi=100)
     image = axes.pcolormesh(bandwidths / 1e6, amplitudes * 1e3, means / PICOSECOND, cmap="RdBu_r",
                             vmin=-20, vmax=20, shading="nearest")
-    axes.set_xscale("log")
-    axes.set_xticks([20, 30, 50, 70, 100])
-    axes.set_xticklabels(["20", "30", "50", "70", "100"])
-    axes.minorticks_off()
+    log_axis(axes, [20, 30, 50, 70, 100])
     axes.set_xlabel("B (MHz)")
     axes.set_ylabel("A (mV)")
     axes.set_title(f"Systematic ToA error, model, {fit.corner}, LSB {fit.lsb_s / PICOSECOND:.1f} ps")
