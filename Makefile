@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl bank mismatch hysteresis crossings ring ring-sweep standby coupling frontend channel fit estimate sweep-estimate logic flow figures layout layout-rules test signoff pending clean
+.PHONY: all rtl bank mismatch hysteresis crossings ring ring-sweep standby coupling frontend channel fit estimate sweep-estimate logic flow figures layout test signoff pending clean
 
 all: rtl test
 
@@ -89,10 +89,6 @@ figures:
 layout:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/slice.py
-
-# own measurement of LU.b and the wide-metal spacing on the drawn slice, beside signoff's DRC
-layout-rules: layout
-	$(PYTHON) layout/rules.py build/gds/level_net.gds build/gds/comparator.gds
 
 test:
 	$(PYTHON) -m pytest -q tests

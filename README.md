@@ -99,7 +99,6 @@ Daily use:
 | `make hysteresis CORNER=slow` | the static hysteresis of one comparator |
 | `make crossings` | the comparator, coupling and latch benches at the crossings of the supply and temperature ranges, outside CI |
 | `make layout` | draws level_net and comparator into `build/gds` and renders `layout/slice.png` |
-| `make layout-rules` | our own measurement of LU.b and the wide-metal spacing on the drawn cells |
 | `make test` | pytest of the decode, measurement, model, estimator, logic-bench and rule code |
 | `make fit CORNER=slow` | the model bench at one corner: fits the delay law to the extracted bank and keeps `build/fit/slow.json` |
 | `make estimate CODES=codes.csv` | ttoa, A and B of one pulse from its codes file, with the fit of `CORNER` (default tt) |
@@ -133,7 +132,7 @@ Daily use:
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the levels above (slice, bank, tdc, temtoa) |
 | benches/ | ngspice decks, the command benches' scripts and the crossings configuration |
-| layout/ | the KLayout script that draws the slice, its PNG and the rule measurement |
+| layout/ | the KLayout script that draws the slice, and its PNG |
 | rtl/ | the SystemVerilog logic |
 | tb/ | the logic's self-checking testbench, its case generator and the reset test |
 | flow/ | the OpenROAD configuration, constraints and the script that runs the stock flow |
