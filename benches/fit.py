@@ -5,6 +5,7 @@ import json
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, replace
 from pathlib import Path
 
@@ -18,11 +19,16 @@ from scipy.optimize import least_squares, lsq_linear  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.temtoa.estimate import (Predictor, debias, grid_amplitudes, grid_bandwidths, phase_means,  # noqa: E402
-                                   phase_solutions, precision, solve_batch)
+from model.temtoa.estimate import (Estimator, Predictor, bias_table, precision, refined_grid,  # noqa: E402
+                                   solve_batch)
 from model.temtoa.law import Comparator, Fit, Table, fire_bank, ramp_delay  # noqa: E402
-from model.temtoa.spice import (BenchError, crossing_time, deck_head, environment, exponential_points,  # noqa: E402
-                                measures, need, pwl_lines, ring_stage, run_deck)
+from model.temtoa.measure import crossings, first_after  # noqa: E402
+from model.temtoa.spice import (LOGIC_EDGE, BenchError, crossing_time, deck_head, environment,  # noqa: E402
+                                exponential_points, logic_points, measures, need, pwl_lines, ring_stage, run_deck,
+                                transient)
+from model.temtoa.tdc import to_dict as tdc_record  # noqa: E402
+from benches.frontend import dut_lines, reference_lines, supply_lines  # noqa: E402
+from benches.tdc_runs import latency_check, measure_tdc  # noqa: E402
 
 LEVELS = ["slice.sp", "bank.sp"]
 THRESHOLDS = (0.05, 0.10, 0.15)
@@ -49,13 +55,21 @@ REFINE_K = (0.5, 3, 8)
 REFINE_T0_NS = (0.3, 0.8, 1.2)
 
 # estimator runs
-TTOA = 20e-9
-PHASES = 200
-# nodes of the quantization bias table; the judged grid lies between them
-BIAS_A = (0.2, 0.25, 0.3, 0.35, 0.4)
-BIAS_B = tuple(np.geomspace(20e6, 100e6, 5))
-BIAS_ITERATIONS = 1
 PRECISION_SEED = 1
+# The systematic grid starts at 9 x 9 points and is halved at least twice;
+# after that it is halved until the worst moves by less than GRID_TOLERANCE.
+GRID_MIN_HALVINGS = 2
+GRID_MAX_HALVINGS = 4
+GRID_TOLERANCE = 1e-12
+
+# whole-circuit pulses, none on the table's nodes or between-points
+CIRCUIT_LEVELS = ["tdc.sp", "bank.sp", "slice.sp", "temtoa.sp"]
+CIRCUIT_PULSES = ((0.22, 85e6), (0.38, 25e6), (0.31, 42e6))
+CIRCUIT_START = 1e-9
+CIRCUIT_TOA = 3e-9
+
+# independent decks run side by side, one ngspice thread each
+POOL = 4
 PICOSECOND = 1e-12
 NANOSECOND = 1e-9
 
@@ -263,51 +277,94 @@ def refine(comparator, ramps, points, stops):
     return build(best.x)
 
 
-def bias_table(fit):
-    """Quantization bias of ToA at the bias nodes, to be taken off at each estimate's own A and B, or None
-    where a node has no phase with a solution.
+# whole circuit
 
-    The bias at a node is the mean error over the start phases. Each phase
-    is corrected at the A and B that it estimated, so the node values are
-    refined once by what the corrections miss on average. Further steps of
-    the same kind fitted the nodes better and the points between them worse
-    at the slow corner's LSB.
+def circuit_stops(env, a, b, expected):
+    """Stop edges of the whole circuit, ring running, from its start crossing, and the pulse's true ttoa.
+
+    The pulse begins CIRCUIT_TOA after the start source's edge at the vin
+    source, as in the fit's runs, and both times are referred to the start
+    node's own crossing, as the stamps are.
     """
-    a, b = (value.ravel() for value in np.meshgrid(BIAS_A, BIAS_B, indexing="ij"))
-    solutions = phase_solutions(fit, fit, a, b, fit.lsb_s, PHASES, TTOA)
-    bias = phase_means(solutions.ttoa - TTOA, len(a))
-    if not np.all(np.isfinite(bias)):
-        return None
-    estimated_a = np.where(solutions.converged, solutions.a, BIAS_A[0])
-    estimated_b = np.where(solutions.converged, solutions.b, BIAS_B[0])
-    values = bias.copy()
-    for _ in range(BIAS_ITERATIONS):
-        table = Table(BIAS_A, BIAS_B, values.reshape(len(BIAS_A), len(BIAS_B), 1).tolist())
-        applied = np.where(solutions.converged, table.correction(estimated_a, estimated_b)[:, 0], np.nan)
-        values = values + bias - phase_means(applied, len(a))
-    return Table(BIAS_A, BIAS_B, values.reshape(len(BIAS_A), len(BIAS_B), 1).tolist())
+    vdd = env["vdd"]
+    half = vdd / 2
+    begin = CIRCUIT_START + CIRCUIT_TOA
+    end = begin + max(expected, crossing_time({"a": a, "b": b}, THRESHOLDS[-1])) + SETTLE
+    name = f"circuit_{a * 1e3:.0f}mv_{b / 1e6:.0f}mhz"
+    lines = deck_head(env, f"model whole circuit {name}", CIRCUIT_LEVELS)
+    lines += supply_lines(False) + reference_lines()
+    lines += pwl_lines("vinsrc", "vin", [(0, 0)] + exponential_points({"a": a, "b": b}, begin, end), "50")
+    lines += pwl_lines("startsrc", "start", logic_points([(CIRCUIT_START, 1)], 0, vdd, LOGIC_EDGE), "1k")
+    lines += dut_lines()
+    nodes = ["start"] + [f"xdut.stop{bank}" for bank in range(3)]
+    waves = transient(env, name, lines, nodes, end, 50e-12, control=["set xtrtol=7"])
+    start = first_after(crossings(waves["time"], waves["start"], half, "rise"), 0.0)
+    if start is None:
+        raise BenchError(f"{name}: start never rose")
+    stops = [first_after(crossings(waves["time"], waves[node], half, "rise"), start) for node in nodes[1:]]
+    if any(stop is None for stop in stops):
+        raise BenchError(f"{name}: a comparator gave no edge")
+    return np.array(stops) - start, begin - start
+
+
+# runs side by side
+
+def pooled(env, jobs):
+    """Results of jobs (name, function, arguments) run side by side, each deck in its own folder."""
+    results = {}
+    with ThreadPoolExecutor(max_workers=POOL) as pool:
+        futures = {}
+        for name, function, arguments in jobs:
+            own = dict(env, dir=env["dir"] / name)
+            futures[name] = pool.submit(function, own, *arguments)
+        for name, future in futures.items():
+            results[name] = future.result()
+    return results
+
+
+def latency_part(env):
+    """The model's TDC against the whole circuit's stamps over the start phases."""
+    tdc, figures = measure_tdc(env)
+    figures.update(latency_check(env, tdc))
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
 
 
 def main():
     try:
         env = environment()
-        lsb = ring_stage(env)
-        network = coupling(env)
-        trips = trip_levels(env)
-        comparator_noise = noise(env)
-        gate_noise, ktc = network_noise(env)
-        ramps = {slope: ramp_delays(env, slope) for slope in FIT_SLOPES + (CHECK_SLOPE,)}
+        if os.environ.get("SIGNOFF_PART", "").strip():
+            return latency_part(env)
+
+        # block runs that need no law
+        jobs = [("pilot", ring_stage, ()), ("tdc", measure_tdc, ()), ("coupling", coupling, ()),
+                ("trips", trip_levels, ()), ("noise", noise, ()), ("network_noise", network_noise, ())]
+        jobs += [(f"ramp{slope / 1e6:.0f}", ramp_delays, (slope,)) for slope in FIT_SLOPES + (CHECK_SLOPE,)]
+        first_runs = pooled(env, jobs)
+        lsb = first_runs["pilot"]
+        tdc, tdc_figures = first_runs["tdc"]
+        network, trips = first_runs["coupling"], first_runs["trips"]
+        comparator_noise = first_runs["noise"]
+        gate_noise, ktc = first_runs["network_noise"]
+        ramps = {slope: first_runs[f"ramp{slope / 1e6:.0f}"] for slope in FIT_SLOPES + (CHECK_SLOPE,)}
         first = [Comparator(**fit_law({slope: ramps[slope][index] for slope in FIT_SLOPES}, network[index],
                                       threshold))
                  for index, threshold in enumerate(THRESHOLDS)]
 
-        # transistors on exponential pulses, at the table's nodes and between them
+        # transistors on exponential pulses: the table's nodes, points between
+        # them, and the whole circuit at points of neither kind
         nodes = np.array([(a, b) for a in GRID_A for b in GRID_B])
         points = np.concatenate([nodes, np.array(BETWEEN)])
         expected = fire_bank(0.0, points[:, 0], points[:, 1], first)
-        if not np.all(np.isfinite(expected)):
+        circuit_expected = fire_bank(0.0, [a for a, _ in CIRCUIT_PULSES], [b for _, b in CIRCUIT_PULSES], first)
+        if not (np.all(np.isfinite(expected)) and np.all(np.isfinite(circuit_expected))):
             raise BenchError("the law gives no edge for a pulse of the grid")
-        measured = np.array([pulse_stops(env, a, b, max(stops)) for (a, b), stops in zip(points, expected)])
+        jobs = [(f"pulse{n}", pulse_stops, (a, b, max(stops))) for n, ((a, b), stops) in enumerate(zip(points, expected))]
+        jobs += [(f"circuit{n}", circuit_stops, (a, b, max(stops)))
+                 for n, ((a, b), stops) in enumerate(zip(CIRCUIT_PULSES, circuit_expected))]
+        pulse_runs = pooled(env, jobs)
+        measured = np.array([pulse_runs[f"pulse{n}"] for n in range(len(points))])
 
         # law refined on the fit ramps and the nodes; the 100 mV/ns ramp and the
         # points between the nodes stay out of the fit
@@ -320,7 +377,8 @@ def main():
         law = fire_bank(0.0, points[:, 0], points[:, 1], comparators)
         misfit = measured - law
         table = Table(GRID_A, GRID_B, misfit[:len(nodes)].reshape(len(GRID_A), len(GRID_B), 3).tolist())
-        model = Fit(env["corner"], lsb, (0.0, 0.0, 0.0), tuple(comparators), table)
+        latency = tuple(value - tdc.start_latency_s for value in tdc.bank_latency_s)
+        model = Fit(env["corner"], tdc.lsb_s, latency, tuple(comparators), table, None, tdc)
         predict = Predictor.of(model)
         between = measured[len(nodes):] - predict(np.zeros(len(BETWEEN)), points[len(nodes):, 0],
                                                   points[len(nodes):, 1])
@@ -329,48 +387,56 @@ def main():
 
         # The estimator on the transistors' own stop times between the nodes, unquantized
         direct = solve_batch(measured[len(nodes):], predict)
-        print(f"transistor_toa_unsolved = {int(np.count_nonzero(~direct.converged))}")
-        if np.any(direct.converged):
-            print(f"transistor_toa_error_ps = {np.max(np.abs(direct.ttoa[direct.converged])) / PICOSECOND:.2f}")
+        print(f"transistor_toa_error_ps = {np.max(np.abs(direct.ttoa)) / PICOSECOND:.2f}")
 
-        # systematic error of the model over A x B with 200 start phases, less
-        # the quantization bias that the estimator takes out, judged between
-        # the bias table's nodes
-        bias = bias_table(model)
-        model = replace(model, bias=bias)
-        amplitudes, bandwidths = (value.ravel() for value in np.meshgrid(grid_amplitudes(), grid_bandwidths(),
-                                                                          indexing="ij"))
-        plain = phase_solutions(model, model, amplitudes, bandwidths, lsb, PHASES, TTOA)
-        means = phase_means(debias(plain, model).ttoa - TTOA, len(amplitudes))
-        failures = int(np.count_nonzero(~plain.converged))
-        uncorrected = phase_means(plain.ttoa - TTOA, len(amplitudes))
-        if bias is None:
-            means = uncorrected
-        if not np.any(np.isfinite(means)):
-            raise BenchError("no start phase of the A x B grid has a solution")
-        print(f"toa_uncorrected_ps = {np.nanmax(np.abs(uncorrected)) / PICOSECOND:.2f}")
-        print(f"toa_bias_table = {int(bias is not None)}")
-        print(f"toa_failed_phases = {failures}")
-        worst = int(np.nanargmax(np.abs(means)))
-        print(f"toa_worst_a_mv = {amplitudes[worst] * 1e3:.0f}")
-        print(f"toa_worst_b_mhz = {bandwidths[worst] / 1e6:.1f}")
-        print(f"toa_error_ps = {np.abs(means[worst]) / PICOSECOND:.2f}")
+        # the estimator on the whole circuit's stop edges from its start crossing
+        plain = Estimator(model, bias=False)
+        errors = []
+        for n, (a, b) in enumerate(CIRCUIT_PULSES):
+            edges, ttoa = pulse_runs[f"circuit{n}"]
+            error = plain.from_edges(edges).ttoa[0] - ttoa
+            errors.append(error)
+            print(f"circuit: A {a * 1e3:.0f} mV, B {b / 1e6:.0f} MHz, ttoa {ttoa / NANOSECOND:.4f} ns, "
+                  f"error {error / PICOSECOND:+.2f} ps", file=sys.stderr)
+        print(f"circuit_toa_error_ps = {np.max(np.abs(errors)) / PICOSECOND:.2f}")
 
-        spread = precision(model, model, lsb=lsb, seed=PRECISION_SEED)
+        # systematic error of the model over A x B, exact over the start phase,
+        # less the quantization bias at each solved A and B, on a refined grid
+        bias = bias_table(model, tdc.lsb_s)
+        grids = refined_grid(model, model, tdc.lsb_s, bias, GRID_TOLERANCE, halvings=GRID_MAX_HALVINGS,
+                             minimum=GRID_MIN_HALVINGS)
+        last = grids[-1]
+        moved = abs(last.worst_s - grids[-2].worst_s)
+        for grid in grids:
+            print(f"model: grid of {len(grid.amplitudes)} x {len(grid.bandwidths)} points, worst "
+                  f"{grid.worst_s / PICOSECOND:.2f} ps at {grid.worst_a * 1e3:.1f} mV, {grid.worst_b / 1e6:.2f} MHz",
+                  file=sys.stderr)
+        raw = refined_grid(model, model, tdc.lsb_s, None, halvings=0)[0]
+        print(f"toa_uncorrected_ps = {raw.worst_s / PICOSECOND:.2f}")
+        print(f"toa_grid_a_points = {len(last.amplitudes)}")
+        print(f"toa_grid_b_points = {len(last.bandwidths)}")
+        print(f"toa_grid_moved_ps = {moved / PICOSECOND:.3f}")
+        print(f"toa_worst_a_mv = {last.worst_a * 1e3:.1f}")
+        print(f"toa_worst_b_mhz = {last.worst_b / 1e6:.2f}")
+        print(f"toa_error_ps = {last.worst_s / PICOSECOND:.2f}")
+
+        spread = precision(model, model, lsb=tdc.lsb_s, seed=PRECISION_SEED, table=bias)
         print(f"precision_ps = {spread.rms_s / PICOSECOND:.1f}")
-        print(f"precision_failed_trials = {spread.failures}")
+        print(f"precision_worst_residual_ps = {spread.worst_residual_s / PICOSECOND:.1f}")
 
-        record = {"corner": env["corner"], "lsb_s": lsb, "latency_s": [0.0, 0.0, 0.0],
+        record = {"corner": env["corner"], "lsb_s": tdc.lsb_s, "latency_s": list(latency),
                   "comparators": [asdict(comparator) for comparator in comparators],
                   "table": {"amplitudes": list(GRID_A), "bandwidths": list(GRID_B),
                             "residual_s": table.residual_s},
-                  "bias": None if bias is None else {"amplitudes": list(BIAS_A), "bandwidths": list(BIAS_B),
-                                                     "residual_s": bias.residual_s},
+                  "tdc": tdc_record(tdc),
                   "trips": trips, "noise_v": comparator_noise, "gate_noise_v": gate_noise, "ktc_v": ktc,
                   "ramps": {f"{slope:.0f}": ramps[slope] for slope in ramps},
                   "pulses": {"points": points.tolist(), "measured_s": measured.tolist(), "law_s": law.tolist()}}
         (env["dir"] / "fit.json").write_text(json.dumps(record, indent=2))
-        print(f"lsb_ps = {lsb / PICOSECOND:.3f}")
+        print(f"lsb_ps = {tdc.lsb_s / PICOSECOND:.3f}")
+        print(f"pilot_lsb_ps = {lsb / PICOSECOND:.3f}")
+        for name, value in tdc_figures.items():
+            print(f"{name} = {value}")
         print(f"noise_mv = {comparator_noise * 1e3:.3f}")
         for index, comparator in enumerate(comparators):
             print(f"t0_ns = {comparator.t0 * 1e9:.4f}")

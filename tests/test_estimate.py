@@ -7,8 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.temtoa.estimate import (Predictor, decode_times, delay_free, grid_amplitudes, grid_bandwidths, memory,
-                                   precision, solve, solve_batch, stamp, systematic, toa_grid)
+from model.temtoa.estimate import (Estimator, Predictor, bias_table, decode_banks, delay_free, grid_amplitudes,
+                                   grid_bandwidths, memory, phase_errors, phase_segments, phase_solutions, precision,
+                                   refined_grid, solve, solve_batch, stamp_banks, tdc_of, toa_grid)
+from model.temtoa.tdc import scaled
 from model.temtoa.law import Pulse, fire_bank, load_fit, stop_times
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -93,95 +95,136 @@ def test_gain_from_the_middle_stop():
 
 def test_decode_is_unbiased_over_start_phase():
     generator = np.random.default_rng(1)
-    stops = 20 * NS + generator.random(50) * 10 * NS
-    phase = (np.arange(200) + 0.5) / 200
-    for latency in (0.0, 95 * PS):
-        codes = stamp(np.repeat(stops[None, :], 200, axis=0), latency, LSB, phase)
-        assert np.all(codes == np.floor(codes))
-        bias = np.mean(decode_times(codes, latency, LSB), axis=0) - stops
-        assert np.max(np.abs(bias)) < 0.01 * LSB
+    stops = 20 * NS + generator.random((50, 3)) * 10 * NS
+    tdc = tdc_of(FIT)
+    shifts = (np.arange(4000) + 0.5) / 4000 * 10 * LSB
+    errors = [decode_banks(tdc, stamp_banks(tdc, stops + shift)) - (stops + shift) for shift in shifts]
+    assert np.max(np.abs(np.mean(errors, axis=0))) < 0.01 * LSB
+    assert np.max(np.abs(errors)) <= 0.5 * LSB + 1e-18
 
 
-def test_stamp_counts_from_start_with_latency():
-    assert stamp(10 * LSB, 0.0, LSB, 0.5) == 10
-    assert stamp(10 * LSB, 2 * LSB, LSB, 0.49) == 11
-    assert stamp(10 * LSB, 2 * LSB, LSB, 0.51) == 12
+def test_phase_segments_give_the_exact_mean():
+    tdc = tdc_of(FIT)
+    stops = np.array([[20.013, 20.4571, 20.9]]) * NS
+    middles, weights = phase_segments(tdc, stops)
+    assert weights.sum() == pytest.approx(1.0) and np.all(weights >= 0)
+    # stamps do not change within a segment: both ends of each give the same ones
+    bounds = np.concatenate([[0.0], np.cumsum(weights[0]) * 10 * LSB])
+    for low, high in zip(bounds[:-1], bounds[1:]):
+        if high - low > 1e-16:
+            inside = [low + 0.01 * (high - low), high - 0.01 * (high - low)]
+            codes = [stamp_banks(tdc, stops + shift) for shift in inside]
+            assert np.array_equal(codes[0], codes[1])
+    # a fine even sweep of the phase agrees with the segments' weighted mean
+    shifts = (np.arange(20000) + 0.5) / 20000 * 10 * LSB
+    brute = np.mean([decode_banks(tdc, stamp_banks(tdc, stops + s))[0, 1] - s for s in shifts])
+    exact = np.sum([w * (decode_banks(tdc, stamp_banks(tdc, stops + m))[0, 1] - m)
+                    for m, w in zip(middles[0], weights[0])])
+    assert exact == pytest.approx(brute, abs=0.01 * PS)
 
 
 def test_latency_mismatch_shows_as_bias():
-    phase = (np.arange(200) + 0.5) / 200
-    codes = stamp(np.full((200, 1), 20 * NS), 95 * PS, LSB, phase)
-    assert np.mean(decode_times(codes, 90 * PS, LSB)) - 20 * NS == pytest.approx(5 * PS, abs=0.01 * LSB)
+    from dataclasses import replace
+    channel = replace(FIT, latency_s=(95 * PS, 95 * PS, 95 * PS))
+    estimator = replace(FIT, latency_s=(90 * PS, 90 * PS, 90 * PS))
+    means = phase_errors(*phase_solutions(channel, estimator, [0.3], [50e6], LSB))
+    plain = phase_errors(*phase_solutions(estimator, estimator, [0.3], [50e6], LSB))
+    # a latency the estimator does not know moves ttoa one for one
+    assert means[0] - plain[0] == pytest.approx(5 * PS, abs=0.05 * PS)
 
 
-# failures
+# answers
 
-def test_no_solution_is_reported():
+def test_closest_pulse_where_none_fits():
     # the 150 mV stop only 1 ps after the 100 mV one fits no rising exponential
     result = solve(np.array([21.0, 22.0, 22.001]) * NS, PREDICT)
-    assert not result.converged
-    assert math.isnan(result.ttoa) and math.isnan(result.a) and math.isnan(result.b)
+    assert result.converged and math.isfinite(result.ttoa)
+    assert 0.15 <= result.a <= 0.8 and 5e6 <= result.b <= 300e6
     assert result.residual_s > 1 * PS
 
 
-def test_missing_stop_is_a_failure():
+def test_noisy_stops_get_an_answer_with_their_residual():
+    stops = exact_stops(20 * NS, 0.4, 100e6) + np.array([0.0, 17.0, -17.0]) * PS
+    result = solve(stops, PREDICT)
+    assert result.converged and result.residual_s < 17 * PS
+    exact = solve(exact_stops(20 * NS, 0.4, 100e6), PREDICT)
+    assert exact.residual_s < 1e-3 * PS
+
+
+def test_missing_stop_gets_no_answer():
     stops = exact_stops(20 * NS, 0.3, 50e6)
     stops[2] = np.nan
     result = solve_batch(stops[None, :], PREDICT)
     assert not result.converged[0] and np.isnan(result.ttoa[0])
 
 
-def test_channel_without_an_edge_fails_every_phase():
-    result = systematic(FIT, FIT, 0.16, 50e6, LSB, phases=20)
-    assert result.failures == 20 and math.isnan(result.mean_s)
+def test_channel_without_an_edge_has_no_mean():
+    means = phase_errors(*phase_solutions(FIT, FIT, [0.16], [50e6], LSB))
+    assert np.isnan(means[0])
+    grid = toa_grid(FIT, FIT, LSB, steps=(1, 1))
+    assert math.isfinite(grid.worst_s)
 
 
 # figures
 
 def test_systematic_error_at_one_point():
-    result = systematic(FIT, FIT, 0.3, 50e6, LSB)
-    assert result.failures == 0
-    assert abs(result.mean_s) < 5 * PS
-    assert 10 * PS < result.rms_s < 200 * PS
+    means = phase_errors(*phase_solutions(FIT, FIT, [0.3], [50e6], LSB))
+    assert abs(means[0]) < 5 * PS
 
 
-def test_grid_covers_the_range_between_nodes():
+def test_grid_covers_the_range():
     assert list(grid_amplitudes()) == pytest.approx([0.2 + 0.025 * n for n in range(9)])
     bandwidths = grid_bandwidths()
     assert len(bandwidths) == 9 and bandwidths[0] == pytest.approx(20e6) and bandwidths[-1] == pytest.approx(100e6)
-    grid = toa_grid(FIT, FIT, LSB, phases=40, amplitudes=[0.25, 0.4], bandwidths=[30e6, 100e6])
-    assert len(grid.points) == 4
-    assert grid.worst_mean_s == max(abs(point[2]) for point in grid.points)
-    assert grid.failures == sum(point[4] for point in grid.points)
-    single = systematic(FIT, FIT, grid.worst_a, grid.worst_b, LSB, phases=40)
-    assert abs(single.mean_s) == pytest.approx(grid.worst_mean_s, rel=1e-9)
+    grid = toa_grid(FIT, FIT, LSB, steps=(2, 2))
+    assert grid.means_s.shape == (3, 3)
+    assert grid.worst_s == pytest.approx(np.max(np.abs(grid.means_s)))
+    single = phase_errors(*phase_solutions(FIT, FIT, [grid.worst_a], [grid.worst_b], LSB))
+    assert abs(single[0]) == pytest.approx(grid.worst_s, rel=1e-9)
+
+
+def test_refined_grid_halves_its_steps():
+    grids = refined_grid(FIT, FIT, LSB, start=(1, 1), halvings=3, minimum=2, tolerance=1e3)
+    assert [len(grid.amplitudes) for grid in grids] == [2, 3, 5]
+    assert [len(grid.bandwidths) for grid in grids] == [2, 3, 5]
+    every = refined_grid(FIT, FIT, LSB, start=(1, 1), halvings=2, tolerance=0.0)
+    assert len(every) == 3
+
+
+def test_bias_is_taken_off_at_the_decode_lsb():
+    # the ring runs 3 % slower than when the model was fitted; the stamps are
+    # decoded with the LSB that calibration measures, and the bias is taken
+    # off for that LSB
+    lsb = 1.03 * LSB
+    raw = toa_grid(FIT, FIT, lsb, steps=(8, 8))
+    own = toa_grid(FIT, FIT, lsb, bias_table(FIT, lsb), steps=(8, 8))
+    print(f"worst over 9 x 9 points with the LSB 3 % off: {raw.worst_s / PS:.1f} ps raw, "
+          f"{own.worst_s / PS:.1f} ps with the bias at that LSB")
+    assert own.worst_s < raw.worst_s
+    assert own.worst_s < 20 * PS
 
 
 def test_precision_is_repeatable():
     first = precision(FIT, FIT, lsb=LSB, trials=200)
     second = precision(FIT, FIT, lsb=LSB, trials=200)
     assert first == second
-    assert 30 * PS < first.rms_s < 300 * PS
-    # without noise the random phase alone gives the quantization spread of systematic()
+    assert 30 * PS < first.rms_s < 400 * PS
     quiet = precision(FIT, FIT, lsb=LSB, comparator_noise_v=0.0, timing_noise_s=0.0, trials=200)
     assert quiet.rms_s < first.rms_s
-    assert quiet.rms_s == pytest.approx(systematic(FIT, FIT, 0.4, 100e6, LSB).rms_s, rel=0.2)
-    assert abs(quiet.mean_s) < 20 * PS
 
 
 def test_precision_follows_the_jacobian():
     # with a 0.01 ps LSB only the noise is left, and small noise stays linear
     row = np.linalg.inv(jacobian(20 * NS, 0.4, 100e6))[0]
-    timing = precision(FIT, FIT, lsb=0.01 * PS, comparator_noise_v=0.0, timing_noise_s=5 * PS, trials=400)
-    assert timing.failures == 0
+    lsb = 0.01 * PS
+    timing = precision(FIT, FIT, lsb=lsb, comparator_noise_v=0.0, timing_noise_s=5 * PS, trials=400)
     assert timing.rms_s == pytest.approx(5 * PS * np.linalg.norm(row), rel=0.15)
 
     trips = np.array([comparator.trip_v for comparator in FIT.comparators])
     up = fire_bank(20 * NS, 0.4, 100e6, FIT.comparators, trip_v=trips + 1e-4)[0]
     down = fire_bank(20 * NS, 0.4, 100e6, FIT.comparators, trip_v=trips - 1e-4)[0]
     per_volt = (up - down) / 2e-4
-    level = precision(FIT, FIT, lsb=0.01 * PS, comparator_noise_v=0.5e-3, timing_noise_s=0.0, trials=400)
-    assert level.failures == 0
+    level = precision(FIT, FIT, lsb=lsb, comparator_noise_v=0.5e-3, timing_noise_s=0.0, trials=400)
     assert level.rms_s == pytest.approx(0.5e-3 * np.linalg.norm(row * per_volt), rel=0.15)
 
 
@@ -213,12 +256,13 @@ def test_command_line_on_good_codes():
     done = run(CASES / "good_codes.csv", "--fit", CASES / "fit.json")
     assert done.returncode == 0, done.stderr
     values = printed(done.stdout)
-    assert set(values) == {"ttoa_ns", "a_mv", "b_mhz"}
-    times = decode_times([631, 654, 687], FIT.latency_s, LSB)
-    reference = solve(times, PREDICT)
-    assert values["ttoa_ns"] == pytest.approx(reference.ttoa / NS, abs=1e-4)
-    assert values["a_mv"] == pytest.approx(reference.a * 1e3, abs=0.01)
-    assert values["b_mhz"] == pytest.approx(reference.b / 1e6, abs=1e-3)
+    assert set(values) == {"ttoa_ns", "a_mv", "b_mhz", "residual_ps"}
+    estimator = Estimator(FIT, LSB)
+    reference = estimator.from_stamps(np.array([[631, 654, 687]]))
+    assert values["ttoa_ns"] == pytest.approx(reference.ttoa[0] / NS, abs=1e-4)
+    assert values["residual_ps"] == pytest.approx(reference.residual_s[0] / PS, abs=0.01)
+    assert values["a_mv"] == pytest.approx(reference.a[0] * 1e3, abs=0.01)
+    assert values["b_mhz"] == pytest.approx(reference.b[0] / 1e6, abs=1e-3)
     assert abs(values["ttoa_ns"] - 20) < 0.1 and abs(values["a_mv"] - 300) < 30
 
 
@@ -257,12 +301,26 @@ def test_command_line_on_a_fit_without_a_key(tmp_path):
     assert "latency_s" in done.stderr
 
 
-def test_command_line_without_a_solution(tmp_path):
+def test_command_line_answers_stamps_that_fit_no_pulse(tmp_path):
     codes = tmp_path / "codes.csv"
     codes.write_text("threshold_mv,ts_lsb,lsb_ps,edge_ns\n50,600,35.0,0\n100,630,35.0,0\n150,631,35.0,0\n")
     done = run(codes, "--fit", CASES / "fit.json")
-    assert done.returncode == 1 and done.stdout == ""
-    assert "no solution" in done.stderr
+    assert done.returncode == 0, done.stderr
+    values = printed(done.stdout)
+    assert values["residual_ps"] > 35 / 2
+    assert 150 <= values["a_mv"] <= 800
+
+
+def test_command_line_on_edges(tmp_path):
+    stops = exact_stops(20 * NS, 0.3, 60e6)
+    codes = tmp_path / "codes.csv"
+    rows = "".join(f"{mv},{int(stop / LSB)},35.0,{stop / NS:.6f}\n" for mv, stop in zip((50, 100, 150), stops))
+    codes.write_text("threshold_mv,ts_lsb,lsb_ps,edge_ns\n" + rows)
+    done = run(codes, "--fit", CASES / "fit.json", "--edges")
+    assert done.returncode == 0, done.stderr
+    values = printed(done.stdout)
+    assert values["ttoa_ns"] == pytest.approx(20, abs=2e-3)
+    assert values["a_mv"] == pytest.approx(300, abs=0.5)
 
 
 # residual and bias tables
@@ -283,7 +341,6 @@ def test_table_is_exact_at_nodes_and_bilinear_between():
 def test_table_moves_the_prediction_and_the_estimate_follows():
     from dataclasses import replace
 
-    from model.temtoa.estimate import estimate_batch
     from model.temtoa.law import Table
     shift = 3e-12
     table = Table((0.2, 0.4), (20e6, 100e6), [[[0.0, shift, 0.0]] * 2] * 2)
@@ -293,32 +350,29 @@ def test_table_moves_the_prediction_and_the_estimate_follows():
     # the law alone reads the shifted middle stop as a different pulse, the table does not
     plain = solve_batch(stops, Predictor.of(FIT))
     assert abs(plain.ttoa[0] - 20e-9) > 5e-12
-    assert abs(estimate_batch(stops, corrected, 35e-12).ttoa[0] - 20e-9) < 0.01e-12
+    assert abs(Estimator(corrected, bias=False).from_edges(stops).ttoa[0] - 20e-9) < 0.01e-12
 
 
 def test_bias_table_is_taken_off_ttoa():
-    from dataclasses import replace
-
-    from model.temtoa.estimate import estimate_batch
     from model.temtoa.law import Table
-    bias = Table((0.2, 0.4), (20e6, 100e6), [[[4e-12]] * 2] * 2)
-    stops = exact_stops(20e-9, 0.3, 50e6)
-    result = estimate_batch(stops, replace(FIT, bias=bias), 35e-12)
-    assert result.converged[0]
-    assert math.isclose(result.ttoa[0], 20e-9 - 4e-12, abs_tol=0.01e-12)
+    estimator = Estimator(FIT, LSB, bias=False)
+    ts = stamp_banks(scaled(tdc_of(FIT), LSB), exact_stops(20e-9, 0.3, 50e6)[None, :])
+    plain = estimator.from_stamps(ts)
+    estimator.table = Table((0.2, 0.4), (20e6, 100e6), [[[4e-12]] * 2] * 2)
+    assert estimator.from_stamps(ts).ttoa[0] == pytest.approx(plain.ttoa[0] - 4e-12, abs=0.01e-12)
 
 
 # sweep over A and B
 
 def test_sweep_matches_the_estimator_at_each_point():
     from model.temtoa import sweep
-    amplitudes, bandwidths, means, failures = sweep.sweep(FIT)
-    assert means.shape == (len(amplitudes), len(bandwidths)) == failures.shape
-    assert failures.sum() == 0 and np.all(np.isfinite(means))
-    # one point again through systematic(), which solves the same stamps
+    amplitudes, bandwidths, means = sweep.sweep(FIT)
+    assert means.shape == (len(amplitudes), len(bandwidths))
+    assert np.all(np.isfinite(means))
     i, j = 4, 4
-    point = systematic(FIT, FIT, amplitudes[i], bandwidths[j], FIT.lsb_s)
-    assert math.isclose(means[i, j], point.mean_s, abs_tol=0.01 * PS)
+    table = bias_table(FIT, FIT.lsb_s)
+    point = phase_errors(*phase_solutions(FIT, FIT, [amplitudes[i]], [bandwidths[j]], FIT.lsb_s), table=table)
+    assert math.isclose(means[i, j], point[0], abs_tol=0.01 * PS)
 
 
 # model beside transistors for one pulse

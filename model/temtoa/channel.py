@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from .codes import CodesError, read_codes
-from .estimate import PICOSECOND, Predictor, decode_times, estimate_batch
+from .estimate import PICOSECOND, Estimator, Predictor
 from .law import FitError, load_fit
 from .spice import LOGIC_EDGE, BenchError, parse_pulse
 
@@ -34,7 +34,7 @@ def compare(codes, fit, pulse):
         ts[bank] = stamp
         # the model's stamp as the TDC would read it, before quantization
         rows.append((threshold, stamp, edge * NANOSECOND, model[bank], model[bank] / lsb - 0.5))
-    estimate = estimate_batch(decode_times(ts, fit.latency_s, lsb)[None, :], fit, lsb)
+    estimate = Estimator(fit, lsb).from_stamps(ts[None, :].astype(int))
     return rows, estimate, ttoa
 
 

@@ -7,8 +7,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from . import tdc as tdc_model
 from .codes import CodesError, read_codes
-from .law import FitError, fire_bank, load_fit, settle, stop_times_sampled
+from .law import FitError, Table, fire_bank, load_fit, settle, stop_times_sampled
 
 NANOSECOND = 1e-9
 PICOSECOND = 1e-12
@@ -24,16 +25,16 @@ ITERATIONS = 50
 HALVINGS = 30
 GUESS_PASSES = 3
 
-# A solution must match the three stop times to 1 fs. The law itself is
-# solved to about 0.1 fs, so this only rejects points where the solve
-# stalled, mostly on a bound.
+# A solve stops once it matches the three stop times to 1 fs.
 RESIDUAL_TOLERANCE = 1e-15
 
-# Stops decoded from stamps are uncertain by half an LSB, and three of them
-# can fit no pulse exactly. The estimator then takes the closest pulse if it
-# misses no stop by more than that.
-ACCEPT_LSB = 0.5
-
+# judged range of the systematic error, and the quantization bias table, which
+# reaches past it because a solved A and B can lie outside the range
+RANGE_A = (0.2, 0.4)
+RANGE_B = (20e6, 100e6)
+BIAS_A = tuple(np.round(np.linspace(0.19, 0.42, 24), 6))
+BIAS_B = tuple(np.geomspace(16e6, 125e6, 33))
+TTOA = 20e-9
 
 class EstimateError(ValueError):
     pass
@@ -41,7 +42,11 @@ class EstimateError(ValueError):
 
 @dataclass(frozen=True)
 class Solution:
-    """ttoa (s), a (V) and b (Hz) are NaN unless converged; residual_s is the largest stop mismatch."""
+    """The closest pulse to three stop times; residual_s is its largest stop mismatch.
+
+    converged is false, and the numbers NaN, only where no pulse within the
+    bounds gives every comparator an edge.
+    """
 
     ttoa: float
     a: float
@@ -59,6 +64,10 @@ class Solutions:
     converged: np.ndarray
     iterations: np.ndarray
     residual_s: np.ndarray
+
+    def take(self, index):
+        return Solutions(*(field[index] for field in (self.ttoa, self.a, self.b, self.converged, self.iterations,
+                                                      self.residual_s)))
 
 
 class Predictor:
@@ -88,18 +97,40 @@ class Predictor:
 
 # TDC
 
-def stamp(stops, latency, lsb, phase):
-    """Codes ts = floor(t / LSB - 0.5 + phase), with t the stop time from start plus the bank latency."""
+def tdc_of(fit):
+    """The fit's TDC as built, or an ideal one with its bank latencies where the fit has none."""
+    if fit.tdc is not None:
+        return fit.tdc
+    return tdc_model.ideal(fit.lsb_s, fit.latency_s)
+
+
+def stamp_banks(tdc, stops):
+    """Stamps of stop times from the start crossing, one column a bank."""
     stops = np.asarray(stops, float)
-    phase = np.asarray(phase, float)
-    if phase.ndim:
-        phase = phase.reshape(phase.shape + (1,) * (stops.ndim - phase.ndim))
-    return np.floor((stops + np.asarray(latency, float)) / lsb - 0.5 + phase)
+    return np.stack([tdc_model.stamps(tdc, stops[..., bank], bank) for bank in range(stops.shape[-1])], axis=-1)
 
 
-def decode_times(ts, latency, lsb):
-    """Stop times from start, unbiased over the start phase."""
-    return (np.asarray(ts, float) + 0.5) * lsb - np.asarray(latency, float)
+def decode_banks(tdc, ts, lsb=None):
+    """Bin centres of stamps as stop times from the start crossing, with every TDC time scaled to lsb."""
+    ts = np.asarray(ts)
+    return np.stack([tdc_model.centres(tdc, ts[..., bank], bank, lsb) for bank in range(ts.shape[-1])], axis=-1)
+
+
+def phase_segments(tdc, stops):
+    """Start phases over one ring period, as shifts of every stop, between which no stamp changes.
+
+    Returns the middle of each segment and its share of the period, each of
+    shape (n, 31): the stamps of a row change where one of its stops crosses
+    one of the ten bin edges. Averaging over these segments is the exact mean
+    over a start phase spread evenly over the period.
+    """
+    stops = np.atleast_2d(np.asarray(stops, float))
+    period = tdc_model.RING_PHASES * tdc.lsb_s
+    edges = np.concatenate([[0.0], np.cumsum(tdc.bins_s)[:-1]])
+    reach = stops + np.asarray(tdc.bank_latency_s, float)[:stops.shape[1]] - tdc.start_latency_s
+    breaks = np.sort(((edges[None, None, :] - reach[:, :, None]) % period).reshape(len(stops), -1), axis=1)
+    bounds = np.concatenate([np.zeros((len(stops), 1)), breaks, np.full((len(stops), 1), period)], axis=1)
+    return 0.5 * (bounds[:, 1:] + bounds[:, :-1]), np.diff(bounds, axis=1) / period
 
 
 # initial guess
@@ -180,16 +211,25 @@ def _cost(residual):
     return np.where(np.isfinite(cost), cost, np.inf)
 
 
-def solve_batch(times, predict, guess=None, accept_s=RESIDUAL_TOLERANCE):
-    """Gauss-Newton solve of many stop-time triples (shape (n, 3)) at once.
+def _fallback(times, predict):
+    """A pulse of mid-range A and B placed so that its first stop meets the earliest stop time."""
+    count = times.shape[0]
+    a, b = np.full(count, 0.3), np.full(count, 50e6)
+    first = predict(np.zeros(count), a, b)
+    ttoa = np.nanmin(times, axis=1) - np.nanmin(first, axis=1)
+    return ttoa, a, b
+
+
+def solve_batch(times, predict, guess=None):
+    """Gauss-Newton solve of many stop-time triples (shape (n, 3)) at once, closest pulse within the bounds.
 
     predict(ttoa, a, b) takes arrays of shape (n,) and returns stop times of
     shape (n, 3), NaN where a comparator gives no edge. guess is (ttoa, a, b)
     as arrays, or None for the delay-free guess, which needs predict.thresholds.
     Each step is halved until the squared mismatch falls, and A and B are held
-    within A_BOUNDS and B_BOUNDS. A point is solved where its largest stop
-    mismatch ends within accept_s; quantized stops can take the half LSB that
-    they are uncertain by, where three stamps fit no pulse exactly.
+    within A_BOUNDS and B_BOUNDS. Three stamps can fit no pulse exactly, so
+    every row gets the pulse of least squared mismatch that the solve reaches,
+    with its largest mismatch as residual_s.
     """
     times = np.atleast_2d(np.asarray(times, float))
     count = times.shape[0]
@@ -200,9 +240,16 @@ def solve_batch(times, predict, guess=None, accept_s=RESIDUAL_TOLERANCE):
     parameters = _parameters(*(np.broadcast_to(np.asarray(value, float), (count,)) for value in guess))
     residual = _residual(predict, parameters, times)
     cost = _cost(residual)
+
+    # a guess with no predicted edge restarts from a mid-range pulse
+    lost = np.flatnonzero(~np.isfinite(cost) & np.all(np.isfinite(times), axis=1))
+    if lost.size:
+        retry = _parameters(*_fallback(times[lost], predict))
+        retry_residual = _residual(predict, retry, times[lost])
+        parameters[lost], residual[lost], cost[lost] = retry, retry_residual, _cost(retry_residual)
+
     active = np.all(np.isfinite(times), axis=1) & np.isfinite(cost)
     iterations = np.zeros(count, int)
-
     for _ in range(ITERATIONS):
         active &= np.max(np.abs(residual), axis=1) > RESIDUAL_TOLERANCE / PICOSECOND
         rows = np.flatnonzero(active)
@@ -239,15 +286,15 @@ def solve_batch(times, predict, guess=None, accept_s=RESIDUAL_TOLERANCE):
             pending[index[better]] = False
             step[index] *= 0.5
 
-        # a point that found no lower mismatch has stalled
+        # a point that found no lower mismatch has reached its closest pulse
         active[rows[pending | ~usable]] = False
 
     worst = np.max(np.abs(residual), axis=1) * PICOSECOND
-    converged = np.isfinite(worst) & (worst <= max(accept_s, RESIDUAL_TOLERANCE))
+    converged = np.isfinite(worst)
     ttoa, a, b = _pulses(parameters)
     blank = np.where(converged, 1.0, np.nan)
-    return Solutions(ttoa * blank, a * blank, b * blank, converged, iterations, np.where(np.isfinite(worst), worst,
-                                                                                          np.inf))
+    return Solutions(ttoa * blank, a * blank, b * blank, converged, iterations,
+                     np.where(converged, worst, np.inf))
 
 
 def _batch(predict):
@@ -263,21 +310,6 @@ def _batch(predict):
     return batch
 
 
-def estimate_batch(times, fit, lsb):
-    """Solutions for many decoded stop-time triples with the fit's law and table, less its quantization bias."""
-    return debias(solve_batch(times, Predictor.of(fit), accept_s=ACCEPT_LSB * lsb), fit)
-
-
-def debias(solutions, fit):
-    """The solutions with the fit's quantization bias at their own A and B taken off ttoa."""
-    if fit.bias is None:
-        return solutions
-    a = np.where(solutions.converged, solutions.a, A_BOUNDS[0])
-    b = np.where(solutions.converged, solutions.b, B_BOUNDS[0])
-    ttoa = solutions.ttoa - fit.bias.correction(a, b)[:, 0]
-    return Solutions(ttoa, solutions.a, solutions.b, solutions.converged, solutions.iterations, solutions.residual_s)
-
-
 def solve(times, predict, guess=None):
     """Gauss-Newton solve of (ttoa, A, B) from three stop times; predict(ttoa, a, b) gives three stop times."""
     times = np.asarray(times, float).reshape(1, 3)
@@ -288,107 +320,164 @@ def solve(times, predict, guess=None):
                     int(result.iterations[0]), float(result.residual_s[0]))
 
 
+# quantization bias
+#
+# The mean error over start phases changes with A and B as fast as the
+# fractional parts of the stop differences do, so it is tabulated densely and
+# taken off at the A and B that each stamp triple solves to, for the LSB that
+# the stamps are decoded with.
+
+def phase_solutions(channel, estimator, a, b, lsb, ttoa=TTOA):
+    """Solutions of the channel's stamps at each (A, B) over the start-phase segments of one ring period.
+
+    channel and estimator are fits; the channel stamps with its TDC and the
+    estimator decodes with its own, both at lsb. Returns the solutions (one
+    row a segment, the points' segments in turn), each segment's shift of
+    the arrival time (n, m) and its weight (n, m). No bias is taken off.
+    """
+    a = np.atleast_1d(np.asarray(a, float))
+    b = np.atleast_1d(np.asarray(b, float))
+    sent = tdc_model.scaled(tdc_of(channel), lsb)
+    stops = Predictor.of(channel)(np.full(a.size, ttoa), a, b)
+    shifts, weights = phase_segments(sent, stops)
+    shifted = np.repeat(stops, shifts.shape[1], axis=0) + shifts.reshape(-1, 1)
+    ts = stamp_banks(sent, np.where(np.isfinite(shifted), shifted, 0.0))
+    times = np.where(np.isfinite(shifted), decode_banks(tdc_of(estimator), ts, lsb), np.nan)
+    return solve_batch(times, Predictor.of(estimator)), shifts, weights
+
+
+def phase_errors(solutions, shifts, weights, ttoa=TTOA, table=None):
+    """Mean ToA error of each point over its segments, with table's bias taken off at each solved A and B.
+
+    A point with a segment that has no answer gets NaN.
+    """
+    estimate = solutions.ttoa
+    if table is not None:
+        estimate = estimate - _bias(table, solutions)
+    errors = estimate.reshape(shifts.shape) - (ttoa + shifts)
+    return np.sum(errors * weights, axis=1)
+
+
+def _bias(table, solutions):
+    a = np.where(solutions.converged, solutions.a, RANGE_A[0])
+    b = np.where(solutions.converged, solutions.b, RANGE_B[0])
+    return table.correction(a, b)[:, 0]
+
+
+def bias_table(fit, lsb, amplitudes=BIAS_A, bandwidths=BIAS_B):
+    """Mean ToA error over start phase of the fit against itself at the table's nodes, at lsb."""
+    a, b = (value.ravel() for value in np.meshgrid(amplitudes, bandwidths, indexing="ij"))
+    means = phase_errors(*phase_solutions(fit, fit, a, b, lsb))
+    if not np.all(np.isfinite(means)):
+        raise EstimateError("a node of the bias table has a start phase without an answer")
+    return Table(tuple(amplitudes), tuple(bandwidths), means.reshape(len(amplitudes), len(bandwidths), 1).tolist())
+
+
+class Estimator:
+    """The fit's law and TDC with the quantization bias at the decode's own LSB."""
+
+    def __init__(self, fit, lsb=None, bias=True):
+        self.fit = fit
+        self.lsb = fit.lsb_s if lsb is None else float(lsb)
+        self.predict = Predictor.of(fit)
+        self.table = bias_table(fit, self.lsb) if bias else None
+
+    def times(self, ts):
+        return decode_banks(tdc_of(self.fit), ts, self.lsb)
+
+    def from_stamps(self, ts):
+        """Closest pulses to stamp triples (shape (n, 3)), less the quantization bias."""
+        solutions = solve_batch(self.times(np.atleast_2d(ts)), self.predict)
+        if self.table is None:
+            return solutions
+        return Solutions(solutions.ttoa - _bias(self.table, solutions), solutions.a, solutions.b,
+                         solutions.converged, solutions.iterations, solutions.residual_s)
+
+    def from_edges(self, times):
+        """Closest pulses to unquantized stop times from the start crossing; no bias is taken off."""
+        return solve_batch(np.atleast_2d(times), self.predict)
+
+
 # error figures
 
 @dataclass(frozen=True)
-class Systematic:
-    mean_s: float
-    rms_s: float
-    failures: int
-
-
-@dataclass(frozen=True)
 class Grid:
-    worst_mean_s: float
+    """Worst |mean ToA error| over a grid of A and B, where, and the whole map (shape (len(a), len(b)))."""
+
+    worst_s: float
     worst_a: float
     worst_b: float
-    failures: int
-    points: tuple
+    amplitudes: np.ndarray
+    bandwidths: np.ndarray
+    means_s: np.ndarray
 
 
 @dataclass(frozen=True)
 class Precision:
     rms_s: float
     mean_s: float
-    failures: int
+    worst_residual_s: float
 
 
-def _errors(solutions, ttoa):
-    errors = solutions.ttoa[solutions.converged] - ttoa
-    failures = int(np.count_nonzero(~solutions.converged))
-    if errors.size == 0:
-        return math.nan, math.nan, failures
-    return float(np.mean(errors)), float(np.sqrt(np.mean(errors ** 2))), failures
+def grid_amplitudes(steps=8):
+    return np.linspace(*RANGE_A, steps + 1)
 
 
-def phase_solutions(channel, estimator, a, b, lsb, phases=200, ttoa=20e-9):
-    """Solutions of the channel's stamps at each (A, B) over start phases (j + 0.5) / phases, in that order.
+def grid_bandwidths(steps=8):
+    return np.geomspace(*RANGE_B, steps + 1)
 
-    channel and estimator are fits. The channel's stops are stamped with its
-    own latencies and decoded with the estimator's. No bias is taken off.
+
+def toa_grid(channel, estimator, lsb, table=None, steps=(8, 8), ttoa=TTOA):
+    """Mean ToA error over start phase on an even grid of A and log B over the judged range.
+
+    A point whose mean cannot be formed counts as infinitely wrong.
     """
-    a = np.atleast_1d(np.asarray(a, float))
-    b = np.atleast_1d(np.asarray(b, float))
-    stops = Predictor.of(channel)(np.full(a.size, ttoa), a, b)
-    phase = np.tile((np.arange(phases) + 0.5) / phases, a.size)
-    ts = stamp(np.repeat(stops, phases, axis=0), channel.latency_s, lsb, phase)
-    return solve_batch(decode_times(ts, estimator.latency_s, lsb), Predictor.of(estimator), accept_s=ACCEPT_LSB * lsb)
-
-
-def phase_means(values, points):
-    """Mean of each point's values over its phases that have a solution (finite), NaN where none has."""
-    values = np.asarray(values, float).reshape(points, -1)
-    solved = np.isfinite(values)
-    return np.array([values[n][solved[n]].mean() if solved[n].any() else math.nan for n in range(points)])
-
-
-def systematic(channel, estimator, a, b, lsb, phases=200, ttoa=20e-9):
-    """Mean and rms ToA error over the start phases of one pulse, and the phases with no solution."""
-    return Systematic(*_errors(phase_solutions(channel, estimator, a, b, lsb, phases, ttoa), ttoa))
-
-
-def grid_amplitudes():
-    return np.round(np.arange(0.2, 0.4 + 1e-9, 0.025), 6)
-
-
-def grid_bandwidths():
-    return np.geomspace(20e6, 100e6, 9)
-
-
-def toa_grid(channel, estimator, lsb, phases=200, ttoa=20e-9, amplitudes=None, bandwidths=None):
-    """systematic() over A 200 to 400 mV and B 20 to 100 MHz, with the worst |mean| and every failure."""
-    amplitudes = grid_amplitudes() if amplitudes is None else np.asarray(amplitudes, float)
-    bandwidths = grid_bandwidths() if bandwidths is None else np.asarray(bandwidths, float)
+    amplitudes, bandwidths = grid_amplitudes(steps[0]), grid_bandwidths(steps[1])
     a, b = (value.ravel() for value in np.meshgrid(amplitudes, bandwidths, indexing="ij"))
+    means = phase_errors(*phase_solutions(channel, estimator, a, b, lsb, ttoa), ttoa=ttoa, table=table)
+    magnitude = np.where(np.isfinite(means), np.abs(means), np.inf)
+    worst = int(np.argmax(magnitude))
+    return Grid(float(magnitude[worst]), float(a[worst]), float(b[worst]), amplitudes, bandwidths,
+                means.reshape(len(amplitudes), len(bandwidths)))
 
-    # one batch for the whole grid
-    solutions = phase_solutions(channel, estimator, a, b, lsb, phases, ttoa)
 
-    points = []
-    for n in range(a.size):
-        part = slice(n * phases, (n + 1) * phases)
-        share = Solutions(*(field[part] for field in (solutions.ttoa, solutions.a, solutions.b, solutions.converged,
-                                                     solutions.iterations, solutions.residual_s)))
-        points.append((float(a[n]), float(b[n])) + _errors(share, ttoa))
-    failures = sum(point[4] for point in points)
-    means = np.array([abs(point[2]) if np.isfinite(point[2]) else np.inf for point in points])
-    worst = int(np.argmax(means))
-    return Grid(float(means[worst]), points[worst][0], points[worst][1], failures, tuple(points))
+def refined_grid(channel, estimator, lsb, table=None, tolerance=1e-12, start=(8, 8), halvings=5, minimum=0,
+                 ttoa=TTOA):
+    """toa_grid with its steps halved at least minimum times, then until the worst moves by less than tolerance.
+
+    Returns the grids in the order they were run; the last one's worst is
+    the figure, and it is settled only if it moved by less than tolerance
+    from the one before.
+    """
+    grids = [toa_grid(channel, estimator, lsb, table, start, ttoa)]
+    for _ in range(halvings):
+        steps = tuple(2 * step for step in (len(grids[-1].amplitudes) - 1, len(grids[-1].bandwidths) - 1))
+        grids.append(toa_grid(channel, estimator, lsb, table, steps, ttoa))
+        if len(grids) > minimum and abs(grids[-1].worst_s - grids[-2].worst_s) < tolerance:
+            break
+    return grids
 
 
 def precision(channel, estimator, a=0.4, b=100e6, lsb=35e-12, comparator_noise_v=2e-3, timing_noise_s=10e-12,
-              trials=2000, seed=1, ttoa=20e-9):
-    """rms ToA error with noise on each trip level and each stop, and a random start phase per trial."""
+              trials=2000, seed=1, ttoa=TTOA, table=None):
+    """rms ToA error over every trial, with noise on each trip level and each stop and a random start phase."""
     generator = np.random.default_rng(seed)
     count = len(channel.comparators)
     trips = np.array([comparator.trip_v for comparator in channel.comparators])
     trips = trips + comparator_noise_v * generator.standard_normal((trials, count))
+    sent = tdc_model.scaled(tdc_of(channel), lsb)
+    shift = generator.random(trials) * tdc_model.RING_PHASES * lsb
     stops = Predictor.of(channel)(np.full(trials, ttoa), np.full(trials, a), np.full(trials, b), trip_v=trips)
-    stops = stops + timing_noise_s * generator.standard_normal((trials, count))
-    phase = generator.random(trials)
-    times = decode_times(stamp(stops, channel.latency_s, lsb, phase), estimator.latency_s, lsb)
-    mean, rms, failures = _errors(solve_batch(times, Predictor.of(estimator), accept_s=ACCEPT_LSB * lsb), ttoa)
-    return Precision(rms, mean, failures)
+    stops = stops + timing_noise_s * generator.standard_normal((trials, count)) + shift[:, None]
+    if not np.all(np.isfinite(stops)):
+        raise EstimateError("a noisy trial gives a comparator no edge")
+    solutions = solve_batch(decode_banks(tdc_of(estimator), stamp_banks(sent, stops), lsb), Predictor.of(estimator))
+    estimate = solutions.ttoa if table is None else solutions.ttoa - _bias(table, solutions)
+    errors = estimate - (ttoa + shift)
+    if not np.all(np.isfinite(errors)):
+        raise EstimateError("a noisy trial has no answer")
+    return Precision(float(np.sqrt(np.mean(errors ** 2))), float(np.mean(errors)),
+                     float(np.max(solutions.residual_s)))
 
 
 def memory(channel, estimator, interval, first_a=0.4, width=100e-9, a=0.4, b=100e6, edge=1e-9, step=2e-12):
@@ -412,7 +501,7 @@ def memory(channel, estimator, interval, first_a=0.4, width=100e-9, a=0.4, b=100
     if channel.table is not None:
         stops = np.asarray(stops) + channel.table.correction(a, b)[0]
     result = solve(stops, Predictor.of(estimator))
-    return result.ttoa if result.converged else None
+    return result.ttoa
 
 
 def recovery_interval(channel, estimator, limit=20e-12, intervals=None, **pulses):
@@ -433,7 +522,8 @@ def recovery_interval(channel, estimator, limit=20e-12, intervals=None, **pulses
 
 # command line
 
-def _codes_times(codes, fit):
+def _codes_banks(codes, fit):
+    """Stamps and edge times in the fit's bank order, and the LSB of the codes file."""
     by_threshold = {round(comparator.threshold_v * 1000): n for n, comparator in enumerate(fit.comparators)}
     if sorted(by_threshold) != sorted(codes):
         raise EstimateError(f"the fit's thresholds {sorted(by_threshold)} mV do not match the codes' "
@@ -441,12 +531,12 @@ def _codes_times(codes, fit):
     lsbs = {row[1] for row in codes.values()}
     if max(lsbs) - min(lsbs) > 1e-4:
         raise EstimateError(f"the rows give different LSBs: {sorted(lsbs)} ps")
-    lsb = min(lsbs) * PICOSECOND
-    times = np.empty(len(codes))
-    for threshold, (ts, _, _) in codes.items():
-        bank = by_threshold[threshold]
-        times[bank] = decode_times(ts, fit.latency_s[bank], lsb)
-    return times, lsb
+    ts = np.empty(len(codes), int)
+    edges = np.empty(len(codes))
+    for threshold, (stamp, _, edge) in codes.items():
+        ts[by_threshold[threshold]] = stamp
+        edges[by_threshold[threshold]] = edge * NANOSECOND
+    return ts, edges, min(lsbs) * PICOSECOND
 
 
 def main(argv=None):
@@ -454,26 +544,28 @@ def main(argv=None):
                                      description="ttoa, A and B of one pulse from its codes file")
     parser.add_argument("codes", help="codes file (threshold_mv, ts_lsb, lsb_ps, edge_ns)")
     parser.add_argument("--fit", required=True, help="JSON fit of the corner")
+    parser.add_argument("--edges", action="store_true",
+                        help="solve from the unquantized stop edges (edge_ns) instead of the stamps")
     arguments = parser.parse_args(argv)
     try:
         fit = load_fit(arguments.fit)
         if len(fit.comparators) != 3:
             raise EstimateError(f"{arguments.fit}: the estimator needs three comparators, the fit has "
                                 f"{len(fit.comparators)}")
-        times, lsb = _codes_times(read_codes(arguments.codes), fit)
+        ts, edges, lsb = _codes_banks(read_codes(arguments.codes), fit)
+        estimator = Estimator(fit, lsb, bias=not arguments.edges)
     except (FitError, CodesError, EstimateError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    solutions = estimate_batch(np.asarray(times, float).reshape(1, 3), fit, lsb)
-    result = Solution(float(solutions.ttoa[0]), float(solutions.a[0]), float(solutions.b[0]),
-                      bool(solutions.converged[0]), int(solutions.iterations[0]), float(solutions.residual_s[0]))
-    if not result.converged:
-        print(f"error: no solution for {arguments.codes} (mismatch {result.residual_s / PICOSECOND:.3g} ps after "
-              f"{result.iterations} iterations)", file=sys.stderr)
+    solutions = estimator.from_edges(edges) if arguments.edges else estimator.from_stamps(ts)
+    if not solutions.converged[0]:
+        print(f"error: no pulse within the bounds gives every comparator of {arguments.codes} an edge",
+              file=sys.stderr)
         return 1
-    print(f"ttoa_ns = {result.ttoa / NANOSECOND:.4f}")
-    print(f"a_mv = {result.a * 1e3:.2f}")
-    print(f"b_mhz = {result.b / 1e6:.3f}")
+    print(f"ttoa_ns = {solutions.ttoa[0] / NANOSECOND:.4f}")
+    print(f"a_mv = {solutions.a[0] * 1e3:.2f}")
+    print(f"b_mhz = {solutions.b[0] / 1e6:.3f}")
+    print(f"residual_ps = {solutions.residual_s[0] / PICOSECOND:.2f}")
     return 0
 
 

@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
+from .tdc import from_dict as tdc_from_dict
+
 TWO_PI = 2 * math.pi
 
 # Newton steps below this end a root search (seconds).
@@ -81,6 +83,7 @@ class Fit:
     comparators: tuple
     table: Table = None
     bias: Table = None
+    tdc: object = None
 
 
 # closed form for the exponential pulse
@@ -494,8 +497,14 @@ def load_fit(path):
             if values[key] <= 0:
                 raise FitError(f"{path}: comparators[{n}].{key} must be positive")
         comparators.append(Comparator(**values))
+    tdc = None
+    if data.get("tdc") is not None:
+        try:
+            tdc = tdc_from_dict(data["tdc"], f"{path}: tdc")
+        except ValueError as error:
+            raise FitError(str(error)) from None
     return Fit(data["corner"], lsb, latency, tuple(comparators), _table(data.get("table"), len(comparators), path),
-               _table(data.get("bias"), 1, path))
+               _table(data.get("bias"), 1, path), tdc)
 
 
 def _table(data, count, path):

@@ -8,30 +8,20 @@ from pathlib import Path
 
 import numpy as np
 
-from .estimate import (PICOSECOND, debias, grid_amplitudes, grid_bandwidths, phase_means, phase_solutions,
-                       recovery_interval)
+from .estimate import PICOSECOND, bias_table, recovery_interval, toa_grid
 from .law import FitError, load_fit
 from .plots import log_axis, pyplot
 
-TTOA = 20e-9
-PHASES = 200
 MISMATCH_SAMPLES = 30
 MISMATCH_SEED = 1
-
-
-def phase_errors(channel, estimator, a, b):
-    """Mean ToA error over the start phases at each (A, B), with the count of phases with no solution."""
-    solutions = phase_solutions(channel, estimator, a, b, estimator.lsb_s, PHASES, TTOA)
-    means = phase_means(debias(solutions, estimator).ttoa - TTOA, len(a))
-    return means, PHASES - solutions.converged.reshape(len(a), PHASES).sum(axis=1)
+# grid steps in A and in log B; the model bench refines its own grid further
+STEPS = (16, 16)
 
 
 def sweep(fit):
-    amplitudes, bandwidths = grid_amplitudes(), grid_bandwidths()
-    a, b = (value.ravel() for value in np.meshgrid(amplitudes, bandwidths, indexing="ij"))
-    means, failures = phase_errors(fit, fit, a, b)
-    return amplitudes, bandwidths, means.reshape(len(amplitudes), len(bandwidths)), failures.reshape(
-        len(amplitudes), len(bandwidths))
+    """Mean ToA error over start phase on the A x B grid, the fit against itself at its own LSB."""
+    grid = toa_grid(fit, fit, fit.lsb_s, bias_table(fit, fit.lsb_s), STEPS)
+    return grid.amplitudes, grid.bandwidths, grid.means_s
 
 
 def mismatch(fit, offset_sigma, delay_sigma):
@@ -41,7 +31,7 @@ def mismatch(fit, offset_sigma, delay_sigma):
     estimator keeps the nominal fit, as an untrimmed part would.
     """
     generator = np.random.default_rng(MISMATCH_SEED)
-    a, b = (value.ravel() for value in np.meshgrid(grid_amplitudes(), grid_bandwidths(), indexing="ij"))
+    table = bias_table(fit, fit.lsb_s)
     worst = []
     for _ in range(MISMATCH_SAMPLES):
         offsets = offset_sigma * generator.standard_normal(len(fit.comparators))
@@ -49,19 +39,17 @@ def mismatch(fit, offset_sigma, delay_sigma):
         part = replace(fit, comparators=tuple(replace(comparator, trip_v=comparator.trip_v + offset * comparator.k,
                                                       t0=comparator.t0 + delay)
                                               for comparator, offset, delay in zip(fit.comparators, offsets, delays)))
-        means, _ = phase_errors(part, fit, a, b)
-        worst.append(np.nanmax(np.abs(means)))
+        worst.append(toa_grid(part, fit, fit.lsb_s, table, (8, 8)).worst_s)
     return np.array(worst)
 
 
-def write_table(path, amplitudes, bandwidths, means, failures):
+def write_table(path, amplitudes, bandwidths, means):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["a_mv", "b_mhz", "toa_error_ps", "failed_phases"])
+        writer.writerow(["a_mv", "b_mhz", "toa_error_ps"])
         for i, amplitude in enumerate(amplitudes):
             for j, bandwidth in enumerate(bandwidths):
-                writer.writerow([f"{amplitude * 1e3:.0f}", f"{bandwidth / 1e6:.2f}",
-                                 f"{means[i, j] / PICOSECOND:.2f}", int(failures[i, j])])
+                writer.writerow([f"{amplitude * 1e3:.1f}", f"{bandwidth / 1e6:.2f}", f"{means[i, j] / PICOSECOND:.2f}"])
 
 
 def plot_map(path, fit, amplitudes, bandwidths, means):
@@ -73,7 +61,7 @@ def plot_map(path, fit, amplitudes, bandwidths, means):
     axes.set_xlabel("B (MHz)")
     axes.set_ylabel("A (mV)")
     axes.set_title(f"Systematic ToA error, model, {fit.corner}, LSB {fit.lsb_s / PICOSECOND:.1f} ps")
-    figure.colorbar(image, label="mean over 200 start phases (ps)")
+    figure.colorbar(image, label="mean over start phase (ps)")
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -97,16 +85,15 @@ def main(argv=None):
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
 
-    amplitudes, bandwidths, means, failures = sweep(fit)
-    write_table(out / "toa_error.csv", amplitudes, bandwidths, means, failures)
+    amplitudes, bandwidths, means = sweep(fit)
+    write_table(out / "toa_error.csv", amplitudes, bandwidths, means)
     plot_map(out / "toa_error.png", fit, amplitudes, bandwidths, means)
-    print(f"toa_error_ps = {np.nanmax(np.abs(means)) / PICOSECOND:.2f}")
-    print(f"failed_phases = {int(failures.sum())}")
+    print(f"toa_error_ps = {np.max(np.abs(means)) / PICOSECOND:.2f}")
 
     # a second pulse after a first one held 100 ns
     interval, scan = recovery_interval(fit, fit)
     for time, error in scan:
-        shown = "no solution" if error is None else f"{error / PICOSECOND:.1f} ps"
+        shown = "no edge" if error is None else f"{error / PICOSECOND:.1f} ps"
         print(f"second pulse {time * 1e9:9.1f} ns after a 400 mV pulse held 100 ns: {shown}")
     print("recovery_interval_ns = " + ("none" if interval is None else f"{interval * 1e9:.0f}"))
 
