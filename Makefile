@@ -50,7 +50,8 @@ ring-sweep:
 channel: layout build/fit/$(CORNER).json
 	TEMTOA_PULSE="$(PULSE)" signoff sim signoff/temtoa.toml frontend --corner $(CORNER) --at case=0 --out build/signoff/channel-$(CORNER)
 	cp build/signoff/channel-$(CORNER)/spec/frontend/$(CORNER)_case_0.0/codes.csv codes.csv
-	$(PYTHON) -m model.temtoa.channel --codes codes.csv --fit build/fit/$(CORNER).json --pulse "$(PULSE)"
+	cp build/signoff/channel-$(CORNER)/spec/frontend/$(CORNER)_case_0.0/pulse.json pulse.json
+	$(PYTHON) -m model.temtoa.channel --codes codes.csv --fit build/fit/$(CORNER).json --pulse-file pulse.json
 
 # The model bench fits the delay law at one corner and keeps its parameters in build/fit.
 fit: build/fit/$(CORNER).json
@@ -100,4 +101,4 @@ pending:
 	@cat signoff/pending
 
 clean:
-	rm -rf build codes.csv
+	rm -rf build codes.csv pulse.json

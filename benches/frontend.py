@@ -10,13 +10,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.temtoa.codes import THRESHOLDS_MV, write_codes  # noqa: E402
+from model.temtoa.codes import THRESHOLDS_MV, CodesError, write_codes, write_pulse  # noqa: E402
 from model.temtoa.decode import COUNT_DELAY, STAMP_OFFSET, stamp  # noqa: E402
 from model.temtoa.measure import (MISSING_ERROR_LSB, MeasureError, crossings, edges_within,  # noqa: E402
                                   first_after, level_at, read_stamps, split_code, stage_delay,
                                   stamp_error, worst)
 from model.temtoa.spice import (LOGIC_EDGE, BenchError, deck_head, environment, logic_points, pwl_lines,  # noqa: E402
-                                calibration_off, crossing_time, exponential_points, parse_pulse, ring_stage,
+                                calibration_off, exponential_points, parse_pulse, ring_stage,
                                 tdc_outputs, transient)
 
 LEVELS = ["tdc.sp", "bank.sp", "slice.sp", "temtoa.sp"]
@@ -43,11 +43,11 @@ PACKAGE_L = 1e-9
 # timeline
 RESET = (0.2e-9, 0.6e-9)
 FIRST_START = 1e-9
-# The main pulse's slope at the 150 mV crossing is about 30 mV/ns, where that
-# comparator takes 3.5 ns at slow. The logic writes a stamp up to 4.5 wraps
-# after its flag, through the opposite-edge synchroniser and the register
-# before the stamp's sum.
+# The box pulses of the short and double cases overdrive every comparator by
+# 250 mV, which fires them well within this.
 COMPARATOR_DELAY = 4.5e-9
+# The logic writes a stamp up to 4.5 wraps after its flag, through the
+# opposite-edge synchroniser and the register before the stamp's sum.
 LOGIC_CLOCKS = 5.0
 MARGIN = 0.5e-9
 LOW_TIME = 2e-9
@@ -107,11 +107,52 @@ def vin_points(pieces):
     return points
 
 
+# last stop of an exponential pulse
+#
+# The bench has no fit, so the 150 mV comparator's stop is bounded with the
+# delay law's firing rule and round figures that lie above the fitted ones at
+# tt and slow_cold (k 0.947 and 0.953, trip_v/k 172 and 171 mV, K 60 and
+# 48 pVs, t0 0.63 and 0.96 ns). The gate sees k vin and fires once the
+# integral of its excess over the trip reaches K/2. A slow small pulse
+# (A = 200 mV, B = 20 MHz) then fires about 9 ns after its nominal 150 mV
+# crossing, while a fast one fires within 3 ns.
+ATTENUATION = 0.93
+FIRING_LEVEL = (THRESHOLDS_MV[-1] * 1e-3 + 0.012) / ATTENUATION
+FIRING_CHARGE = 6.5e-11
+FIRING_LAG = 1.5e-9
+# A pulse that ends closer than this above the firing level may never fire,
+# and gets the window of one that passes it by this much.
+MIN_OVERDRIVE = 5e-3
+
+
+def last_stop(pulse, base=0.0):
+    """Time from the pulse's begin by which the 150 mV comparator has fired at any corner."""
+    omega = 2 * math.pi * pulse["b"]
+    overdrive = max(pulse["a"] - FIRING_LEVEL, MIN_OVERDRIVE)
+    crossing = math.log((pulse["a"] - base) / overdrive) / omega
+
+    # integral of the gate's excess k (A - level)(1 - exp(-omega x)) over the trip
+    def charge(x):
+        return ATTENUATION * overdrive * (x + math.expm1(-omega * x) / omega)
+
+    low, high = 0.0, 1e-9
+    while charge(high) < FIRING_CHARGE / 2:
+        low, high = high, 2 * high
+    for _ in range(50):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if charge(middle) < FIRING_CHARGE / 2 else (low, middle)
+    return crossing + high + FIRING_LAG
+
+
 # measurement plan
 
-def settle_time(lsb):
+def logic_time(lsb):
     """Start stays high this long after the last stop, so that the logic has written every stamp."""
-    return COMPARATOR_DELAY + LOGIC_CLOCKS * 80 * lsb + MARGIN
+    return LOGIC_CLOCKS * 80 * lsb + MARGIN
+
+
+def settle_time(lsb):
+    return COMPARATOR_DELAY + logic_time(lsb)
 
 
 def plan_case(case, pulse, lsb):
@@ -119,7 +160,7 @@ def plan_case(case, pulse, lsb):
     settle = settle_time(lsb)
     every = set(range(BANKS))
     if case in ("main", "package"):
-        high = pulse["toa"] + crossing_time(pulse, THRESHOLDS_MV[-1] * 1e-3) + settle
+        high = pulse["toa"] + last_stop(pulse) + logic_time(lsb)
         begin = FIRST_START + pulse["toa"]
         return [{"start": FIRST_START, "high": high, "stamps": every,
                  "pieces": [("exp", pulse, begin, FIRST_START + high, 0.0)]}]
@@ -147,7 +188,7 @@ def plan_case(case, pulse, lsb):
     # The 50 mV comparator sees only about 30 mV of overdrive on the held level
     # and takes several ns to fire, so start waits for it.
     start = FIRST_START + HOLD_SETTLE
-    high = HOLD_TOA + crossing_time(pulse, THRESHOLDS_MV[-1] * 1e-3, HOLD_LEVEL) + settle
+    high = HOLD_TOA + last_stop(pulse, HOLD_LEVEL) + logic_time(lsb)
     pieces = [("hold", HOLD_LEVEL, FIRST_START / 2), ("exp", pulse, start + HOLD_TOA, start + high, HOLD_LEVEL)]
     return [{"start": start, "high": high, "stamps": every - {0}, "pieces": pieces}]
 
@@ -389,6 +430,8 @@ def main():
 
     if case == "main":
         first = results[0]
+        begin = plan[0]["pieces"][0][2]
+        write_pulse(env["dir"] / "pulse.json", pulse["a"], pulse["b"], begin, first["start"])
         rows = [(THRESHOLDS_MV[bank], record["ts"], first["lsb"] * 1e12, (record["stop"] - first["start"]) * 1e9)
                 for bank, record in enumerate(first["banks"]) if record["ts"] is not None and record["stop"]]
         if len(rows) == BANKS:
@@ -402,6 +445,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, MeasureError) as error:
+    except (BenchError, MeasureError, CodesError) as error:
         print(f"frontend bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -323,18 +323,58 @@ def test_sweep_matches_the_estimator_at_each_point():
 
 # model beside transistors for one pulse
 
-def test_channel_compares_the_same_pulse(tmp_path):
-    from model.temtoa import channel
-    from model.temtoa.codes import read_codes, write_codes
-    pulse = {"a": 0.3, "b": 60e6, "toa": 20e-9}
-    ttoa = pulse["toa"] - channel.START_CROSSING
-    stops = np.ravel(exact_stops(ttoa, pulse["a"], pulse["b"]))
+def channel_codes(path, ttoa, a, b, offset=0.0):
+    from model.temtoa.codes import write_codes
+    stops = np.ravel(exact_stops(ttoa, a, b)) + offset
     rows = [(round(c.threshold_v * 1000), int(np.floor(stop / LSB)), LSB / PS, stop / NS)
             for c, stop in zip(FIT.comparators, stops)]
-    write_codes(tmp_path / "codes.csv", rows)
+    write_codes(path, rows)
+    return stops
+
+
+def test_channel_compares_the_same_pulse(tmp_path):
+    from model.temtoa import channel
+    from model.temtoa.codes import read_codes
+    pulse = {"a": 0.3, "b": 60e6, "ttoa": 4.97e-9}
+    stops = channel_codes(tmp_path / "codes.csv", pulse["ttoa"], pulse["a"], pulse["b"])
     compared, estimate, reference = channel.compare(read_codes(tmp_path / "codes.csv"), FIT, pulse)
-    assert reference == ttoa
+    assert reference == pulse["ttoa"]
     for (threshold, stamp, edge, model, model_ts), stop in zip(compared, stops):
         assert abs(model - edge) < 1e-3 * PS
         assert abs(model_ts - (stop / LSB - 0.5)) < 1e-9
     assert estimate.converged[0]
+
+
+def test_channel_takes_ttoa_from_the_pulse_file(tmp_path):
+    from model.temtoa import channel
+    from model.temtoa.codes import write_pulse
+    write_pulse(tmp_path / "pulse.json", 0.3, 60e6, 6e-9, 1.047e-9)
+    assert channel.pulse_of_file(tmp_path / "pulse.json") == pytest.approx({"a": 0.3, "b": 60e6, "ttoa": 4.953e-9})
+    text = channel.pulse_of_text("A=0.3 B=60e6 TOA=5n")
+    assert text == pytest.approx({"a": 0.3, "b": 60e6, "ttoa": 5e-9 - channel.START_CROSSING})
+
+
+def test_channel_common_offset_moves_ttoa_one_for_one(tmp_path, capsys):
+    # every stop 20 ps late, as a start crossing 20 ps early would make them
+    from model.temtoa import channel
+    from model.temtoa.codes import write_pulse
+    ttoa = 4.975e-9
+    channel_codes(tmp_path / "codes.csv", ttoa, 0.3, 60e6, offset=20 * PS)
+    write_pulse(tmp_path / "pulse.json", 0.3, 60e6, ttoa + 1e-9, 1e-9)
+    fit = tmp_path / "fit.json"
+    fit.write_text((CASES / "fit.json").read_text())
+    assert channel.main(["--codes", str(tmp_path / "codes.csv"), "--fit", str(fit),
+                         "--pulse-file", str(tmp_path / "pulse.json")]) == 0
+    output = capsys.readouterr().out
+    assert "mean -20.0 ps" in output
+    assert "true ttoa from the start crossing: 4.9750 ns" in output
+
+
+def test_channel_needs_a_pulse(tmp_path, capsys):
+    from model.temtoa import channel
+    channel_codes(tmp_path / "codes.csv", 5e-9, 0.3, 60e6)
+    arguments = ["--codes", str(tmp_path / "codes.csv"), "--fit", str(CASES / "fit.json")]
+    with pytest.raises(SystemExit):
+        channel.main(arguments)
+    assert channel.main(arguments + ["--pulse-file", str(tmp_path / "pulse.json")]) == 2
+    assert "pulse file" in capsys.readouterr().err

@@ -6,10 +6,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.temtoa.codes import CodesError, read_codes, write_codes
+from model.temtoa.codes import CodesError, read_codes, read_pulse, write_codes, write_pulse
 from model.temtoa.decode import codes_at
 from model.temtoa.measure import (MISSING_ERROR_LSB, MeasureError, crossings, first_after, read_stamps,
                                   read_waveforms, split_code, stage_delay, stamp_error, worst)
+from model.temtoa.spice import crossing_time
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -222,6 +223,51 @@ def test_a_primer_is_not_judged_but_must_write_no_stamp():
         bench.evaluate({"vdd": VDD}, plan, waves, log)
 
 
+# Stops of the 150 mV comparator from ttoa, as the model bench measured them on
+# transistors at slow_cold (A in V, B in Hz, stop in s).
+SLOW_COLD_STOPS = [(0.2, 20e6, 20.67e-9), (0.2, 100e6, 6.19e-9), (0.3, 50e6, 4.81e-9), (0.4, 100e6, 2.46e-9)]
+
+
+@pytest.mark.parametrize("a, b, stop", SLOW_COLD_STOPS)
+def test_last_stop_bounds_the_transistors(a, b, stop):
+    bench = load_bench()
+    bound = bench.last_stop({"a": a, "b": b})
+    assert stop < bound < stop + 3e-9
+
+
+def test_last_stop_is_tight_on_a_fast_pulse():
+    bench = load_bench()
+    fast = {"a": 0.4, "b": 100e6}
+    assert bench.last_stop(fast) < crossing_time(fast, 0.15) + 3e-9
+    slow = {"a": 0.2, "b": 20e6}
+    assert bench.last_stop(slow) > crossing_time(slow, 0.15) + 9e-9
+
+
+def test_last_stop_from_a_held_level():
+    bench = load_bench()
+    pulse = {"a": 0.25, "b": 50e6}
+    rest = bench.last_stop(pulse)
+    held = bench.last_stop(pulse, bench.HOLD_LEVEL)
+    assert held == pytest.approx(rest - crossing_time(pulse, bench.HOLD_LEVEL), abs=1e-15)
+
+
+def test_last_stop_of_a_pulse_below_the_firing_level_is_finite():
+    bench = load_bench()
+    low = bench.last_stop({"a": 0.16, "b": 50e6})
+    assert math.isfinite(low)
+    assert low > bench.last_stop({"a": 0.2, "b": 50e6})
+
+
+def test_main_plan_keeps_start_high_past_the_last_stop():
+    bench = load_bench()
+    pulse = {"a": 0.2, "b": 20e6, "toa": 5e-9}
+    plan = bench.plan_case("main", pulse, LSB)
+    logic = bench.LOGIC_CLOCKS * 80 * LSB
+    assert plan[0]["high"] > pulse["toa"] + SLOW_COLD_STOPS[0][2] + logic
+    main = bench.plan_case("main", bench.MAIN_PULSE, LSB)[0]["high"]
+    assert main < bench.MAIN_PULSE["toa"] + crossing_time(bench.MAIN_PULSE, 0.15) + 4.5e-9 + logic + bench.MARGIN
+
+
 def test_case_numbers(monkeypatch):
     bench = load_bench()
     monkeypatch.setenv("SIGNOFF_CASE", "4")
@@ -238,7 +284,7 @@ def test_case_numbers(monkeypatch):
 def test_exponential_from_a_held_level():
     bench = load_bench()
     pulse = {"a": 0.25, "b": 50e6, "toa": 0}
-    t = bench.crossing_time(pulse, 0.1, 0.075)
+    t = crossing_time(pulse, 0.1, 0.075)
     assert 0.075 + 0.175 * (1 - math.exp(-2 * math.pi * 50e6 * t)) == pytest.approx(0.1)
     points = bench.exponential_points(pulse, 1e-9, 30e-9, 0.075)
     assert points[0] == (1e-9, 0.075)
@@ -291,6 +337,32 @@ def test_codes_damaged_file(tmp_path, damage):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(CodesError):
         read_codes(path)
+
+
+def test_pulse_file_round_trip(tmp_path):
+    write_pulse(tmp_path / "pulse.json", 0.25, 50e6, 6e-9, 1.046e-9)
+    pulse = read_pulse(tmp_path / "pulse.json")
+    assert pulse["ttoa_s"] == pytest.approx(4.954e-9, abs=1e-18)
+    assert pulse["a"] == 0.25 and pulse["b"] == 50e6
+
+
+def test_pulse_file_missing(tmp_path):
+    with pytest.raises(CodesError, match="missing"):
+        read_pulse(tmp_path / "pulse.json")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "[1, 2]",
+    '{"a": 0.25, "b": 50e6, "begin_s": 6e-9, "start_crossing_s": 1e-9}',
+    '{"a": 0.25, "b": 50e6, "begin_s": 6e-9, "start_crossing_s": 1e-9, "ttoa_s": "5n"}',
+    '{"a": 0.25, "b": 50e6, "begin_s": 6e-9, "start_crossing_s": 1e-9, "ttoa_s": 5.02e-9}',
+    '{"a": -0.25, "b": 50e6, "begin_s": 6e-9, "start_crossing_s": 1e-9, "ttoa_s": 5e-9}',
+])
+def test_pulse_file_damaged(tmp_path, text):
+    (tmp_path / "pulse.json").write_text(text)
+    with pytest.raises(CodesError):
+        read_pulse(tmp_path / "pulse.json")
 
 
 def test_codes_writer_needs_every_comparator(tmp_path):

@@ -5,24 +5,40 @@ import sys
 
 import numpy as np
 
-from .codes import CodesError, read_codes
+from .codes import CodesError, read_codes, read_pulse
 from .estimate import PICOSECOND, Predictor, decode_times, estimate_batch
 from .law import FitError, load_fit
 from .spice import LOGIC_EDGE, BenchError, parse_pulse
 
 NANOSECOND = 1e-9
 
-# The codes file counts from the start crossing, which the frontend bench's
-# start edge puts half an edge after the pulse's TOA reference. The start
-# node's own RC adds to that, so a common offset between model and
-# transistors includes it, and only the spread between the three comparators
-# moves the estimate.
+# The codes count from the start crossing, so the true ttoa is the pulse's
+# begin less that crossing, which the frontend bench measures into its pulse
+# file. A common offset of every stop moves ttoa one for one. From the pulse
+# text alone we can only place the crossing half an edge after TOA, which
+# leaves out the start node's own RC (about 20 ps at tt), and the estimate's
+# error then carries that too.
 START_CROSSING = LOGIC_EDGE / 2
 
 
+def pulse_of_text(text):
+    """a, b and ttoa of a pulse text, with the start crossing placed half an edge after TOA."""
+    pulse = parse_pulse(text)
+    return {"a": pulse["a"], "b": pulse["b"], "ttoa": pulse["toa"] - START_CROSSING}
+
+
+def pulse_of_file(path):
+    """a, b and ttoa from the frontend bench's pulse file."""
+    pulse = read_pulse(path)
+    return {"a": pulse["a"], "b": pulse["b"], "ttoa": pulse["ttoa_s"]}
+
+
 def compare(codes, fit, pulse):
-    """Rows of (threshold_mv, transistor ts, transistor stop, model stop, model ts) and the estimate."""
-    ttoa = pulse["toa"] - START_CROSSING
+    """Rows of (threshold_mv, transistor ts, transistor stop, model stop, model ts) and the estimate.
+
+    pulse gives a, b and ttoa, the arrival time from the start crossing.
+    """
+    ttoa = pulse["ttoa"]
     model = Predictor.of(fit)(np.array([ttoa]), np.array([pulse["a"]]), np.array([pulse["b"]]))[0]
     thresholds = [round(comparator.threshold_v * 1000) for comparator in fit.comparators]
     if sorted(thresholds) != sorted(codes):
@@ -43,11 +59,14 @@ def main(argv=None):
                                      description="model against transistors for the pulse of one codes file")
     parser.add_argument("--codes", required=True, help="codes file that make channel wrote")
     parser.add_argument("--fit", required=True, help="JSON fit of the same corner")
-    parser.add_argument("--pulse", required=True, help='the pulse, as "A=0.25 B=50e6 TOA=20n"')
+    source = parser.add_mutually_exclusive_group(required=True)
+    source.add_argument("--pulse-file", help="pulse file that the frontend bench wrote beside the codes")
+    source.add_argument("--pulse", help='the pulse, as "A=0.25 B=50e6 TOA=20n", with the start crossing '
+                                        'taken half an edge after TOA')
     arguments = parser.parse_args(argv)
     try:
-        rows, estimate, ttoa = compare(read_codes(arguments.codes), load_fit(arguments.fit),
-                                       parse_pulse(arguments.pulse))
+        pulse = pulse_of_file(arguments.pulse_file) if arguments.pulse_file else pulse_of_text(arguments.pulse)
+        rows, estimate, ttoa = compare(read_codes(arguments.codes), load_fit(arguments.fit), pulse)
     except (CodesError, FitError, BenchError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
@@ -57,8 +76,9 @@ def main(argv=None):
         print(f"{threshold:12d}  {stamp:14d}  {model_ts:8.2f}  {edge / NANOSECOND:19.4f}  {model / NANOSECOND:13.4f}  "
               f"{(model - edge) / PICOSECOND:25.1f}")
     differences = [model - edge for _, _, edge, model, _ in rows]
-    print(f"spread of model less transistors over the comparators: "
-          f"{(max(differences) - min(differences)) / PICOSECOND:.1f} ps")
+    print(f"model less transistors: mean {np.mean(differences) / PICOSECOND:+.1f} ps, which moves ttoa one for one, "
+          f"spread {(max(differences) - min(differences)) / PICOSECOND:.1f} ps")
+    print(f"true ttoa from the start crossing: {ttoa / NANOSECOND:.4f} ns")
     if estimate.converged[0]:
         print(f"estimate from the transistors' stamps: ttoa {estimate.ttoa[0] / NANOSECOND:.4f} ns "
               f"({(estimate.ttoa[0] - ttoa) / PICOSECOND:+.1f} ps), A {estimate.a[0] * 1e3:.1f} mV, "

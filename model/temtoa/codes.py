@@ -1,11 +1,13 @@
 """The codes file of one pulse: a timestamp per comparator, with the LSB and the comparator edge."""
 
 import csv
+import json
 import math
 from pathlib import Path
 
 THRESHOLDS_MV = (50, 100, 150)
 COLUMNS = ("threshold_mv", "ts_lsb", "lsb_ps", "edge_ns")
+PULSE_KEYS = ("a", "b", "begin_s", "start_crossing_s", "ttoa_s")
 
 
 class CodesError(ValueError):
@@ -67,3 +69,41 @@ def _complete(thresholds, where):
             raise CodesError(f"{where}: the {threshold} mV comparator is missing")
         if count > 1:
             raise CodesError(f"{where}: the {threshold} mV comparator appears {count} times")
+
+
+# pulse file
+#
+# ttoa_s is the pulse's begin at the vin source less the start crossing, the
+# arrival time in the frame of the codes' edge_ns.
+
+def write_pulse(path, a, b, begin, start_crossing):
+    values = {"a": a, "b": b, "begin_s": begin, "start_crossing_s": start_crossing,
+              "ttoa_s": begin - start_crossing}
+    for key, value in values.items():
+        if not math.isfinite(value):
+            raise CodesError(f"pulse {key} {value!r} is not a number")
+    Path(path).write_text(json.dumps(values, indent=2) + "\n")
+
+
+def read_pulse(path):
+    """The pulse file as a mapping of PULSE_KEYS to floats."""
+    path = Path(path)
+    if not path.is_file():
+        raise CodesError(f"pulse file {path} is missing")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise CodesError(f"{path}: not JSON ({error})") from None
+    if not isinstance(data, dict):
+        raise CodesError(f"{path}: not a mapping")
+    pulse = {}
+    for key in PULSE_KEYS:
+        value = data.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise CodesError(f"{path}: {key} is missing or not a number")
+        pulse[key] = float(value)
+    if not (pulse["a"] > 0 and pulse["b"] > 0):
+        raise CodesError(f"{path}: A and B must be positive")
+    if abs(pulse["begin_s"] - pulse["start_crossing_s"] - pulse["ttoa_s"]) > 1e-15:
+        raise CodesError(f"{path}: ttoa_s is not begin_s less start_crossing_s")
+    return pulse
