@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl bank mismatch hysteresis crossings ring ring-sweep standby coupling frontend channel fit estimate sweep-estimate logic flow figures layout test signoff pending clean
+.PHONY: all rtl bank mismatch hysteresis crossings ring ring-sweep standby coupling frontend channel toa-check fit estimate sweep-estimate logic flow figures layout test signoff pending clean
 
 all: rtl test
 
@@ -52,6 +52,12 @@ channel: layout build/fit/$(CORNER).json
 	cp build/signoff/channel-$(CORNER)/spec/frontend/$(CORNER)_case_0.0/codes.csv codes.csv
 	cp build/signoff/channel-$(CORNER)/spec/frontend/$(CORNER)_case_0.0/pulse.json pulse.json
 	$(PYTHON) -m model.temtoa.channel --codes codes.csv --fit build/fit/$(CORNER).json --pulse-file pulse.json
+
+# Twelve drawn pulses through the whole circuit and the estimator, outside CI.
+# TOA_ARGS="--pulses 1,2" runs some of them.
+TOA_ARGS ?=
+toa-check: layout build/fit/$(CORNER).json
+	$(PYTHON) benches/toa_check.py --corner $(CORNER) --fit build/fit/$(CORNER).json --jobs $(JOBS) --out build/toa-check-$(CORNER) $(TOA_ARGS)
 
 # The model bench fits the delay law at one corner and keeps its parameters in build/fit.
 fit: build/fit/$(CORNER).json

@@ -257,12 +257,17 @@ come out later than the transistors' by:
 | Estimate from the transistors' stamps, ttoa less the pulse's (ps) | −120 | −48 | −108 | −31 |
 
 From `python3 -m model.temtoa.channel` (what `make channel` runs) on the codes
-and fits of the sign-off run. The model counts the pulse from 25 ps before
-the start crossing, which leaves out the start node's own delay, so the
-common part of about 20 ps is partly the reference. The spread between the
-comparators, 13 ps at tt and fast, 5 ps at slow and 3 ps at slow_cold, is
-what the estimator amplifies. One pulse at one start phase carries the quantization
-of its three stamps, which the precision row puts at about 100 ps rms.
+and fits of the sign-off run. These figures count the pulse from 25 ps before
+the start crossing, half the start edge, which leaves out the start node's
+own RC (1 kΩ into the logic load and the TDC's start inputs, about 20 ps). So
+part of the common 20 ps is the reference. The frontend bench now measures
+the start crossing and writes it with the pulse into `pulse.json` beside the
+codes, and `make channel` takes the true ttoa from there. The table has not
+been rerun with it yet. A common offset of the three stops moves ttoa one
+for one, and the spread between the comparators (13 ps at tt and fast, 5 ps
+at slow and 3 ps at slow_cold) is amplified by the estimator on top of that.
+One pulse at one start phase carries the quantization of its three stamps,
+which the precision row puts at about 100 ps rms.
 
 ![Delay against input slope, law and transistors](figures/delay_slope.png)
 
