@@ -56,7 +56,7 @@ channel: layout build/fit/$(CORNER).json
 # Twelve drawn pulses through the whole circuit and the estimator, outside CI.
 # TOA_ARGS="--pulses 1,2" runs some of them.
 TOA_ARGS ?=
-toa-check: layout build/fit/$(CORNER).json
+toa-check: build/fit/$(CORNER).json
 	$(PYTHON) benches/toa_check.py --corner $(CORNER) --fit build/fit/$(CORNER).json --jobs $(JOBS) --out build/toa-check-$(CORNER) $(TOA_ARGS)
 
 # The model bench fits the delay law at one corner and keeps its parameters in build/fit.
