@@ -82,7 +82,7 @@ def parse_values(text, names, what):
 
 def estimate(codes, fit, edges=False, command=ESTIMATOR):
     """The estimator's values for one codes file, from its stamps or, with edges, from its edge_ns."""
-    what = f"estimate{' --edges' if edges else ''} of {codes}"
+    what = f"estimate{' --edges' if edges else ''} of {os.path.relpath(codes, ROOT)}"
     arguments = command + [str(codes), "--fit", str(fit)] + (["--edges"] if edges else [])
     result = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
@@ -97,21 +97,26 @@ def run_dir(out, number):
     return out / f"pulse{number:02d}"
 
 
+def case_dir(out, number, corner):
+    return run_dir(out, number) / "spec" / "frontend" / f"{corner}_case_0.0"
+
+
 def simulate(number, pulse, corner, out):
     """One frontend run of the pulse, with its log beside its output."""
     target = run_dir(out, number)
     command = ["signoff", "sim", "signoff/temtoa.toml", "frontend", "--corner", corner, "--at", "case=0",
                "--out", str(target)]
     environment = dict(os.environ, TEMTOA_PULSE=pulse_text(pulse))
+
+    # files of an earlier run must not pass for this one's
+    for name in ("codes.csv", "pulse.json"):
+        (case_dir(out, number, corner) / name).unlink(missing_ok=True)
+
     print(f"toa-check: pulse {number} ({pulse_text(pulse)}) started", file=sys.stderr)
     with open(out / f"pulse{number:02d}.log", "w") as log:
         result = subprocess.run(command, cwd=ROOT, env=environment, stdout=log, stderr=subprocess.STDOUT)
     print(f"toa-check: pulse {number} ended with code {result.returncode}", file=sys.stderr)
     return result.returncode
-
-
-def case_dir(out, number, corner):
-    return run_dir(out, number) / "spec" / "frontend" / f"{corner}_case_0.0"
 
 
 def evaluate(number, pulse, corner, out, fit, returncode=0):
