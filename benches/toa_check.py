@@ -223,13 +223,14 @@ def main(argv=None):
         return 2
     out.mkdir(parents=True, exist_ok=True)
 
-    codes = {number: 0 for number in numbers}
+    returncodes = {number: 0 for number in numbers}
     if not arguments.no_sim:
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
             runs = {number: pool.submit(simulate, number, pulses[number - 1], arguments.corner, out)
                     for number in numbers}
-        codes = {number: run.result() for number, run in runs.items()}
-    rows = [evaluate(number, pulses[number - 1], arguments.corner, out, fit, codes[number]) for number in numbers]
+        returncodes = {number: run.result() for number, run in runs.items()}
+    rows = [evaluate(number, pulses[number - 1], arguments.corner, out, fit, returncodes[number])
+            for number in numbers]
 
     text = table(rows, arguments.corner)
     (out / "table.md").write_text(text)
