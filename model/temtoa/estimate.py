@@ -364,13 +364,49 @@ def _bias(table, solutions):
     return table.correction(a, b)[:, 0]
 
 
+class BiasTable:
+    """Mean ToA error over start phase of the fit against itself at the nodes of an A x B grid, at lsb.
+
+    Interpolated like the law's table; a node is computed only once a
+    solved A and B needs it, so one estimate costs a few nodes.
+    """
+
+    def __init__(self, fit, lsb, amplitudes=BIAS_A, bandwidths=BIAS_B):
+        self.fit, self.lsb = fit, lsb
+        self.amplitudes, self.bandwidths = tuple(amplitudes), tuple(bandwidths)
+        self.values = np.full((len(amplitudes), len(bandwidths)), np.nan)
+
+    def _fill(self, i, j):
+        missing = np.unique(np.stack([i, j], axis=1), axis=0)
+        missing = missing[np.isnan(self.values[missing[:, 0], missing[:, 1]])]
+        if not len(missing):
+            return
+        a = np.asarray(self.amplitudes)[missing[:, 0]]
+        b = np.asarray(self.bandwidths)[missing[:, 1]]
+        means = phase_errors(*phase_solutions(self.fit, self.fit, a, b, self.lsb))
+        if not np.all(np.isfinite(means)):
+            raise EstimateError("a node of the bias table has a start phase without an answer")
+        self.values[missing[:, 0], missing[:, 1]] = means
+
+    def correction(self, a, b):
+        a = np.atleast_1d(np.asarray(a, float))
+        b = np.atleast_1d(np.asarray(b, float))
+        i = np.clip(np.searchsorted(self.amplitudes, a) - 1, 0, len(self.amplitudes) - 2)
+        j = np.clip(np.searchsorted(np.log(self.bandwidths), np.log(b)) - 1, 0, len(self.bandwidths) - 2)
+        self._fill(np.concatenate([i, i + 1, i, i + 1]), np.concatenate([j, j, j + 1, j + 1]))
+        table = Table(self.amplitudes, self.bandwidths, self.values[:, :, None].tolist())
+        return table.correction(a, b)
+
+    def full(self):
+        """Every node, as a plain table."""
+        i, j = (value.ravel() for value in np.meshgrid(range(len(self.amplitudes)), range(len(self.bandwidths)),
+                                                       indexing="ij"))
+        self._fill(i, j)
+        return Table(self.amplitudes, self.bandwidths, self.values[:, :, None].tolist())
+
+
 def bias_table(fit, lsb, amplitudes=BIAS_A, bandwidths=BIAS_B):
-    """Mean ToA error over start phase of the fit against itself at the table's nodes, at lsb."""
-    a, b = (value.ravel() for value in np.meshgrid(amplitudes, bandwidths, indexing="ij"))
-    means = phase_errors(*phase_solutions(fit, fit, a, b, lsb))
-    if not np.all(np.isfinite(means)):
-        raise EstimateError("a node of the bias table has a start phase without an answer")
-    return Table(tuple(amplitudes), tuple(bandwidths), means.reshape(len(amplitudes), len(bandwidths), 1).tolist())
+    return BiasTable(fit, lsb, amplitudes, bandwidths)
 
 
 class Estimator:
