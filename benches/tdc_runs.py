@@ -311,10 +311,10 @@ def circuit_plan(lsb):
     edges, pulses, reads = [], [], []
     begin = FIRST_START
     for index in range(MEASUREMENTS + 1):
-        lead = max(index - 1, 0) * PULSE_STEP_LSB * lsb
-        high = lead + COMPARATOR_SPAN + (READ_STAGES + 1.0) * lsb
+        shift = max(index - 1, 0) * PULSE_STEP_LSB * lsb
+        high = shift + COMPARATOR_SPAN + (READ_STAGES + 1.0) * lsb
         edges += [(begin, 1), (begin + high, 0)]
-        pulses.append(begin + lead)
+        pulses.append(begin + shift)
         reads.append(begin + high - lsb)
         begin += high + LOW_TIME
     return edges, pulses, reads, begin

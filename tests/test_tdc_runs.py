@@ -41,10 +41,10 @@ def test_stops_cover_every_fraction_once():
 def test_pulses_cover_one_period_on_distinct_fractions():
     _, pulses, _, _ = circuit_plan(LSB)
     starts = np.array(circuit_plan(LSB)[0])[::2, 0]
-    lead = (np.array(pulses) - starts)[1:] / LSB
-    assert len(lead) == MEASUREMENTS
-    assert len(set(np.round(lead % 1 * 13).astype(int) % 13)) == MEASUREMENTS
-    assert lead.max() - lead.min() == pytest.approx((MEASUREMENTS - 1) * PULSE_STEP_LSB)
+    shift = (np.array(pulses) - starts)[1:] / LSB
+    assert len(shift) == MEASUREMENTS
+    assert len(set(np.round(shift % 1 * 13).astype(int) % 13)) == MEASUREMENTS
+    assert shift.max() - shift.min() == pytest.approx((MEASUREMENTS - 1) * PULSE_STEP_LSB)
 
 
 # latency fit
