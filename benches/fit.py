@@ -28,7 +28,7 @@ from model.temtoa.spice import (LOGIC_EDGE, BenchError, crossing_time, deck_head
                                 transient)
 from model.temtoa.tdc import to_dict as tdc_record  # noqa: E402
 from benches.frontend import dut_lines, reference_lines, supply_lines  # noqa: E402
-from benches.tdc_runs import latency_check, measure_tdc  # noqa: E402
+from benches.tdc_runs import circuit_records, latency_figures, measure_tdc  # noqa: E402
 
 LEVELS = ["slice.sp", "bank.sp"]
 THRESHOLDS = (0.05, 0.10, 0.15)
@@ -323,11 +323,13 @@ def pooled(env, jobs):
 
 
 def latency_part(env):
-    """The model's TDC against the whole circuit's stamps over the start phases."""
-    tdc, figures = measure_tdc(env)
-    figures.update(latency_check(env, tdc))
+    """The model's TDC against the whole circuit's stamps over the start phases, both runs side by side."""
+    lsb = ring_stage(dict(env, dir=env["dir"] / "pilot"))
+    runs = pooled(env, [("tdc", measure_tdc, ()), ("circuit", circuit_records, (lsb,))])
+    tdc, figures = runs["tdc"]
+    figures.update(latency_figures(tdc, *runs["circuit"]))
     for name, value in figures.items():
-        print(f"{name} = {value}")
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

@@ -350,9 +350,17 @@ def offsets(tdc, records, lsb):
 
 def latency_check(env, tdc):
     """Each bank's mean stamp against its stop edge in the whole circuit, beside the model's."""
+    return latency_figures(tdc, *circuit_records(env, tdc.lsb_s))
+
+
+def circuit_records(env, lsb):
+    """Stop edges and stamps of the whole circuit's measurements, pulses placed for lsb.
+
+    Returns the records, the run's own LSB and the count of undecided codes.
+    """
     vdd = env["vdd"]
     half = vdd / 2
-    waves, reads = circuit_run(env, tdc.lsb_s)
+    waves, reads = circuit_run(env, lsb)
     time = waves["time"]
     rises = crossings(time, waves["start"], half, "rise")
     falls = crossings(time, waves["start"], half, "fall")
@@ -396,7 +404,12 @@ def latency_check(env, tdc):
                 raise BenchError(f"measurement {index}, bank {bank}: {error}") from None
             records.append({"measurement": index, "bank": bank, "x": float(edge[0] - begin), "ts": int(ts),
                             "clock_path": float(clock[0] - edge[0])})
+    (env["dir"] / "latency_stops.json").write_text(json.dumps({"lsb_s": lsb, "stops": records}, indent=1) + "\n")
+    return records, lsb, undecided
 
+
+def latency_figures(tdc, records, lsb, undecided):
+    """Each bank's mean stamp offset in the circuit and in the model for the same stops, and the worst gap."""
     pairs = offsets(tdc, records, lsb)
     figures = {"latency_lsb_ps": lsb * 1e12}
     for bank, (circuit, model) in enumerate(pairs):
@@ -407,8 +420,6 @@ def latency_check(env, tdc):
     figures["latency_error_lsb"] = max(abs(circuit - model) for circuit, model in pairs)
     figures["latency_stops"] = len(records)
     figures["latency_undecided"] = undecided
-    saved = {"lsb_s": lsb, "tdc": to_dict(tdc), "stops": records}
-    (env["dir"] / "latency_stops.json").write_text(json.dumps(saved, indent=1) + "\n")
     return figures
 
 
