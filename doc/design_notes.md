@@ -383,3 +383,43 @@ against the stage of their own run, so the worst error at tt went from 0.87
 to 0.41 LSB, and at fast from 0.59 to 0.77 LSB (runs of 2026-12-25, the
 deck of the CI run at 840266f run again by hand with the setting, and
 `signoff sim ... frontend --corner fast`).
+
+## Systematic ToA error on a finer grid
+
+Judged on 9 × 9 points of A × B, the systematic ToA error met its 20 ps at
+every corner (16.4 ps at tt). On a grid of 5 mV by 1 MHz the same model and
+estimator gave 50.8 ps at tt, with 30 start phases that the estimator left
+out because no pulse fitted their stamps within half an LSB. Leaving phases
+out biases the mean, and the bias table's five B nodes could not follow the
+bias, which changes as fast as the fractional parts of the stop differences
+do. At A = 400 mV and B = 100 MHz (tt) the three stamps sit only 10 and
+21 LSB apart, and over one LSB of start phase the estimate lands on three
+stamp patterns that solve to A of 365, 313 and 580 mV, with ToA errors of
++65, +95 and −112 ps. The mean of −27.5 ps is a small difference of large
+numbers.
+
+The estimator now always answers with the closest pulse, the mean over the
+start phase is exact (the stamps only change where a stop crosses a bin edge,
+so 31 segments of one ring period carry the whole average), and the grid is
+halved until its worst stops moving. We tried these bias corrections on the
+tt and slow_cold fits of the model bench (`signoff sim` of 2026-12-25, 41 × 129
+points for the judged grid unless given):
+
+| Correction | tt (ps) | slow_cold (ps) |
+|---|---|---|
+| none | 29.8 | 19.6 |
+| table of 5 × 5 nodes at 200 phases, one refinement (the previous estimator, 21 × 33 points) | 21.6 | |
+| table of 24 × 33 nodes at the solved A and B, exact phase average (33 × 33 points) | 22.0 | 16.8 |
+| the same with one fixed-point refinement of the nodes | 21.0 | 20.2 |
+| the same with two refinements | 21.0 | 25.2 |
+| table smoothed over the fractional stop differences | 26.5 | 15.5 |
+| a correction for each stamp pattern, the mean over the patterns' pulses | 28.7 | 45.7 |
+| a minimax correction for each stamp pattern (linear program), on points it was not fitted on | 60.1 | 59.8 |
+| the estimator's bounds set to the judged range | 21.7 | 21.8 |
+
+The estimator keeps the plain table at the solved A and B, computed for the
+LSB that the stamps are decoded with. What remains is the part of the bias
+that the stamps cannot tell apart: pulses that give the same stamp patterns
+with different weights. At tt it stays above the specification's 20 ps at
+the corner of the range (A = 400 mV, B = 100 MHz), and the row is listed as
+unmet in `signoff/pending` with its attempts.
