@@ -403,8 +403,9 @@ def main():
         print(f"circuit_toa_error_ps = {np.max(np.abs(errors)) / PICOSECOND:.2f}")
 
         # systematic error of the model over A x B, exact over the start phase,
-        # less the quantization bias at each solved A and B, on a refined grid
+        # less the bias correction at each solved A and B, on a refined grid
         bias = bias_table(model, tdc.lsb_s)
+        model = replace(model, bias=bias, bias_lsb_s=tdc.lsb_s)
         grids = refined_grid(model, model, tdc.lsb_s, bias, GRID_TOLERANCE, halvings=GRID_MAX_HALVINGS,
                              minimum=GRID_MIN_HALVINGS)
         last = grids[-1]
@@ -431,6 +432,8 @@ def main():
                   "table": {"amplitudes": list(GRID_A), "bandwidths": list(GRID_B),
                             "residual_s": table.residual_s},
                   "tdc": tdc_record(tdc),
+                  "bias": {"lsb_s": tdc.lsb_s, "amplitudes": list(bias.amplitudes),
+                           "bandwidths": list(bias.bandwidths), "residual_s": bias.residual_s},
                   "trips": trips, "noise_v": comparator_noise, "gate_noise_v": gate_noise, "ktc_v": ktc,
                   "ramps": {f"{slope:.0f}": ramps[slope] for slope in ramps},
                   "pulses": {"points": points.tolist(), "measured_s": measured.tolist(), "law_s": law.tolist()}}

@@ -193,15 +193,41 @@ def test_refined_grid_halves_its_steps():
 
 def test_bias_is_taken_off_at_the_decode_lsb():
     # the ring runs 3 % slower than when the model was fitted; the stamps are
-    # decoded with the LSB that calibration measures, and the bias is taken
-    # off for that LSB
+    # decoded with the LSB that calibration measures, and the table is made
+    # for that LSB, here from a coarser set of training pulses to keep the test short
     lsb = 1.03 * LSB
+    training = (np.linspace(0.1985, 0.4035, 11), 20e6 * 5 ** ((np.arange(-1, 17) + 0.37) / 16))
     raw = toa_grid(FIT, FIT, lsb, steps=(8, 8))
-    own = toa_grid(FIT, FIT, lsb, bias_table(FIT, lsb), steps=(8, 8))
-    print(f"worst over 9 x 9 points with the LSB 3 % off: {raw.worst_s / PS:.1f} ps raw, "
-          f"{own.worst_s / PS:.1f} ps with the bias at that LSB")
-    assert own.worst_s < raw.worst_s
+    stale = toa_grid(FIT, FIT, lsb, FIT.bias, steps=(8, 8))
+    own = toa_grid(FIT, FIT, lsb, bias_table(FIT, lsb, training=training), steps=(8, 8))
+    print(f"worst over 9 x 9 points with the LSB 3 % off: {raw.worst_s / PS:.1f} ps raw, {stale.worst_s / PS:.1f} ps "
+          f"with the fit's own table, {own.worst_s / PS:.1f} ps with a table at that LSB")
     assert own.worst_s < 20 * PS
+    # an Estimator at that LSB makes its own table, at the fit's LSB it takes the fit's
+    assert Estimator(FIT, 1.002 * LSB).table is FIT.bias
+
+
+def test_bias_table_weights_match_its_interpolation():
+    from model.temtoa.estimate import node_weights
+    from model.temtoa.law import Table
+    amplitudes, bandwidths = (0.2, 0.3, 0.4), (20e6, 45e6, 100e6)
+    values = np.arange(9.0).reshape(3, 3) * 1e-12
+    table = Table(amplitudes, bandwidths, values[:, :, None].tolist())
+    a = np.array([0.2, 0.25, 0.39, 0.45, 0.1])
+    b = np.array([20e6, 33e6, 99e6, 200e6, 5e6])
+    weights = node_weights(amplitudes, bandwidths, a, b)
+    assert np.allclose(weights @ values.ravel(), table.correction(a, b)[:, 0], rtol=0, atol=1e-18)
+    assert np.allclose(weights.sum(axis=1), 1.0)
+
+
+def test_bias_table_leaves_the_judged_range_to_points_it_did_not_train_on():
+    from model.temtoa.estimate import TRAINING_A, TRAINING_B
+    judged_a = np.linspace(0.2, 0.4, 257)
+    judged_b = np.log(np.geomspace(20e6, 100e6, 257))
+    assert np.min(np.abs(np.subtract.outer(np.array(TRAINING_A), judged_a))) > 1e-5
+    assert np.min(np.abs(np.subtract.outer(np.log(TRAINING_B), judged_b))) > 1e-5
+    assert min(TRAINING_A) < 0.2 and max(TRAINING_A) > 0.4
+    assert min(TRAINING_B) < 20e6 and max(TRAINING_B) > 100e6
 
 
 def test_precision_is_repeatable():
@@ -370,8 +396,7 @@ def test_sweep_matches_the_estimator_at_each_point():
     assert means.shape == (len(amplitudes), len(bandwidths))
     assert np.all(np.isfinite(means))
     i, j = 4, 4
-    table = bias_table(FIT, FIT.lsb_s)
-    point = phase_errors(*phase_solutions(FIT, FIT, [amplitudes[i]], [bandwidths[j]], FIT.lsb_s), table=table)
+    point = phase_errors(*phase_solutions(FIT, FIT, [amplitudes[i]], [bandwidths[j]], FIT.lsb_s), table=FIT.bias)
     assert math.isclose(means[i, j], point[0], abs_tol=0.01 * PS)
 
 

@@ -6,6 +6,8 @@ import sys
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.optimize import linprog
+from scipy.sparse import csr_matrix, hstack, vstack
 
 from . import tdc as tdc_model
 from .codes import CodesError, read_codes
@@ -323,9 +325,22 @@ def solve(times, predict, guess=None):
 # quantization bias
 #
 # The mean error over start phases changes with A and B as fast as the
-# fractional parts of the stop differences do, so it is tabulated densely and
-# taken off at the A and B that each stamp triple solves to, for the LSB that
-# the stamps are decoded with.
+# fractional parts of the stop differences do, and stamps that solve to one
+# A and B come from pulses with different means. So the correction that is
+# taken off at each solved A and B is not the mean error at that point but
+# the table whose worst mean error over a dense set of training pulses is
+# least (a linear program). The training pulses lie between the points of
+# every judged grid and a little past the judged range.
+
+TRAINING_A = tuple(np.round(0.1985 + 0.005 * np.arange(42), 6))
+TRAINING_B = tuple(20e6 * 5 ** ((np.arange(-1, 65) + 0.37) / 64))
+# a decode LSB this close to the one the table was made for uses it as it is
+BIAS_LSB_TOLERANCE = 0.005
+# node values are held within this many LSB, and a node that no training pulse
+# reaches is held at zero by a small cost on every node's size
+BIAS_LIMIT_LSB = 5.0
+BIAS_SIZE_COST = 1e-6
+
 
 def phase_solutions(channel, estimator, a, b, lsb, ttoa=TTOA):
     """Solutions of the channel's stamps at each (A, B) over the start-phase segments of one ring period.
@@ -347,7 +362,7 @@ def phase_solutions(channel, estimator, a, b, lsb, ttoa=TTOA):
 
 
 def phase_errors(solutions, shifts, weights, ttoa=TTOA, table=None):
-    """Mean ToA error of each point over its segments, with table's bias taken off at each solved A and B.
+    """Mean ToA error of each point over its segments, with table's correction taken off at each solved A and B.
 
     A point with a segment that has no answer gets NaN.
     """
@@ -358,55 +373,68 @@ def phase_errors(solutions, shifts, weights, ttoa=TTOA, table=None):
     return np.sum(errors * weights, axis=1)
 
 
-def _bias(table, solutions):
+def _solved(solutions):
     a = np.where(solutions.converged, solutions.a, RANGE_A[0])
     b = np.where(solutions.converged, solutions.b, RANGE_B[0])
-    return table.correction(a, b)[:, 0]
+    return a, b
 
 
-class BiasTable:
-    """Mean ToA error over start phase of the fit against itself at the nodes of an A x B grid, at lsb.
-
-    Interpolated like the law's table; a node is computed only once a
-    solved A and B needs it, so one estimate costs a few nodes.
-    """
-
-    def __init__(self, fit, lsb, amplitudes=BIAS_A, bandwidths=BIAS_B):
-        self.fit, self.lsb = fit, lsb
-        self.amplitudes, self.bandwidths = tuple(amplitudes), tuple(bandwidths)
-        self.values = np.full((len(amplitudes), len(bandwidths)), np.nan)
-
-    def _fill(self, i, j):
-        missing = np.unique(np.stack([i, j], axis=1), axis=0)
-        missing = missing[np.isnan(self.values[missing[:, 0], missing[:, 1]])]
-        if not len(missing):
-            return
-        a = np.asarray(self.amplitudes)[missing[:, 0]]
-        b = np.asarray(self.bandwidths)[missing[:, 1]]
-        means = phase_errors(*phase_solutions(self.fit, self.fit, a, b, self.lsb))
-        if not np.all(np.isfinite(means)):
-            raise EstimateError("a node of the bias table has a start phase without an answer")
-        self.values[missing[:, 0], missing[:, 1]] = means
-
-    def correction(self, a, b):
-        a = np.atleast_1d(np.asarray(a, float))
-        b = np.atleast_1d(np.asarray(b, float))
-        i = np.clip(np.searchsorted(self.amplitudes, a) - 1, 0, len(self.amplitudes) - 2)
-        j = np.clip(np.searchsorted(np.log(self.bandwidths), np.log(b)) - 1, 0, len(self.bandwidths) - 2)
-        self._fill(np.concatenate([i, i + 1, i, i + 1]), np.concatenate([j, j, j + 1, j + 1]))
-        table = Table(self.amplitudes, self.bandwidths, self.values[:, :, None].tolist())
-        return table.correction(a, b)
-
-    def full(self):
-        """Every node, as a plain table."""
-        i, j = (value.ravel() for value in np.meshgrid(range(len(self.amplitudes)), range(len(self.bandwidths)),
-                                                       indexing="ij"))
-        self._fill(i, j)
-        return Table(self.amplitudes, self.bandwidths, self.values[:, :, None].tolist())
+def _bias(table, solutions):
+    return table.correction(*_solved(solutions))[:, 0]
 
 
-def bias_table(fit, lsb, amplitudes=BIAS_A, bandwidths=BIAS_B):
-    return BiasTable(fit, lsb, amplitudes, bandwidths)
+def node_weights(amplitudes, bandwidths, a, b):
+    """Weights of a table's nodes (flattened, A major) in its interpolation at each (a, b), as Table.correction."""
+    amplitudes = np.asarray(amplitudes, float)
+    rates = np.log(np.asarray(bandwidths, float))
+    a = np.atleast_1d(np.asarray(a, float))
+    rate = np.log(np.atleast_1d(np.asarray(b, float)))
+    i = np.clip(np.searchsorted(amplitudes, a) - 1, 0, len(amplitudes) - 2)
+    j = np.clip(np.searchsorted(rates, rate) - 1, 0, len(rates) - 2)
+    u = np.clip((a - amplitudes[i]) / (amplitudes[i + 1] - amplitudes[i]), 0, 1)
+    v = np.clip((rate - rates[j]) / (rates[j + 1] - rates[j]), 0, 1)
+    columns = len(rates)
+    nodes = np.stack([i * columns + j, (i + 1) * columns + j, i * columns + j + 1, (i + 1) * columns + j + 1], axis=1)
+    values = np.stack([(1 - u) * (1 - v), u * (1 - v), (1 - u) * v, u * v], axis=1)
+    rows = np.repeat(np.arange(len(a)), 4)
+    return csr_matrix((values.ravel(), (rows, nodes.ravel())), shape=(len(a), len(amplitudes) * columns))
+
+
+def bias_table(fit, lsb, amplitudes=BIAS_A, bandwidths=BIAS_B, training=(TRAINING_A, TRAINING_B)):
+    """The correction table of the fit against itself at lsb whose worst mean error over the training pulses is least."""
+    a, b = (value.ravel() for value in np.meshgrid(*training, indexing="ij"))
+    solutions, shifts, weights = phase_solutions(fit, fit, a, b, lsb)
+    errors = solutions.ttoa.reshape(shifts.shape) - (TTOA + shifts)
+    kept = np.flatnonzero(np.all(np.isfinite(errors), axis=1))
+    if kept.size < a.size // 2:
+        raise EstimateError("most training pulses of the bias table give a comparator no edge")
+    segments = np.repeat(kept, shifts.shape[1]) * shifts.shape[1] + np.tile(np.arange(shifts.shape[1]), kept.size)
+    solved_a, solved_b = _solved(solutions.take(segments))
+    share = csr_matrix((weights[kept].ravel(), (np.repeat(np.arange(kept.size), shifts.shape[1]),
+                                               np.arange(segments.size))), shape=(kept.size, segments.size))
+    spread = share @ node_weights(amplitudes, bandwidths, solved_a, solved_b)
+    means = np.sum(errors[kept] * weights[kept], axis=1) / lsb
+
+    # minimise the worst |mean - spread @ table|, in LSB; the table is the
+    # difference of two non-negative parts, and the last variable is the worst
+    nodes = spread.shape[1]
+    worst = csr_matrix(np.ones((kept.size, 1)))
+    upper = vstack([hstack([-spread, spread, -worst]), hstack([spread, -spread, -worst])]).tocsr()
+    limit = np.concatenate([-means, means])
+    cost = np.concatenate([np.full(2 * nodes, BIAS_SIZE_COST), [1.0]])
+    bounds = [(0.0, BIAS_LIMIT_LSB)] * (2 * nodes) + [(0.0, None)]
+    result = linprog(cost, A_ub=upper, b_ub=limit, bounds=bounds, method="highs")
+    if result.status != 0:
+        raise EstimateError(f"the bias table's linear program failed: {result.message}")
+    values = (result.x[:nodes] - result.x[nodes:2 * nodes]) * lsb
+    return Table(tuple(amplitudes), tuple(bandwidths), values.reshape(len(amplitudes), len(bandwidths), 1).tolist())
+
+
+def bias_for(fit, lsb):
+    """The fit's own bias table where it was made for an LSB within BIAS_LSB_TOLERANCE of lsb, else a new one."""
+    if fit.bias is not None and fit.bias_lsb_s and abs(lsb / fit.bias_lsb_s - 1) <= BIAS_LSB_TOLERANCE:
+        return fit.bias
+    return bias_table(fit, lsb)
 
 
 class Estimator:
@@ -416,7 +444,7 @@ class Estimator:
         self.fit = fit
         self.lsb = fit.lsb_s if lsb is None else float(lsb)
         self.predict = Predictor.of(fit)
-        self.table = bias_table(fit, self.lsb) if bias else None
+        self.table = bias_for(fit, self.lsb) if bias else None
 
     def times(self, ts):
         return decode_banks(tdc_of(self.fit), ts, self.lsb)

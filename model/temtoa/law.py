@@ -84,6 +84,7 @@ class Fit:
     table: Table = None
     bias: Table = None
     tdc: object = None
+    bias_lsb_s: float = None
 
 
 # closed form for the exponential pulse
@@ -503,8 +504,15 @@ def load_fit(path):
             tdc = tdc_from_dict(data["tdc"], f"{path}: tdc")
         except ValueError as error:
             raise FitError(str(error)) from None
+    bias, bias_lsb = _table(data.get("bias"), 1, path), None
+    if bias is not None:
+        if "lsb_s" not in data["bias"]:
+            raise FitError(f"{path}: the bias table must give the lsb_s it was made for")
+        bias_lsb = _number(data["bias"]["lsb_s"], f"{path}: bias.lsb_s")
+        if bias_lsb <= 0:
+            raise FitError(f"{path}: bias.lsb_s must be positive")
     return Fit(data["corner"], lsb, latency, tuple(comparators), _table(data.get("table"), len(comparators), path),
-               _table(data.get("bias"), 1, path), tdc)
+               bias, tdc, bias_lsb)
 
 
 def _table(data, count, path):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .estimate import PICOSECOND, bias_table, recovery_interval, toa_grid
+from .estimate import PICOSECOND, bias_for, recovery_interval, toa_grid
 from .law import FitError, load_fit
 from .plots import log_axis, pyplot
 
@@ -20,7 +20,7 @@ STEPS = (16, 16)
 
 def sweep(fit):
     """Mean ToA error over start phase on the A x B grid, the fit against itself at its own LSB."""
-    grid = toa_grid(fit, fit, fit.lsb_s, bias_table(fit, fit.lsb_s), STEPS)
+    grid = toa_grid(fit, fit, fit.lsb_s, bias_for(fit, fit.lsb_s), STEPS)
     return grid.amplitudes, grid.bandwidths, grid.means_s
 
 
@@ -31,7 +31,7 @@ def mismatch(fit, offset_sigma, delay_sigma):
     estimator keeps the nominal fit, as an untrimmed part would.
     """
     generator = np.random.default_rng(MISMATCH_SEED)
-    table = bias_table(fit, fit.lsb_s)
+    table = bias_for(fit, fit.lsb_s)
     worst = []
     for _ in range(MISMATCH_SAMPLES):
         offsets = offset_sigma * generator.standard_normal(len(fit.comparators))

@@ -107,6 +107,11 @@ def centres(tdc, ts, bank, lsb=None):
     return turns * period + middle - _latency(tdc, bank) + tdc.start_latency_s
 
 
+def ideal(lsb, latencies, stamp_offset=0):
+    """Ten equal bins from the start crossing, with the given bank latencies, for fits that carry no TDC."""
+    return Tdc(lsb, 0.0, tuple(float(value) for value in latencies), (lsb,) * RING_PHASES, stamp_offset)
+
+
 def scaled(tdc, lsb):
     """The same TDC with every time scaled to the LSB lsb."""
     lsb = _finite(lsb, "lsb")
