@@ -416,10 +416,16 @@ points for the judged grid unless given):
 | a correction for each stamp pattern, the mean over the patterns' pulses | 28.7 | 45.7 |
 | a minimax correction for each stamp pattern (linear program), on points it was not fitted on | 60.1 | 59.8 |
 | the estimator's bounds set to the judged range | 21.7 | 21.8 |
+| a table of 24 × 33 nodes whose worst mean error over 42 × 66 training pulses is least (linear program), judged on 65 × 65 points that it was not trained on | 6.2 | 8.2 |
 
-The estimator keeps the plain table at the solved A and B, computed for the
-LSB that the stamps are decoded with. What remains is the part of the bias
-that the stamps cannot tell apart: pulses that give the same stamp patterns
-with different weights. At tt it stays above the specification's 20 ps at
-the corner of the range (A = 400 mV, B = 100 MHz), and the row is listed as
-unmet in `signoff/pending` with its attempts.
+Every correction that is the mean error of some set of pulses leaves the
+worst point where it was, because stamp patterns that solve to one A and B
+come from pulses whose means differ by tens of ps. A table fitted for the
+least worst error over many pulses does not have that problem: the node
+values are free to be whatever brings the worst down, and bilinear
+interpolation between 792 nodes keeps them from fitting single pulses. The
+training pulses lie between the points of every judged grid and a little
+past the judged range, so the row is judged on points that the table has
+not seen. The estimator keeps this table for the LSB that the stamps are
+decoded with: the fit carries one for its own LSB, and a decode LSB more
+than 0.5 % away makes a new one (about a minute).
