@@ -19,6 +19,10 @@ SEARCH_STEPS = 200
 # start to cancel.
 CONFLUENT_SPAN = 1e-5
 
+# Gauss-Legendre nodes for the first stage's leaky, saturating integral. Ten
+# hold it to about 1e-8 of K over the few ns from the crossing to the edge.
+QUADRATURE_NODES, QUADRATURE_WEIGHTS = np.polynomial.legendre.leggauss(10)
+
 
 class FitError(ValueError):
     pass
@@ -26,7 +30,12 @@ class FitError(ValueError):
 
 @dataclass(frozen=True)
 class Comparator:
-    """One comparator with its level network (volts, seconds, K in volt-seconds)."""
+    """One comparator with its level network (volts, seconds, K in volt-seconds).
+
+    tau_c is the first stage's own time constant (negative where it
+    regenerates) and v_sat the overdrive it saturates at. Both infinite give
+    a plain integrator.
+    """
 
     threshold_v: float
     k: float
@@ -35,6 +44,8 @@ class Comparator:
     trip_v: float
     K: float
     t0: float
+    tau_c: float = math.inf
+    v_sat: float = math.inf
 
 
 @dataclass(frozen=True)
@@ -145,6 +156,11 @@ class _Network:
         curve = self.scale * (self.q1 ** 2 * triple + (self.q1 + self.q2) * pair + np.exp(-self.q3 * x))
         return g, slope, curve
 
+    def level(self, x):
+        """g alone, for x of shape (n, nodes)."""
+        q1, q2, q3 = self.q1[:, None], self.q2[:, None], self.q3[:, None]
+        return self.scale[:, None] * _difference3(x, q1, q2, q3)
+
     def integral(self, x):
         zero = np.zeros_like(self.q1)
         lower = _difference3(x, zero, self.q1, self.q2)
@@ -172,9 +188,12 @@ def _newton(function, x, low, high):
         high = np.where(below, high, x)
         with np.errstate(divide="ignore", invalid="ignore"):
             trial = x - value / slope
-        outside = ~((trial > low) & (trial < high))
+        # A step within the tolerance ends the search even where it lands on
+        # the bracket's end, which would otherwise send it back to bisection.
+        settled = np.abs(trial - x) <= TIME_TOLERANCE
+        outside = ~((trial > low) & (trial < high)) & ~settled
         trial = np.where(outside, 0.5 * (low + high), trial)
-        done = (np.abs(trial - x) <= TIME_TOLERANCE) | (high - low <= TIME_TOLERANCE)
+        done = settled | (high - low <= TIME_TOLERANCE)
         x = trial
         if done.all():
             break
@@ -193,20 +212,21 @@ def _expand(test, start, span):
     return start + span, found
 
 
-def fire(ttoa, a, b, k, tau, pole, trip_v, K, t0):
+def fire(ttoa, a, b, k, tau, pole, trip_v, K, t0, tau_c=math.inf, v_sat=math.inf):
     """Stop times of rested comparators on exponential pulses, all arguments broadcast together.
 
-    The crossing tc is where g first reaches trip_v, and the stop edge is
-    T + t0, where the integral of (g - trip_v) from tc first reaches K/2.
-    An element with no edge (g stays below trip_v, or droops back below it
-    before the integral is reached) is NaN.
+    The crossing tc is where g first reaches trip_v. From there the first
+    stage's state s follows s' = sat(g - trip_v) - s / tau_c, with
+    sat(d) = d / (1 + d / v_sat), and the stop edge is T + t0, where s first
+    reaches K/2. With tau_c and v_sat infinite, s is the integral of
+    (g - trip_v) and is solved in closed form. An element with no edge (g
+    stays below trip_v, or s turns down before it reaches K/2) is NaN.
     """
-    ttoa, a, b, k, tau, pole, trip_v, K, t0 = (np.asarray(value, float) for value in
-                                                np.broadcast_arrays(ttoa, a, b, k, tau, pole, trip_v, K, t0))
-    shape = ttoa.shape
-    ttoa, a, b, k, tau, pole, trip_v, K, t0 = (value.ravel() for value in (ttoa, a, b, k, tau, pole, trip_v, K, t0))
+    arrays = np.broadcast_arrays(ttoa, a, b, k, tau, pole, trip_v, K, t0, tau_c, v_sat)
+    shape = arrays[0].shape
+    ttoa, a, b, k, tau, pole, trip_v, K, t0, tau_c, v_sat = (np.asarray(value, float).ravel() for value in arrays)
     stop = np.full(ttoa.shape, np.nan)
-    live = (a > 0) & (b > 0) & (k > 0) & (trip_v > 0)
+    live = (a > 0) & (b > 0) & (k > 0) & (trip_v > 0) & (tau_c != 0) & (v_sat > 0)
     index = np.flatnonzero(live)
     if index.size == 0:
         return stop.reshape(shape)
@@ -230,6 +250,19 @@ def fire(ttoa, a, b, k, tau, pole, trip_v, K, t0):
         return g - trip, slope
 
     tc, converged = _newton(rise, guess, np.zeros_like(guess), peak)
+    end = np.full(tc.shape, np.nan)
+    plain = np.isinf(tau_c[index]) & np.isinf(v_sat[index])
+    for part, edge in ((np.flatnonzero(plain), _integral_edge), (np.flatnonzero(~plain), _stage_edge)):
+        if part.size:
+            end[part] = edge(network.take(part), trip[part], half[part], tc[part], converged[part], peak[part],
+                             tau_c[index[part]], v_sat[index[part]])
+
+    stop[index] = ttoa[index] + end + t0[index]
+    return stop.reshape(shape)
+
+
+def _integral_edge(network, trip, half, tc, converged, peak, tau_c, v_sat):
+    """T where the integral of (g - trip_v) from tc reaches K/2, in closed form."""
     base = network.integral(tc)
 
     def excess(x):
@@ -257,20 +290,99 @@ def fire(ttoa, a, b, k, tau, pole, trip_v, K, t0):
     guess = tc + np.sqrt(2 * half / slope)
     guess = np.where((guess > tc) & (guess < bound), guess, 0.5 * (tc + bound))
     T, settled = _newton(lambda x: (excess(x), network.gate(x)[0] - trip), guess, tc, bound)
-    end = np.where(reached & settled, T, np.nan)
+    return np.where(reached & settled, T, np.nan)
 
-    stop[index] = ttoa[index] + end + t0[index]
-    return stop.reshape(shape)
+
+class _Stage:
+    """The first stage's state s from tc on, for a batch of pulses on flat arrays."""
+
+    def __init__(self, network, trip, tc, tau_c, v_sat):
+        self.network, self.trip, self.tc = network, trip, tc
+        self.leak = 1 / tau_c
+        self.v_sat = v_sat
+
+    def take(self, index):
+        part = object.__new__(_Stage)
+        part.network, part.trip, part.tc = self.network.take(index), self.trip[index], self.tc[index]
+        part.leak, part.v_sat = self.leak[index], self.v_sat[index]
+        return part
+
+    def drive(self, g, v_sat):
+        overdrive = g - self.trip if np.ndim(g) == 1 else g - self.trip[:, None]
+        return overdrive / (1 + overdrive / v_sat)
+
+    def state(self, x):
+        """s, s' and s'' at x >= tc."""
+        span = x - self.tc
+        u = self.tc[:, None] + 0.5 * span[:, None] * (1 + QUADRATURE_NODES)
+        leak = self.leak[:, None]
+        # A regenerating stage grows as exp(|x - u| / |tau_c|), which is held short of overflow.
+        decay = np.exp(np.minimum(-leak * (x[:, None] - u), 700.0))
+        weights = 0.5 * span[:, None] * QUADRATURE_WEIGHTS * decay
+        s = np.sum(weights * self.drive(self.network.level(u), self.v_sat[:, None]), axis=1)
+        g, slope, _ = self.network.gate(x)
+        overdrive = g - self.trip
+        gain = 1 / (1 + overdrive / self.v_sat)
+        ds = overdrive * gain - self.leak * s
+        return s, ds, gain * gain * slope - self.leak * ds
+
+
+def _stage_edge(network, trip, half, tc, converged, peak, tau_c, v_sat):
+    """T where the first stage's state s reaches K/2, by quadrature.
+
+    s rises from tc, and turns down at most once, after the peak of g, so
+    the edge lies before the peak or on the rise of s after it.
+    """
+    stage = _Stage(network, trip, np.where(converged, tc, 0.0), tau_c, v_sat)
+    top = np.where(converged, peak, 1.0)
+
+    def excess(x):
+        s, ds, curve = stage.state(x)
+        # Steps come from the quadratic through s, s' and s''. Plain Newton
+        # steps crawl where the edge is close to the maximum of s.
+        value = s - half
+        root = np.sqrt(np.maximum(ds * ds - 2 * value * curve, 0.0))
+        return value, np.where(ds + root > 0, 0.5 * (ds + root), ds)
+
+    limit = np.where(converged, top, np.nan)
+    short = np.flatnonzero(converged & (excess(top)[0] < 0))
+    if short.size:
+        tail, level, start = stage.take(short), half[short], top[short]
+
+        def turned(x):
+            s, ds, _ = tail.state(x)
+            return (s >= level) | (ds < 0)
+
+        high, found = _expand(turned, start, start - tail.tc)
+        s, ds, _ = tail.state(high)
+        rising = s >= level
+
+        # where s turned down first, its maximum decides
+        def fall(x):
+            _, ds, curve = tail.state(x)
+            return -ds, -curve
+
+        turn, settled = _newton(fall, 0.5 * (start + high), start, high)
+        top_s = tail.state(turn)[0]
+        limit[short] = np.where(found & rising, high, np.where(found & settled & (top_s >= level), turn, np.nan))
+
+    reached = np.isfinite(limit)
+    bound = np.where(reached, limit, top)
+    slope = np.maximum(network.gate(stage.tc)[1], 1e-30)
+    guess = stage.tc + np.sqrt(2 * half / slope)
+    guess = np.where((guess > stage.tc) & (guess < bound), guess, 0.5 * (stage.tc + bound))
+    T, settled = _newton(excess, guess, stage.tc, bound)
+    return np.where(reached & settled, T, np.nan)
 
 
 def fire_bank(ttoa, a, b, comparators, trip_v=None):
     """Stop times of a bank on pulses given as arrays (shape n); returns shape (n, len(comparators))."""
     ttoa, a, b = (np.asarray(value, float).reshape(-1, 1) for value in np.broadcast_arrays(ttoa, a, b))
     table = {name: np.array([getattr(comparator, name) for comparator in comparators], float)
-             for name in ("k", "tau", "pole", "trip_v", "K", "t0")}
+             for name in ("k", "tau", "pole", "trip_v", "K", "t0", "tau_c", "v_sat")}
     if trip_v is not None:
         table["trip_v"] = np.asarray(trip_v, float)
-    return fire(ttoa, a, b, table["k"], table["tau"], table["pole"], table["trip_v"], table["K"], table["t0"])
+    return fire(ttoa, a, b, **table)
 
 
 def gate(t, pulse, comparator):
