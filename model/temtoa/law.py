@@ -400,13 +400,38 @@ def stop_times(pulse, comparators):
 
 
 def ramp_delay(slope, comparator):
-    """Delay from the vin crossing of the threshold to the stop, for a vin ramp of slope V/s.
+    """Delay from the vin crossing of the threshold to the stop, for a vin ramp of slope V/s, or NaN without an edge.
 
     Exact for a coupling time constant far above the delay, where the
     low-pass lags the ramp by its pole. The coupling droop is left out.
     """
     c = comparator
-    return (c.trip_v / c.k - c.threshold_v) / slope + c.t0 + math.sqrt(c.K / (c.k * slope)) + c.pole
+    plain = math.sqrt(c.K / (c.k * slope))
+    if math.isinf(c.tau_c) and math.isinf(c.v_sat):
+        rise = plain
+    else:
+        rise = _ramp_rise(c.k * slope, c, plain)
+    return (c.trip_v / c.k - c.threshold_v) / slope + c.t0 + rise + c.pole
+
+
+def _ramp_rise(rate, comparator, guess):
+    """Time from the crossing until the first stage reaches K/2 on a gate ramp of rate V/s."""
+    c = comparator
+    leak = 1 / c.tau_c
+
+    def excess(u):
+        v = 0.5 * u * (1 + QUADRATURE_NODES)
+        overdrive = rate * v
+        drive = overdrive / (1 + overdrive / c.v_sat)
+        return 0.5 * u * float(np.sum(QUADRATURE_WEIGHTS * np.exp(-leak * (u - v)) * drive)) - 0.5 * c.K
+
+    # On a ramp s only rises, towards v_sat tau_c where the stage leaks.
+    high = guess
+    for _ in range(60):
+        if excess(high) >= 0:
+            return brentq(excess, 0.0, high, xtol=1e-21, rtol=4 * np.finfo(float).eps, maxiter=200)
+        high *= 2
+    return math.nan
 
 
 # sampled input
@@ -507,6 +532,11 @@ def _fire_sampled(t, vin, comparator, state):
         n = first - 1
         s_c = root(lambda s: gate_at(n, s) - trip, 0.0, t[first] - t[n])
         tc = t[n] + s_c
+        if not (math.isinf(comparator.tau_c) and math.isinf(comparator.v_sat)):
+            edge, index = _stage_sampled(t, g, comparator, gate_at, first, s_c, root)
+            if edge is not None:
+                return edge
+            continue
         z_c = within(n, s_c)[1]
 
         def excess(n, s):
@@ -534,13 +564,49 @@ def _fire_sampled(t, vin, comparator, state):
     return None
 
 
+def _stage_sampled(t, g, comparator, gate_at, first, s_c, root):
+    """Stop time of the leaky, saturating first stage from a crossing s_c into the interval before sample first.
+
+    Returns the stop time, or None and the sample from which to look for the
+    next crossing, where g has fallen below trip_v and s is falling.
+    """
+    c = comparator
+    leak, half = 1 / c.tau_c, 0.5 * c.K
+
+    def drive(g_values):
+        overdrive = g_values - c.trip_v
+        return overdrive / (1 + overdrive / c.v_sat)
+
+    def gained(n, low, high):
+        """Growth of s over offsets low to high within interval n, from s = 0."""
+        offsets = low + 0.5 * (high - low) * (1 + QUADRATURE_NODES)
+        weights = 0.5 * (high - low) * QUADRATURE_WEIGHTS * np.exp(-leak * (high - offsets))
+        return float(np.sum(weights * drive(gate_at(n, offsets))))
+
+    level = 0.0
+    low = s_c
+    for m in range(first, t.size):
+        n, width = m - 1, t[m] - t[m - 1]
+        start = level
+        level = math.exp(-leak * (width - low)) * start + gained(n, low, width)
+        if level >= half:
+            offset = root(lambda s: math.exp(-leak * (s - low)) * start + gained(n, low, s) - half, low, width)
+            return float(t[n] + offset + c.t0), m
+        if g[m] < c.trip_v and drive(g[m]) - leak * level < 0:
+            return None, m
+        low = 0.0
+    return None, t.size
+
+
 def stop_times_sampled(t, vin, comparators, state=None):
     """Stop time of each comparator on a piecewise-linear vin, or None where it gives no edge in the record.
 
     state holds one (y, z) a comparator, from settle(), and by default every
     network is rested at vin[0]. A comparator whose g starts at or above
     trip_v must fall below it first. After a droop before the integral is
-    reached, the next crossing starts a new integral.
+    reached, the next crossing starts a new integral. A comparator with a
+    finite tau_c or v_sat gives up a crossing where g is below trip_v and
+    its first stage's state is falling.
     """
     t, vin = _checked_samples(t, vin)
     states = state or [None] * len(comparators)
@@ -553,6 +619,8 @@ def stop_times_sampled(t, vin, comparators, state=None):
 
 COMPARATOR_KEYS = ("threshold_v", "k", "tau", "pole", "trip_v", "K", "t0")
 POSITIVE_KEYS = ("threshold_v", "k", "tau", "pole", "trip_v", "K")
+# first stage; infinite where the file leaves them out
+STAGE_KEYS = ("tau_c", "v_sat")
 
 
 def load_fit(path):
@@ -568,7 +636,20 @@ def load_fit(path):
                           "trip_v": 0.06, "K": 6e-11, "t0": 5e-10}, ...]}
 
     latency_s[i] is the mean offset from bank i's stop to its code, and bank
-    i belongs to comparators[i].
+    i belongs to comparators[i]. A comparator can also give its first
+    stage's time constant tau_c (seconds, nonzero, negative where the stage
+    regenerates) and its saturation overdrive v_sat (volts, positive), for
+    example "tau_c": 2.6e-09, "v_sat": 0.062. Either one left out is
+    infinite, which gives the plain integral of (g - trip_v).
+
+    Optional objects follow the comparators. "table" holds the law's
+    residuals at the nodes of an A x B grid (residual_s[i][j] lists one time
+    a comparator, at amplitudes[i] and bandwidths[j], both rising), and
+    "bias" holds the estimator's quantization bias in the same form with one
+    time a node:
+
+        "table": {"amplitudes": [0.2, 0.3, 0.4], "bandwidths": [2e7, 5e7, 1e8],
+                  "residual_s": [[[1e-12, -2e-12, 0.0], ...], ...]}
     """
     path = Path(path)
     if not path.is_file():
@@ -602,9 +683,13 @@ def load_fit(path):
             if key not in entry:
                 raise FitError(f"{path}: comparators[{n}] lacks the key {key}")
         values = {key: _number(entry[key], f"{path}: comparators[{n}].{key}") for key in COMPARATOR_KEYS}
-        for key in POSITIVE_KEYS:
-            if values[key] <= 0:
+        values.update({key: _number(entry[key], f"{path}: comparators[{n}].{key}") for key in STAGE_KEYS
+                       if key in entry})
+        for key in POSITIVE_KEYS + ("v_sat",):
+            if key in values and values[key] <= 0:
                 raise FitError(f"{path}: comparators[{n}].{key} must be positive")
+        if values.get("tau_c") == 0:
+            raise FitError(f"{path}: comparators[{n}].tau_c must not be zero")
         comparators.append(Comparator(**values))
     return Fit(data["corner"], lsb, latency, tuple(comparators), _table(data.get("table"), len(comparators), path),
                _table(data.get("bias"), 1, path))
