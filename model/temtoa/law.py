@@ -63,25 +63,59 @@ class Table:
 
     residual_s has the shape (len(amplitudes), len(bandwidths), comparators).
     Between nodes it is interpolated in A and log B, and it is held at the
-    grid's edges outside it.
+    grid's edges outside it. Linear interpolation is the default. The
+    quadratic one blends the parabolas through the nodes either side of an
+    interval, so it stays continuous across nodes.
     """
 
     amplitudes: tuple
     bandwidths: tuple
     residual_s: tuple
+    interpolation: str = "linear"
 
     def correction(self, a, b):
-        amplitudes = np.asarray(self.amplitudes, float)
-        rates = np.log(np.asarray(self.bandwidths, float))
         residual = np.asarray(self.residual_s, float)
         a = np.atleast_1d(np.asarray(a, float))
         rate = np.log(np.atleast_1d(np.asarray(b, float)))
-        i = np.clip(np.searchsorted(amplitudes, a) - 1, 0, len(amplitudes) - 2)
-        j = np.clip(np.searchsorted(rates, rate) - 1, 0, len(rates) - 2)
-        u = np.clip((a - amplitudes[i]) / (amplitudes[i + 1] - amplitudes[i]), 0, 1)[:, None]
-        v = np.clip((rate - rates[j]) / (rates[j + 1] - rates[j]), 0, 1)[:, None]
-        return ((1 - u) * (1 - v) * residual[i, j] + u * (1 - v) * residual[i + 1, j]
-                + (1 - u) * v * residual[i, j + 1] + u * v * residual[i + 1, j + 1])
+        quadratic = self.interpolation == "quadratic"
+        along_a = _weights(np.asarray(self.amplitudes, float), a, quadratic)
+        along_b = _weights(np.log(np.asarray(self.bandwidths, float)), rate, quadratic)
+        return np.einsum("ni,ijc,nj->nc", along_a, residual, along_b)
+
+
+INTERPOLATIONS = ("linear", "quadratic")
+
+
+def _parabola(nodes, x):
+    """Lagrange weights of three nodes at x, shape (n, 3)."""
+    x0, x1, x2 = nodes
+    return np.stack([(x - x1) * (x - x2) / ((x0 - x1) * (x0 - x2)),
+                     (x - x0) * (x - x2) / ((x1 - x0) * (x1 - x2)),
+                     (x - x0) * (x - x1) / ((x2 - x0) * (x2 - x1))], axis=1)
+
+
+def _weights(nodes, x, quadratic):
+    """Weights of the nodes at each x, shape (n, len(nodes)), with x held within the nodes."""
+    count = len(nodes)
+    x = np.clip(x, nodes[0], nodes[-1])
+    j = np.clip(np.searchsorted(nodes, x) - 1, 0, count - 2)
+    u = (x - nodes[j]) / (nodes[j + 1] - nodes[j])
+    rows = np.arange(x.size)
+    weights = np.zeros((x.size, count))
+    if not quadratic or count < 3:
+        weights[rows, j] = 1 - u
+        weights[rows, j + 1] = u
+        return weights
+    left = np.zeros((x.size, count))
+    right = np.zeros((x.size, count))
+    for first in range(count - 2):
+        chosen = j == first + 1
+        left[np.ix_(chosen, range(first, first + 3))] = _parabola(nodes[first:first + 3], x[chosen])
+        chosen = j == first
+        right[np.ix_(chosen, range(first, first + 3))] = _parabola(nodes[first:first + 3], x[chosen])
+    has_left, has_right = (j >= 1)[:, None], (j + 2 <= count - 1)[:, None]
+    blend = np.where(has_left & has_right, u[:, None], np.where(has_right, 1.0, 0.0))
+    return (1 - blend) * left + blend * right
 
 
 @dataclass(frozen=True)
@@ -646,10 +680,11 @@ def load_fit(path):
     residuals at the nodes of an A x B grid (residual_s[i][j] lists one time
     a comparator, at amplitudes[i] and bandwidths[j], both rising), and
     "bias" holds the estimator's quantization bias in the same form with one
-    time a node:
+    time a node. A table may name its interpolation, "linear" (the default)
+    or "quadratic":
 
         "table": {"amplitudes": [0.2, 0.3, 0.4], "bandwidths": [2e7, 5e7, 1e8],
-                  "residual_s": [[[1e-12, -2e-12, 0.0], ...], ...]}
+                  "residual_s": [[[1e-12, -2e-12, 0.0], ...], ...], "interpolation": "quadratic"}
     """
     path = Path(path)
     if not path.is_file():
@@ -713,7 +748,10 @@ def _table(data, count, path):
         raise FitError(f"{path}: the table's amplitudes and bandwidths must rise")
     if not np.all(np.isfinite(residual)):
         raise FitError(f"{path}: the table holds a value that is not finite")
-    return Table(tuple(amplitudes), tuple(bandwidths), tuple(_rows(plane) for plane in residual))
+    interpolation = data.get("interpolation", "linear")
+    if interpolation not in INTERPOLATIONS:
+        raise FitError(f"{path}: the table's interpolation must be one of {', '.join(INTERPOLATIONS)}")
+    return Table(tuple(amplitudes), tuple(bandwidths), tuple(_rows(plane) for plane in residual), interpolation)
 
 
 def _rows(plane):
