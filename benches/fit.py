@@ -34,10 +34,11 @@ CHECK_SLOPE = 100e6
 RAMP_TOP = 0.4
 
 # Exponential pulses: the nodes of the correction table, and points between them
-# that only check it.
-GRID_A = (0.2, 0.3, 0.4)
-GRID_B = (20e6, 50e6, 100e6)
-BETWEEN = ((0.25, 30e6), (0.35, 70e6))
+# that only check it. The nodes crowd at low A, where the 150 mV comparator
+# has little overdrive and its delay bends sharply.
+GRID_A = (0.2, 0.225, 0.25, 0.3, 0.4)
+GRID_B = (20e6, 30e6, 60e6, 100e6)
+BETWEEN = ((0.21, 22e6), (0.24, 45e6), (0.215, 85e6), (0.275, 25e6), (0.33, 75e6), (0.37, 22e6), (0.385, 95e6))
 
 PULSE_AT = 5e-9
 SETTLE = 4e-9
@@ -47,6 +48,14 @@ STEP = 10e-12
 REFINE_TRIP_MV = (5, 15, 25)
 REFINE_K = (0.5, 3, 8)
 REFINE_T0_NS = (0.3, 0.8, 1.2)
+# then of the first stage: 1/tau_c (1/ns), 1/v_sat (1/V)
+REFINE_LEAK = (-0.3, 0.0, 0.3, 1.0)
+REFINE_SATURATION = (5, 20, 50)
+# The fast ramps miss the pulses' law by up to 0.25 ns at slow_cold, so they
+# only keep the law near them.
+RAMP_WEIGHT = 0.05
+# seconds of misfit a volt of static trip above the DC one counts as
+STATIC_WEIGHT = 1e-8
 
 # estimator runs
 TTOA = 20e-9
@@ -232,19 +241,52 @@ def fit_law(delays_by_slope, coupling_network, threshold):
             "trip_v": k * (a + threshold), "K": k * b * b, "t0": c - coupling_network["pole"]}
 
 
-def refine(comparator, ramps, points, stops):
-    """trip_v, K and t0 of one comparator by least squares over its fit ramps and the pulses at the nodes."""
+def static_trip(comparator):
+    """Lowest steady g at which the law fires: trip_v, raised by the leak of a first stage that leaks."""
+    if comparator.tau_c <= 0 or math.isinf(comparator.tau_c):
+        return comparator.trip_v
+    level = comparator.K / (2 * comparator.tau_c)
+    if level >= comparator.v_sat:
+        return math.inf
+    return comparator.trip_v + level / (1 - level / comparator.v_sat)
+
+
+def refine(comparator, ramps, points, stops, trip_up=None):
+    """trip_v, K, t0, tau_c and v_sat of one comparator by least squares over the pulses at the nodes.
+
+    The fit ramps take part at RAMP_WEIGHT. The plain law is fitted first,
+    from its own start and a grid, and the first stage then starts from the
+    best plain fit. The law's static trip is held at or below trip_up, the
+    rising trip measured in DC, where that is given.
+    """
     slopes = np.array(FIT_SLOPES)
     measured_ramps = np.array([ramps[slope] for slope in FIT_SLOPES])
 
     def build(x):
-        return replace(comparator, trip_v=x[0] * 1e-3, K=x[1] * 1e-11, t0=x[2] * 1e-9)
+        stage = {}
+        if len(x) > 3:
+            stage = {"tau_c": math.inf if x[3] == 0 else NANOSECOND / x[3],
+                     "v_sat": math.inf if x[4] == 0 else 1 / x[4]}
+        return replace(comparator, trip_v=x[0] * 1e-3, K=x[1] * 1e-11, t0=x[2] * 1e-9, **stage)
 
     def residual(x):
         trial = build(x)
         on_ramps = [ramp_delay(slope, trial) for slope in slopes] - measured_ramps
         on_pulses = fire_bank(0.0, points[:, 0], points[:, 1], [trial])[:, 0] - stops
-        return np.nan_to_num(np.concatenate([on_ramps, on_pulses]) / PICOSECOND, nan=1e4)
+        # A leaky law that fires only above the DC trip gives no edge for
+        # pulses that the transistors catch, and the estimator then fails
+        # on phases near the lowest A.
+        above = 0.0 if trip_up is None else max(0.0, static_trip(trial) - trip_up) * STATIC_WEIGHT
+        return np.nan_to_num(np.concatenate([RAMP_WEIGHT * on_ramps, on_pulses, [above]]) / PICOSECOND,
+                             nan=1e4, posinf=1e4)
+
+    def best_of(starts, lower, upper):
+        best = None
+        for start in starts:
+            result = least_squares(residual, np.clip(start, lower, upper), bounds=(lower, upper), x_scale="jac")
+            if result.success and (best is None or result.cost < best.cost):
+                best = result
+        return best
 
     # K is held above zero, where the square root of the law is defined. At
     # the slow corners the fit from the ramps alone started it in a poor
@@ -253,14 +295,12 @@ def refine(comparator, ramps, points, stops):
     starts = [[comparator.trip_v * 1e3, comparator.K * 1e11, comparator.t0 * 1e9]]
     starts += [[comparator.threshold_v * 1e3 + trip, k, t0] for trip in REFINE_TRIP_MV for k in REFINE_K
                for t0 in REFINE_T0_NS]
-    best = None
-    for start in starts:
-        result = least_squares(residual, np.clip(start, lower, upper), bounds=(lower, upper), x_scale="jac")
-        if result.success and (best is None or result.cost < best.cost):
-            best = result
-    if best is None:
+    plain = best_of(starts, lower, upper)
+    if plain is None:
         raise BenchError(f"the law's fit of the {comparator.threshold_v * 1e3:.0f} mV comparator did not converge")
-    return build(best.x)
+    starts = [list(plain.x) + [leak, saturation] for leak in REFINE_LEAK for saturation in REFINE_SATURATION]
+    stage = best_of(starts, lower + [-np.inf, 0.0], upper + [np.inf, np.inf])
+    return build(plain.x if stage is None or stage.cost >= plain.cost else stage.x)
 
 
 def bias_table(fit):
@@ -312,14 +352,15 @@ def main():
         # law refined on the fit ramps and the nodes; the 100 mV/ns ramp and the
         # points between the nodes stay out of the fit
         comparators = [refine(comparator, {slope: ramps[slope][index] for slope in FIT_SLOPES}, nodes,
-                              measured[:len(nodes), index])
+                              measured[:len(nodes), index], None if trips[index] is None else trips[index]["trip_up"])
                        for index, comparator in enumerate(first)]
         for index, comparator in enumerate(comparators):
             model, transistors = ramp_delay(CHECK_SLOPE, comparator), ramps[CHECK_SLOPE][index]
             print(f"delay_error_pct = {100 * abs(model - transistors) / transistors:.3f}")
         law = fire_bank(0.0, points[:, 0], points[:, 1], comparators)
         misfit = measured - law
-        table = Table(GRID_A, GRID_B, misfit[:len(nodes)].reshape(len(GRID_A), len(GRID_B), 3).tolist())
+        table = Table(GRID_A, GRID_B, misfit[:len(nodes)].reshape(len(GRID_A), len(GRID_B), 3).tolist(),
+                      "quadratic")
         model = Fit(env["corner"], lsb, (0.0, 0.0, 0.0), tuple(comparators), table)
         predict = Predictor.of(model)
         between = measured[len(nodes):] - predict(np.zeros(len(BETWEEN)), points[len(nodes):, 0],
@@ -332,6 +373,10 @@ def main():
         print(f"transistor_toa_unsolved = {int(np.count_nonzero(~direct.converged))}")
         if np.any(direct.converged):
             print(f"transistor_toa_error_ps = {np.max(np.abs(direct.ttoa[direct.converged])) / PICOSECOND:.2f}")
+        print(f"between_points = {len(BETWEEN)}")
+        for (a, b), error, stops in zip(BETWEEN, direct.ttoa, between):
+            print(f"between {a * 1e3:.0f} mV {b / 1e6:.0f} MHz: ToA {error / PICOSECOND:+.2f} ps, stops "
+                  + " ".join(f"{stop / PICOSECOND:+.2f}" for stop in stops) + " ps", file=sys.stderr)
 
         # systematic error of the model over A x B with 200 start phases, less
         # the quantization bias that the estimator takes out, judged between
@@ -361,9 +406,10 @@ def main():
         print(f"precision_failed_trials = {spread.failures}")
 
         record = {"corner": env["corner"], "lsb_s": lsb, "latency_s": [0.0, 0.0, 0.0],
-                  "comparators": [asdict(comparator) for comparator in comparators],
+                  "comparators": [{key: value for key, value in asdict(comparator).items() if math.isfinite(value)}
+                                  for comparator in comparators],
                   "table": {"amplitudes": list(GRID_A), "bandwidths": list(GRID_B),
-                            "residual_s": table.residual_s},
+                            "residual_s": table.residual_s, "interpolation": table.interpolation},
                   "bias": None if bias is None else {"amplitudes": list(BIAS_A), "bandwidths": list(BIAS_B),
                                                      "residual_s": bias.residual_s},
                   "trips": trips, "noise_v": comparator_noise, "gate_noise_v": gate_noise, "ktc_v": ktc,

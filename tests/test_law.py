@@ -6,8 +6,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.temtoa.law import (Comparator, FitError, Pulse, fire_bank, gate, gate_sampled, load_fit, ramp_delay, settle,
-                              stop_times, stop_times_sampled)
+from scipy.optimize import brentq
+
+from model.temtoa.law import (Comparator, FitError, Pulse, Table, fire_bank, gate, gate_sampled, load_fit, ramp_delay,
+                              settle, stop_times, stop_times_sampled)
 
 FIT = Path(__file__).resolve().parent / "cases" / "estimate" / "fit.json"
 PS = 1e-12
@@ -199,6 +201,93 @@ def test_comparator_high_at_start_must_fall_first():
     assert 5 * NS < stop < 7 * NS + 3 * NS
 
 
+# leaky, saturating first stage
+
+def staged(tau_c, v_sat, bank=BANK):
+    return [dataclasses.replace(comparator, tau_c=tau_c, v_sat=v_sat) for comparator in bank]
+
+
+@pytest.mark.parametrize("tau_c, v_sat", [(2 * NS, math.inf), (math.inf, 0.04), (-3 * NS, 0.03)])
+def test_stage_ramp_delay_matches_closed_form(tau_c, v_sat):
+    # Gate ramp k S u from the crossing: with one of the two effects at a
+    # time, s(u) has a closed form, and with both the rule is checked on
+    # a fine trapezoid sum.
+    comparator = staged(tau_c, v_sat)[1]
+    rate = comparator.k * 0.1 / NS
+    if math.isinf(v_sat):
+        leak = 1 / tau_c
+
+        def state(u):
+            return rate * (leak * u - 1 + math.exp(-leak * u)) / leak ** 2
+    elif math.isinf(tau_c):
+        def state(u):
+            return v_sat * u - v_sat ** 2 / rate * math.log1p(rate * u / v_sat)
+    else:
+        def state(u):
+            v = np.linspace(0.0, u, 20001)
+            drive = rate * v / (1 + rate * v / v_sat) * np.exp(-(u - v) / tau_c)
+            return float(np.sum(0.5 * (drive[1:] + drive[:-1]) * np.diff(v)))
+    rise = brentq(lambda u: state(u) - comparator.K / 2, 0.0, 20 * NS, xtol=1e-18)
+    plain = ramp_delay(0.1 / NS, dataclasses.replace(comparator, tau_c=math.inf, v_sat=math.inf))
+    expected = plain - math.sqrt(comparator.K / rate) + rise
+    assert ramp_delay(0.1 / NS, comparator) == pytest.approx(expected, abs=0.01 * PS)
+
+
+def test_stage_slows_the_edge_by_a_known_amount():
+    # 40 mV of saturation on a 0.1 V/ns gate ramp: the rise from the crossing
+    # grows from sqrt(K/kS) = 0.8 ns to 1.3565 ns, the root of V u - V^2/(kS) ln(1 + kS u/V) = K/2.
+    comparator = staged(math.inf, 0.04)[1]
+    extra = ramp_delay(0.1 / NS, comparator) - ramp_delay(0.1 / NS, BANK[1])
+    assert extra == pytest.approx(0.5565 * NS, abs=0.1 * PS)
+
+
+@pytest.mark.parametrize("a, b", [(0.4, 100e6), (0.2, 20e6), (0.3, 300e6)])
+def test_stage_closed_form_matches_sampled_network(a, b):
+    bank = staged(2.5 * NS, 0.05)
+    pulse = Pulse(5 * NS, a, b)
+    t, vin = sampled_pulse(pulse, pulse.ttoa + 4 / (2 * math.pi * b) + 8 * NS)
+    closed = stop_times(pulse, bank)
+    sampled = stop_times_sampled(t, vin, bank)
+    assert None not in closed and None not in sampled
+    assert np.max(np.abs(np.subtract(closed, sampled))) < 0.02 * PS
+    # the leak and the saturation both delay the edge
+    assert min(np.subtract(closed, stop_times(pulse, BANK))) > 10 * PS
+
+
+def test_stage_tends_to_the_plain_law():
+    a = np.linspace(0.2, 0.4, 7)
+    b = np.geomspace(5e6, 300e6, 7)
+    plain = fire_bank(0.0, a, b, BANK)
+    near = fire_bank(0.0, a, b, staged(1e3, 1e6))
+    assert np.all(np.isfinite(plain))
+    assert np.max(np.abs(near - plain)) < 0.01 * PS
+
+
+def test_leaky_stage_gives_no_edge_below_its_static_trip():
+    # s settles at (g - trip_v) tau_c, short of K/2 when the overdrive is below K / (2 tau_c)
+    comparator = staged(0.1 * NS, math.inf)[1]
+    static = comparator.trip_v + comparator.K / (2 * comparator.tau_c)
+    low, high = (static / comparator.k) * np.array([0.98, 1.2])
+    stops = fire_bank(0.0, np.array([low, high]), 20e6, [comparator])[:, 0]
+    assert np.isnan(stops[0]) and np.isfinite(stops[1])
+
+
+def test_quadratic_table_is_exact_on_a_parabola():
+    amplitudes, bandwidths = (0.2, 0.25, 0.3, 0.4), (20e6, 50e6, 100e6)
+
+    def surface(a, b):
+        x = np.log(b)
+        return (1 + 2 * a - 3 * a * a) * (0.5 - x / 20 + (x / 20) ** 2) * PS
+
+    nodes = [[[surface(a, b)] for b in bandwidths] for a in amplitudes]
+    a = np.array([0.21, 0.27, 0.33, 0.39])
+    b = np.array([22e6, 90e6, 35e6, 61e6])
+    quadratic = Table(amplitudes, bandwidths, nodes, "quadratic").correction(a, b)[:, 0]
+    assert np.max(np.abs(quadratic - surface(a, b))) < 1e-6 * PS
+    linear = Table(amplitudes, bandwidths, nodes).correction(a, b)[:, 0]
+    assert np.max(np.abs(linear - surface(a, b))) > 1e-3 * PS
+
+
 # fit file
 
 def test_fit_loads():
@@ -233,3 +322,44 @@ def test_garbled_and_missing_fit_fail(tmp_path):
         load_fit(path)
     with pytest.raises(FitError, match="missing"):
         load_fit(tmp_path / "none.json")
+
+
+def test_fit_without_stage_keys_has_a_plain_stage():
+    for comparator in load_fit(FIT).comparators:
+        assert math.isinf(comparator.tau_c) and math.isinf(comparator.v_sat)
+
+
+def test_fit_with_stage_keys_loads(tmp_path):
+    data = json.loads(FIT.read_text())
+    data["comparators"][2].update({"tau_c": -2.5e-9, "v_sat": 0.06})
+    data["table"] = {"amplitudes": [0.2, 0.3, 0.4], "bandwidths": [2e7, 1e8],
+                     "residual_s": [[[0.0] * 3] * 2] * 3, "interpolation": "quadratic"}
+    path = tmp_path / "fit.json"
+    path.write_text(json.dumps(data))
+    fit = load_fit(path)
+    assert (fit.comparators[2].tau_c, fit.comparators[2].v_sat) == (-2.5e-9, 0.06)
+    assert math.isinf(fit.comparators[1].tau_c)
+    assert fit.table.interpolation == "quadratic"
+
+
+@pytest.mark.parametrize("key, value, message", [("tau_c", 0, "tau_c must not be zero"),
+                                                 ("tau_c", "fast", "tau_c is not a finite number"),
+                                                 ("v_sat", -0.05, "v_sat must be positive"),
+                                                 ("v_sat", None, "v_sat is not a finite number")])
+def test_fit_with_garbled_stage_key_fails(tmp_path, key, value, message):
+    data = json.loads(FIT.read_text())
+    data["comparators"][0][key] = value
+    path = tmp_path / "fit.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(FitError, match=message):
+        load_fit(path)
+
+
+def test_fit_with_unknown_interpolation_fails(tmp_path):
+    data = json.loads(FIT.read_text())
+    data["table"] = {"amplitudes": [0.2, 0.4], "bandwidths": [2e7, 1e8], "residual_s": [[[0.0] * 3] * 2] * 2,
+                     "interpolation": "cubic"}
+    path = tmp_path / "fit.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(FitError, match="interpolation"):
+        load_fit(path)

@@ -22,6 +22,10 @@ CONFLUENT_SPAN = 1e-5
 # Gauss-Legendre nodes for the first stage's leaky, saturating integral. Ten
 # hold it to about 1e-8 of K over the few ns from the crossing to the edge.
 QUADRATURE_NODES, QUADRATURE_WEIGHTS = np.polynomial.legendre.leggauss(10)
+PANEL_SPAN = 2.0
+MAX_PANELS = 64
+# A first stage that has not reached K/2 this long after the crossing gives no edge.
+STAGE_HORIZON = 100e-9
 
 
 class FitError(ValueError):
@@ -348,11 +352,17 @@ class _Stage:
     def state(self, x):
         """s, s' and s'' at x >= tc."""
         span = x - self.tc
-        u = self.tc[:, None] + 0.5 * span[:, None] * (1 + QUADRATURE_NODES)
+        # One panel of nodes for every PANEL_SPAN of the faster of the leak
+        # and the pulse, so a long span keeps its accuracy.
+        rate = np.maximum(np.abs(self.leak), self.network.q2)
+        panels = int(np.clip(np.ceil(np.max(rate * span, initial=0.0) / PANEL_SPAN), 1, MAX_PANELS))
+        width = span / panels
+        offsets = (np.arange(panels)[:, None] + 0.5 * (1 + QUADRATURE_NODES)).ravel()
+        u = self.tc[:, None] + width[:, None] * offsets
         leak = self.leak[:, None]
         # A regenerating stage grows as exp(|x - u| / |tau_c|), which is held short of overflow.
         decay = np.exp(np.minimum(-leak * (x[:, None] - u), 700.0))
-        weights = 0.5 * span[:, None] * QUADRATURE_WEIGHTS * decay
+        weights = 0.5 * width[:, None] * np.tile(QUADRATURE_WEIGHTS, panels) * decay
         s = np.sum(weights * self.drive(self.network.level(u), self.v_sat[:, None]), axis=1)
         g, slope, _ = self.network.gate(x)
         overdrive = g - self.trip
@@ -364,49 +374,64 @@ class _Stage:
 def _stage_edge(network, trip, half, tc, converged, peak, tau_c, v_sat):
     """T where the first stage's state s reaches K/2, by quadrature.
 
-    s rises from tc, and turns down at most once, after the peak of g, so
-    the edge lies before the peak or on the rise of s after it.
+    s rises from tc and turns down at most once, after the peak of g. The
+    search doubles its span from tc until s has reached K/2 or turned down,
+    and where it turned down first, its maximum decides. Past STAGE_HORIZON
+    there is no edge.
     """
     stage = _Stage(network, trip, np.where(converged, tc, 0.0), tau_c, v_sat)
-    top = np.where(converged, peak, 1.0)
-
-    def excess(x):
-        s, ds, curve = stage.state(x)
-        # Steps come from the quadratic through s, s' and s''. Plain Newton
-        # steps crawl where the edge is close to the maximum of s.
-        value = s - half
-        root = np.sqrt(np.maximum(ds * ds - 2 * value * curve, 0.0))
-        return value, np.where(ds + root > 0, 0.5 * (ds + root), ds)
-
-    limit = np.where(converged, top, np.nan)
-    short = np.flatnonzero(converged & (excess(top)[0] < 0))
-    if short.size:
-        tail, level, start = stage.take(short), half[short], top[short]
-
-        def turned(x):
-            s, ds, _ = tail.state(x)
-            return (s >= level) | (ds < 0)
-
-        high, found = _expand(turned, start, start - tail.tc)
-        s, ds, _ = tail.state(high)
-        rising = s >= level
-
-        # where s turned down first, its maximum decides
-        def fall(x):
-            _, ds, curve = tail.state(x)
-            return -ds, -curve
-
-        turn, settled = _newton(fall, 0.5 * (start + high), start, high)
-        top_s = tail.state(turn)[0]
-        limit[short] = np.where(found & rising, high, np.where(found & settled & (top_s >= level), turn, np.nan))
-
-    reached = np.isfinite(limit)
-    bound = np.where(reached, limit, top)
     slope = np.maximum(network.gate(stage.tc)[1], 1e-30)
-    guess = stage.tc + np.sqrt(2 * half / slope)
-    guess = np.where((guess > stage.tc) & (guess < bound), guess, 0.5 * (stage.tc + bound))
-    T, settled = _newton(excess, guess, stage.tc, bound)
-    return np.where(reached & settled, T, np.nan)
+    first = np.sqrt(2 * half / slope)
+
+    # span doubled only where s is still short and rising
+    limit = np.full(tc.shape, np.nan)
+    span = np.where(converged, first, np.nan)
+    open_ = np.flatnonzero(converged)
+    for _ in range(60):
+        if open_.size == 0:
+            break
+        part = stage.take(open_)
+        s, ds, _ = part.state(part.tc + span[open_])
+        reached, turned = s >= half[open_], (s < half[open_]) & (ds < 0)
+        limit[open_[reached]] = stage.tc[open_[reached]] + span[open_[reached]]
+        down = open_[turned]
+        if down.size:
+            tail, level = stage.take(down), half[down]
+            low, high = tail.tc + 0.5 * span[down], tail.tc + span[down]
+            low = np.where(span[down] > first[down], low, tail.tc)
+
+            def fall(x):
+                _, ds, curve = tail.state(x)
+                return -ds, -curve
+
+            turn, settled = _newton(fall, 0.5 * (low + high), low, high)
+            limit[down] = np.where(settled & (tail.state(turn)[0] >= level), turn, np.nan)
+        open_ = open_[~reached & ~turned]
+        span[open_] *= 2
+        open_ = open_[span[open_] <= 2 * STAGE_HORIZON]
+
+    # Newton searches grouped by the panels that their spans need
+    T = np.full(tc.shape, np.nan)
+    reached = np.flatnonzero(np.isfinite(limit) & (limit - stage.tc <= STAGE_HORIZON))
+    rate = np.maximum(np.abs(stage.leak), network.q2)
+    panels = np.ceil(rate * (limit - stage.tc) / PANEL_SPAN)
+    groups = np.ceil(np.log2(np.clip(panels[reached], 1, MAX_PANELS)))
+    for group in np.unique(groups):
+        index = reached[groups == group]
+        part, level, start, bound = stage.take(index), half[index], stage.tc[index], limit[index]
+
+        def excess(x):
+            s, ds, curve = part.state(x)
+            # Steps come from the quadratic through s, s' and s''. Plain
+            # Newton steps crawl where the edge is close to the maximum of s.
+            value = s - level
+            root = np.sqrt(np.maximum(ds * ds - 2 * value * curve, 0.0))
+            return value, np.where(ds + root > 0, 0.5 * (ds + root), ds)
+
+        guess = np.where(bound > start + first[index], start + first[index], 0.5 * (start + bound))
+        found, settled = _newton(excess, guess, start, bound)
+        T[index] = np.where(settled, found, np.nan)
+    return T
 
 
 def fire_bank(ttoa, a, b, comparators, trip_v=None):
