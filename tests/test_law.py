@@ -363,3 +363,13 @@ def test_fit_with_unknown_interpolation_fails(tmp_path):
     path.write_text(json.dumps(data))
     with pytest.raises(FitError, match="interpolation"):
         load_fit(path)
+
+
+def test_quadratic_table_runs_on_above_the_top_nodes_and_is_held_below():
+    nodes = [[[0.0], [1.0]], [[1.0], [2.0]], [[3.0], [4.0]]]
+    a = np.array([0.1, 0.5, 0.5])
+    b = np.array([20e6, 100e6, 10e6])
+    quadratic = Table((0.2, 0.3, 0.4), (20e6, 100e6), nodes, "quadratic").correction(a, b)[:, 0]
+    assert quadratic == pytest.approx([0.0, 6.0, 5.0])
+    linear = Table((0.2, 0.3, 0.4), (20e6, 100e6), nodes).correction(a, b)[:, 0]
+    assert linear == pytest.approx([0.0, 4.0, 3.0])

@@ -19,9 +19,10 @@ SEARCH_STEPS = 200
 # start to cancel.
 CONFLUENT_SPAN = 1e-5
 
-# Gauss-Legendre nodes for the first stage's leaky, saturating integral. Ten
-# hold it to about 1e-8 of K over the few ns from the crossing to the edge.
-QUADRATURE_NODES, QUADRATURE_WEIGHTS = np.polynomial.legendre.leggauss(10)
+# Gauss-Legendre nodes for the first stage's leaky, saturating integral, by
+# panels of PANEL_SPAN over the faster of the leak and the pulse. Eight
+# nodes hold the edge to about 1 fs.
+QUADRATURE_NODES, QUADRATURE_WEIGHTS = np.polynomial.legendre.leggauss(8)
 PANEL_SPAN = 2.0
 MAX_PANELS = 64
 # A first stage that has not reached K/2 this long after the crossing gives no edge.
@@ -69,7 +70,8 @@ class Table:
     Between nodes it is interpolated in A and log B, and it is held at the
     grid's edges outside it. Linear interpolation is the default. The
     quadratic one blends the parabolas through the nodes either side of an
-    interval, so it stays continuous across nodes.
+    interval, so it stays continuous across nodes, and it runs on linearly
+    above the top nodes.
     """
 
     amplitudes: tuple
@@ -99,17 +101,26 @@ def _parabola(nodes, x):
 
 
 def _weights(nodes, x, quadratic):
-    """Weights of the nodes at each x, shape (n, len(nodes)), with x held within the nodes."""
+    """Weights of the nodes at each x, shape (n, len(nodes)).
+
+    x is held within the nodes, except that a quadratic table continues
+    along its last interval above the top node. Estimates at the top corner
+    of the range fall either side of it, and a table held flat there bends
+    the law so much that the estimator found no pulse for most start phases
+    at (400 mV, 100 MHz) at slow_cold.
+    """
     count = len(nodes)
+    beyond = x if quadratic else np.minimum(x, nodes[-1])
     x = np.clip(x, nodes[0], nodes[-1])
     j = np.clip(np.searchsorted(nodes, x) - 1, 0, count - 2)
-    u = (x - nodes[j]) / (nodes[j + 1] - nodes[j])
     rows = np.arange(x.size)
     weights = np.zeros((x.size, count))
     if not quadratic or count < 3:
+        u = (np.maximum(beyond, nodes[0]) - nodes[j]) / (nodes[j + 1] - nodes[j])
         weights[rows, j] = 1 - u
         weights[rows, j + 1] = u
         return weights
+    u = (x - nodes[j]) / (nodes[j + 1] - nodes[j])
     left = np.zeros((x.size, count))
     right = np.zeros((x.size, count))
     for first in range(count - 2):
@@ -119,7 +130,15 @@ def _weights(nodes, x, quadratic):
         right[np.ix_(chosen, range(first, first + 3))] = _parabola(nodes[first:first + 3], x[chosen])
     has_left, has_right = (j >= 1)[:, None], (j + 2 <= count - 1)[:, None]
     blend = np.where(has_left & has_right, u[:, None], np.where(has_right, 1.0, 0.0))
-    return (1 - blend) * left + blend * right
+    weights = (1 - blend) * left + blend * right
+
+    # linear past the top node
+    above = np.flatnonzero(beyond > nodes[-1])
+    u = (beyond[above] - nodes[-2]) / (nodes[-1] - nodes[-2])
+    weights[above] = 0.0
+    weights[above, -2] = 1 - u
+    weights[above, -1] = u
+    return weights
 
 
 @dataclass(frozen=True)
