@@ -39,6 +39,7 @@ RAMP_TOP = 0.4
 GRID_A = (0.2, 0.225, 0.25, 0.3, 0.4)
 GRID_B = (20e6, 30e6, 60e6, 100e6)
 BETWEEN = ((0.21, 22e6), (0.24, 45e6), (0.215, 85e6), (0.275, 25e6), (0.33, 75e6), (0.37, 22e6), (0.385, 95e6))
+TABLE_INTERPOLATION = "quadratic"
 
 PULSE_AT = 5e-9
 SETTLE = 4e-9
@@ -360,7 +361,7 @@ def main():
         law = fire_bank(0.0, points[:, 0], points[:, 1], comparators)
         misfit = measured - law
         table = Table(GRID_A, GRID_B, misfit[:len(nodes)].reshape(len(GRID_A), len(GRID_B), 3).tolist(),
-                      "quadratic")
+                      TABLE_INTERPOLATION)
         model = Fit(env["corner"], lsb, (0.0, 0.0, 0.0), tuple(comparators), table)
         predict = Predictor.of(model)
         between = measured[len(nodes):] - predict(np.zeros(len(BETWEEN)), points[len(nodes):, 0],

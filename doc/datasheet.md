@@ -177,20 +177,28 @@ k = Cc/(Cc + Cin):
 
 v_g(t) = k · HP_tau(LP_pole(vin))(t).
 
-The comparator fires when the integral of v_g − V_trip from its crossing
-reaches K/2, and its stop edge follows t0 later. On a gate ramp of slope S'
-this is the law t0 + sqrt(K/S'), with K = 2·C_L·V_sw/g_m.
+From the crossing of V_trip the comparator's first stage integrates the
+overdrive with a leak and a current limit,
+
+ds/dt = sat(v_g − V_trip) − s/tau_c, with sat(d) = d/(1 + d/V_sat),
+
+and the stop edge follows t0 after s reaches K/2. Without leak and limit
+(tau_c and V_sat infinite) this is the integral of v_g − V_trip, which on a
+gate ramp of slope S' gives the law t0 + sqrt(K/S'), with K = 2·C_L·V_sw/g_m.
+A negative tau_c stands for a first stage that regenerates.
 
 `make fit CORNER=...` runs the model bench at one corner on the extracted
-bank. An AC run gives k, tau and the pole of each comparator. Ramps at 25, 50,
-200 and 400 mV/ns and exponential pulses at A = 200, 300 and 400 mV and
-B = 20, 50 and 100 MHz give V_trip, K and t0 by least squares, and what the
-law misses at the nine pulses stays in a residual table, interpolated in A
-and log B. DC sweeps give each comparator's trip levels and hysteresis,
+bank. An AC run gives k, tau and the pole of each comparator. Exponential
+pulses at A = 200, 225, 250, 300 and 400 mV and B = 20, 30, 60 and 100 MHz
+give V_trip, K, t0, tau_c and V_sat by least squares, with the ramps at 25,
+50, 200 and 400 mV/ns at a small weight and the law's static trip held at
+or below the DC trip. What the law misses at the twenty pulses stays in a
+residual table, interpolated in A and log B. DC sweeps give each comparator's trip levels and hysteresis,
 .noise at the trip point its input-referred noise (1 kHz to 1 GHz), and a
 .noise run of one level network alone checks that its rhigh makes kT/C noise.
-A run of the TDC gives the LSB. The 100 mV/ns ramp and two pulses between the
-nodes (250 mV at 30 MHz, 350 mV at 70 MHz) stay out of the fit and check it.
+A run of the TDC gives the LSB. The 100 mV/ns ramp and seven pulses between
+the nodes (210 mV at 22 MHz, 240 at 45, 215 at 85, 275 at 25, 330 at 75, 370
+at 22 and 385 at 95 MHz) stay out of the fit and check it.
 
 The estimator decodes each stamp to (ts + 0.5)·LSB, solves for ttoa, A and B
 by Gauss-Newton with the law and its table, takes the closest pulse where it

@@ -310,12 +310,74 @@ Fitted on ramps alone, the law t0 + sqrt(K/S) with the trip level as a third
 term missed the transistors by up to 1.4 ns on exponential pulses at tt, at
 A = 200 mV and B = 20 MHz where the 150 mV comparator sees little overdrive
 (model bench). The trip level from the ramps was 5.7 mV above the static one.
-Refitted on the fit ramps and the nine pulse nodes together, the law misses
-by up to 51 ps, and a residual table at the nodes, interpolated in A and
-log B, takes the rest. Between the nodes the table misses by up to 14 ps at
-tt and 22 ps at slow, and the estimator fed with the transistors' own stop
-times there is off by 7 and 31 ps. The law leaves out the comparator's
-finite gain, which turns the integral into a leaky one at low overdrive.
+Refitted on the fit ramps and nine pulse nodes (200, 300 and 400 mV at 20,
+50 and 100 MHz) together, the law missed by up to 51 ps, and a residual
+table at the nodes, linear in A and log B, left up to 14 ps at tt, 22 ps at
+slow and 36 ps at slow_cold between them. The estimator fed with the
+transistors' own stop times at two points between the nodes was off by 7,
+31 and 42 ps. It multiplies a stamp error that differs between the
+comparators by 3 to 14, so law and table must hold to about 1 ps.
+
+To see where the law went wrong we ran 81 pulses outside the bench at tt
+and slow_cold (A from 200 to 400 mV in 25 mV steps, B at 20, 25, 30, 40, 50,
+60, 70, 85 and 100 MHz) and fitted candidate laws to the nine nodes. The
+first stage was then modelled as a leaky, saturating integrator,
+s' = sat(g - trip_v) - s/tau_c with sat(d) = d/(1 + d/v_sat), firing at
+s = K/2. The misses for the 50, 100 and 150 mV comparators, rms and
+largest, are below. The rms is over the nine nodes in the first two rows
+and over all 81 pulses in the others, and the largest is over all 81.
+
+| Law, fitted on | tt (ps) | slow_cold (ps) |
+|---|---|---|
+| plain integral, ramps and nodes | 11/25, 16/41, 24/61 | 45, 48, 54 (rms) |
+| leak, ramps and nodes | 9/17, 10/22, 12/31 | 45, 48, 51 (rms) |
+| leak and saturation, ramps and nodes | 5/12, 3/8, 9/28 | 39/69, 33/63 (fit stuck) |
+| leak and saturation, nodes only | 0.7/2.5, 1.6/4.7, 8/34 | 11/25, 8/20, 9/17 |
+
+The leak alone did little at slow_cold. There the 50 mV comparator's delay
+on the 200 and 400 mV/ns ramps is 1673 and 1645 ps, against 1791 ps at
+100 mV/ns, which no integrator without saturation follows. The fast ramps
+still miss the pulses' law by up to 0.25 ns at slow_cold, beyond the slopes
+that any pulse of the range puts on a gate, so they now enter the fit at a
+weight of 0.05. A sharper saturation, d/sqrt(1 + (d/v_sat)^2), fitted
+slow_cold's 50 mV comparator to 6.9 ps rms (18 ps largest) and tt's to
+1.1 ps, and was not taken further.
+
+What the law leaves is smooth except below 250 mV for the 150 mV
+comparator, where its stop moves by about 0.3 ns per mV of trip at 20 MHz.
+On the 81 pulses, the nine nodes with linear interpolation missed by up to
+32 ps at tt and 22 ps at slow_cold. Twenty nodes (200, 225, 250, 300 and
+400 mV at 20, 30, 60 and 100 MHz) brought this to 4.8 and 7.3 ps linear,
+and to 3.5 and 1.4 ps with parabolas blended between neighbouring
+intervals. Cubic splines rang near 200 mV (9.7 ps at tt), and interpolating
+in log(A - 170 mV) or 1/(A - 170 mV) was no better than in A.
+
+Two faults turned up in the bench. The leaky law for the 150 mV comparator
+fired only above 168 mV at its gate at tt, against a DC trip of 160 mV, and
+the estimator found no pulse for 1600 start phases near 200 mV. The fit
+now holds the law's static trip at or below the DC trip. With parabolas,
+the table held flat beyond 400 mV and 100 MHz left the estimator without a
+pulse for 172 of 200 phases at that corner at slow_cold, so a quadratic
+table now runs on linearly above its top nodes.
+
+The bench now runs the twenty nodes and seven points between them: 210 mV
+at 22 MHz, 240 at 45, 215 at 85, 275 at 25, 330 at 75, 370 at 22 and 385 at
+95 MHz. With the quadratic table the estimator on the transistors' own stop
+times at those points is off by at most 2.0, 1.3, 1.8 and 2.4 ps at tt,
+slow, slow_cold and fast (model bench runs, one per corner), and the table
+misses one stop by up to 17 ps, at 210 mV and 22 MHz for the 150 mV
+comparator.
+
+The quantized estimator has not caught up with this. With the quadratic
+table it finds no pulse for 66, 6 and 41 start phases at slow, slow_cold
+and fast, at interior points such as 375 mV and 55 MHz, and the systematic
+error is 26.8 ps at slow and 39.0 ps at slow_cold, against the
+specification's 20 ps (tt 0 phases and 6.0 ps, fast 16.4 ps). The same fits
+with a linear table find every phase at those interior points, but at
+slow_cold they leave 76 phases without a pulse at the top corner and the
+transistors' ToA off by 9.8 ps, so the bench keeps the quadratic table.
+The bench takes 2 min 45 s to 3 min 5 s a corner, against about 1.5 min
+before, mostly for the 27 pulse runs.
 
 ## ToA bias from quantization
 
