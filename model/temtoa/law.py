@@ -21,6 +21,15 @@ SEARCH_STEPS = 200
 # start to cancel.
 CONFLUENT_SPAN = 1e-5
 
+# Gauss-Legendre nodes for the first stage's leaky, saturating integral, by
+# panels of PANEL_SPAN over the faster of the leak and the pulse. Eight
+# nodes hold the edge to about 1 fs.
+QUADRATURE_NODES, QUADRATURE_WEIGHTS = np.polynomial.legendre.leggauss(8)
+PANEL_SPAN = 2.0
+MAX_PANELS = 64
+# A first stage that has not reached K/2 this long after the crossing gives no edge.
+STAGE_HORIZON = 100e-9
+
 
 class FitError(ValueError):
     pass
@@ -28,7 +37,12 @@ class FitError(ValueError):
 
 @dataclass(frozen=True)
 class Comparator:
-    """One comparator with its level network (volts, seconds, K in volt-seconds)."""
+    """One comparator with its level network (volts, seconds, K in volt-seconds).
+
+    tau_c is the first stage's own time constant (negative where it
+    regenerates) and v_sat the overdrive it saturates at. Both infinite give
+    a plain integrator.
+    """
 
     threshold_v: float
     k: float
@@ -37,6 +51,8 @@ class Comparator:
     trip_v: float
     K: float
     t0: float
+    tau_c: float = math.inf
+    v_sat: float = math.inf
 
 
 @dataclass(frozen=True)
@@ -54,25 +70,77 @@ class Table:
 
     residual_s has the shape (len(amplitudes), len(bandwidths), comparators).
     Between nodes it is interpolated in A and log B, and it is held at the
-    grid's edges outside it.
+    grid's edges outside it. Linear interpolation is the default. The
+    quadratic one blends the parabolas through the nodes either side of an
+    interval, so it stays continuous across nodes, and it runs on linearly
+    above the top nodes.
     """
 
     amplitudes: tuple
     bandwidths: tuple
     residual_s: tuple
+    interpolation: str = "linear"
 
     def correction(self, a, b):
-        amplitudes = np.asarray(self.amplitudes, float)
-        rates = np.log(np.asarray(self.bandwidths, float))
         residual = np.asarray(self.residual_s, float)
         a = np.atleast_1d(np.asarray(a, float))
         rate = np.log(np.atleast_1d(np.asarray(b, float)))
-        i = np.clip(np.searchsorted(amplitudes, a) - 1, 0, len(amplitudes) - 2)
-        j = np.clip(np.searchsorted(rates, rate) - 1, 0, len(rates) - 2)
-        u = np.clip((a - amplitudes[i]) / (amplitudes[i + 1] - amplitudes[i]), 0, 1)[:, None]
-        v = np.clip((rate - rates[j]) / (rates[j + 1] - rates[j]), 0, 1)[:, None]
-        return ((1 - u) * (1 - v) * residual[i, j] + u * (1 - v) * residual[i + 1, j]
-                + (1 - u) * v * residual[i, j + 1] + u * v * residual[i + 1, j + 1])
+        quadratic = self.interpolation == "quadratic"
+        along_a = _weights(np.asarray(self.amplitudes, float), a, quadratic)
+        along_b = _weights(np.log(np.asarray(self.bandwidths, float)), rate, quadratic)
+        return np.einsum("ni,ijc,nj->nc", along_a, residual, along_b)
+
+
+INTERPOLATIONS = ("linear", "quadratic")
+
+
+def _parabola(nodes, x):
+    """Lagrange weights of three nodes at x, shape (n, 3)."""
+    x0, x1, x2 = nodes
+    return np.stack([(x - x1) * (x - x2) / ((x0 - x1) * (x0 - x2)),
+                     (x - x0) * (x - x2) / ((x1 - x0) * (x1 - x2)),
+                     (x - x0) * (x - x1) / ((x2 - x0) * (x2 - x1))], axis=1)
+
+
+def _weights(nodes, x, quadratic):
+    """Weights of the nodes at each x, shape (n, len(nodes)).
+
+    x is held within the nodes, except that a quadratic table continues
+    along its last interval above the top node. Estimates at the top corner
+    of the range fall either side of it, and a table held flat there bends
+    the law so much that the estimator found no pulse for most start phases
+    at (400 mV, 100 MHz) at slow_cold.
+    """
+    count = len(nodes)
+    beyond = x if quadratic else np.minimum(x, nodes[-1])
+    x = np.clip(x, nodes[0], nodes[-1])
+    j = np.clip(np.searchsorted(nodes, x) - 1, 0, count - 2)
+    rows = np.arange(x.size)
+    weights = np.zeros((x.size, count))
+    if not quadratic or count < 3:
+        u = (np.maximum(beyond, nodes[0]) - nodes[j]) / (nodes[j + 1] - nodes[j])
+        weights[rows, j] = 1 - u
+        weights[rows, j + 1] = u
+        return weights
+    u = (x - nodes[j]) / (nodes[j + 1] - nodes[j])
+    left = np.zeros((x.size, count))
+    right = np.zeros((x.size, count))
+    for first in range(count - 2):
+        chosen = j == first + 1
+        left[np.ix_(chosen, range(first, first + 3))] = _parabola(nodes[first:first + 3], x[chosen])
+        chosen = j == first
+        right[np.ix_(chosen, range(first, first + 3))] = _parabola(nodes[first:first + 3], x[chosen])
+    has_left, has_right = (j >= 1)[:, None], (j + 2 <= count - 1)[:, None]
+    blend = np.where(has_left & has_right, u[:, None], np.where(has_right, 1.0, 0.0))
+    weights = (1 - blend) * left + blend * right
+
+    # linear past the top node
+    above = np.flatnonzero(beyond > nodes[-1])
+    u = (beyond[above] - nodes[-2]) / (nodes[-1] - nodes[-2])
+    weights[above] = 0.0
+    weights[above, -2] = 1 - u
+    weights[above, -1] = u
+    return weights
 
 
 @dataclass(frozen=True)
@@ -149,6 +217,11 @@ class _Network:
         curve = self.scale * (self.q1 ** 2 * triple + (self.q1 + self.q2) * pair + np.exp(-self.q3 * x))
         return g, slope, curve
 
+    def level(self, x):
+        """g alone, for x of shape (n, nodes)."""
+        q1, q2, q3 = self.q1[:, None], self.q2[:, None], self.q3[:, None]
+        return self.scale[:, None] * _difference3(x, q1, q2, q3)
+
     def integral(self, x):
         zero = np.zeros_like(self.q1)
         lower = _difference3(x, zero, self.q1, self.q2)
@@ -176,9 +249,12 @@ def _newton(function, x, low, high):
         high = np.where(below, high, x)
         with np.errstate(divide="ignore", invalid="ignore"):
             trial = x - value / slope
-        outside = ~((trial > low) & (trial < high))
+        # A step within the tolerance ends the search even where it lands on
+        # the bracket's end, which would otherwise send it back to bisection.
+        settled = np.abs(trial - x) <= TIME_TOLERANCE
+        outside = ~((trial > low) & (trial < high)) & ~settled
         trial = np.where(outside, 0.5 * (low + high), trial)
-        done = (np.abs(trial - x) <= TIME_TOLERANCE) | (high - low <= TIME_TOLERANCE)
+        done = settled | (high - low <= TIME_TOLERANCE)
         x = trial
         if done.all():
             break
@@ -197,20 +273,21 @@ def _expand(test, start, span):
     return start + span, found
 
 
-def fire(ttoa, a, b, k, tau, pole, trip_v, K, t0):
+def fire(ttoa, a, b, k, tau, pole, trip_v, K, t0, tau_c=math.inf, v_sat=math.inf):
     """Stop times of rested comparators on exponential pulses, all arguments broadcast together.
 
-    The crossing tc is where g first reaches trip_v, and the stop edge is
-    T + t0, where the integral of (g - trip_v) from tc first reaches K/2.
-    An element with no edge (g stays below trip_v, or droops back below it
-    before the integral is reached) is NaN.
+    The crossing tc is where g first reaches trip_v. From there the first
+    stage's state s follows s' = sat(g - trip_v) - s / tau_c, with
+    sat(d) = d / (1 + d / v_sat), and the stop edge is T + t0, where s first
+    reaches K/2. With tau_c and v_sat infinite, s is the integral of
+    (g - trip_v) and is solved in closed form. An element with no edge (g
+    stays below trip_v, or s turns down before it reaches K/2) is NaN.
     """
-    ttoa, a, b, k, tau, pole, trip_v, K, t0 = (np.asarray(value, float) for value in
-                                                np.broadcast_arrays(ttoa, a, b, k, tau, pole, trip_v, K, t0))
-    shape = ttoa.shape
-    ttoa, a, b, k, tau, pole, trip_v, K, t0 = (value.ravel() for value in (ttoa, a, b, k, tau, pole, trip_v, K, t0))
+    arrays = np.broadcast_arrays(ttoa, a, b, k, tau, pole, trip_v, K, t0, tau_c, v_sat)
+    shape = arrays[0].shape
+    ttoa, a, b, k, tau, pole, trip_v, K, t0, tau_c, v_sat = (np.asarray(value, float).ravel() for value in arrays)
     stop = np.full(ttoa.shape, np.nan)
-    live = (a > 0) & (b > 0) & (k > 0) & (trip_v > 0)
+    live = (a > 0) & (b > 0) & (k > 0) & (trip_v > 0) & (tau_c != 0) & (v_sat > 0)
     index = np.flatnonzero(live)
     if index.size == 0:
         return stop.reshape(shape)
@@ -234,6 +311,19 @@ def fire(ttoa, a, b, k, tau, pole, trip_v, K, t0):
         return g - trip, slope
 
     tc, converged = _newton(rise, guess, np.zeros_like(guess), peak)
+    end = np.full(tc.shape, np.nan)
+    plain = np.isinf(tau_c[index]) & np.isinf(v_sat[index])
+    for part, edge in ((np.flatnonzero(plain), _integral_edge), (np.flatnonzero(~plain), _stage_edge)):
+        if part.size:
+            end[part] = edge(network.take(part), trip[part], half[part], tc[part], converged[part], peak[part],
+                             tau_c[index[part]], v_sat[index[part]])
+
+    stop[index] = ttoa[index] + end + t0[index]
+    return stop.reshape(shape)
+
+
+def _integral_edge(network, trip, half, tc, converged, peak, tau_c, v_sat):
+    """T where the integral of (g - trip_v) from tc reaches K/2, in closed form."""
     base = network.integral(tc)
 
     def excess(x):
@@ -261,20 +351,120 @@ def fire(ttoa, a, b, k, tau, pole, trip_v, K, t0):
     guess = tc + np.sqrt(2 * half / slope)
     guess = np.where((guess > tc) & (guess < bound), guess, 0.5 * (tc + bound))
     T, settled = _newton(lambda x: (excess(x), network.gate(x)[0] - trip), guess, tc, bound)
-    end = np.where(reached & settled, T, np.nan)
+    return np.where(reached & settled, T, np.nan)
 
-    stop[index] = ttoa[index] + end + t0[index]
-    return stop.reshape(shape)
+
+class _Stage:
+    """The first stage's state s from tc on, for a batch of pulses on flat arrays."""
+
+    def __init__(self, network, trip, tc, tau_c, v_sat):
+        self.network, self.trip, self.tc = network, trip, tc
+        self.leak = 1 / tau_c
+        self.v_sat = v_sat
+
+    def take(self, index):
+        part = object.__new__(_Stage)
+        part.network, part.trip, part.tc = self.network.take(index), self.trip[index], self.tc[index]
+        part.leak, part.v_sat = self.leak[index], self.v_sat[index]
+        return part
+
+    def drive(self, g, v_sat):
+        overdrive = g - self.trip if np.ndim(g) == 1 else g - self.trip[:, None]
+        return overdrive / (1 + overdrive / v_sat)
+
+    def state(self, x):
+        """s, s' and s'' at x >= tc."""
+        span = x - self.tc
+        # One panel of nodes for every PANEL_SPAN of the faster of the leak
+        # and the pulse, so a long span keeps its accuracy.
+        rate = np.maximum(np.abs(self.leak), self.network.q2)
+        panels = int(np.clip(np.ceil(np.max(rate * span, initial=0.0) / PANEL_SPAN), 1, MAX_PANELS))
+        width = span / panels
+        offsets = (np.arange(panels)[:, None] + 0.5 * (1 + QUADRATURE_NODES)).ravel()
+        u = self.tc[:, None] + width[:, None] * offsets
+        leak = self.leak[:, None]
+        # A regenerating stage grows as exp(|x - u| / |tau_c|), which is held short of overflow.
+        decay = np.exp(np.minimum(-leak * (x[:, None] - u), 700.0))
+        weights = 0.5 * width[:, None] * np.tile(QUADRATURE_WEIGHTS, panels) * decay
+        s = np.sum(weights * self.drive(self.network.level(u), self.v_sat[:, None]), axis=1)
+        g, slope, _ = self.network.gate(x)
+        overdrive = g - self.trip
+        gain = 1 / (1 + overdrive / self.v_sat)
+        ds = overdrive * gain - self.leak * s
+        return s, ds, gain * gain * slope - self.leak * ds
+
+
+def _stage_edge(network, trip, half, tc, converged, peak, tau_c, v_sat):
+    """T where the first stage's state s reaches K/2, by quadrature.
+
+    s rises from tc and turns down at most once, after the peak of g. The
+    search doubles its span from tc until s has reached K/2 or turned down,
+    and where it turned down first, its maximum decides. Past STAGE_HORIZON
+    there is no edge.
+    """
+    stage = _Stage(network, trip, np.where(converged, tc, 0.0), tau_c, v_sat)
+    slope = np.maximum(network.gate(stage.tc)[1], 1e-30)
+    first = np.sqrt(2 * half / slope)
+
+    # span doubled only where s is still short and rising
+    limit = np.full(tc.shape, np.nan)
+    span = np.where(converged, first, np.nan)
+    open_ = np.flatnonzero(converged)
+    for _ in range(60):
+        if open_.size == 0:
+            break
+        part = stage.take(open_)
+        s, ds, _ = part.state(part.tc + span[open_])
+        reached, turned = s >= half[open_], (s < half[open_]) & (ds < 0)
+        limit[open_[reached]] = stage.tc[open_[reached]] + span[open_[reached]]
+        down = open_[turned]
+        if down.size:
+            tail, level = stage.take(down), half[down]
+            low, high = tail.tc + 0.5 * span[down], tail.tc + span[down]
+            low = np.where(span[down] > first[down], low, tail.tc)
+
+            def fall(x):
+                _, ds, curve = tail.state(x)
+                return -ds, -curve
+
+            turn, settled = _newton(fall, 0.5 * (low + high), low, high)
+            limit[down] = np.where(settled & (tail.state(turn)[0] >= level), turn, np.nan)
+        open_ = open_[~reached & ~turned]
+        span[open_] *= 2
+        open_ = open_[span[open_] <= 2 * STAGE_HORIZON]
+
+    # Newton searches grouped by the panels that their spans need
+    T = np.full(tc.shape, np.nan)
+    reached = np.flatnonzero(np.isfinite(limit) & (limit - stage.tc <= STAGE_HORIZON))
+    rate = np.maximum(np.abs(stage.leak), network.q2)
+    panels = np.ceil(rate * (limit - stage.tc) / PANEL_SPAN)
+    groups = np.ceil(np.log2(np.clip(panels[reached], 1, MAX_PANELS)))
+    for group in np.unique(groups):
+        index = reached[groups == group]
+        part, level, start, bound = stage.take(index), half[index], stage.tc[index], limit[index]
+
+        def excess(x):
+            s, ds, curve = part.state(x)
+            # Steps come from the quadratic through s, s' and s''. Plain
+            # Newton steps crawl where the edge is close to the maximum of s.
+            value = s - level
+            root = np.sqrt(np.maximum(ds * ds - 2 * value * curve, 0.0))
+            return value, np.where(ds + root > 0, 0.5 * (ds + root), ds)
+
+        guess = np.where(bound > start + first[index], start + first[index], 0.5 * (start + bound))
+        found, settled = _newton(excess, guess, start, bound)
+        T[index] = np.where(settled, found, np.nan)
+    return T
 
 
 def fire_bank(ttoa, a, b, comparators, trip_v=None):
     """Stop times of a bank on pulses given as arrays (shape n); returns shape (n, len(comparators))."""
     ttoa, a, b = (np.asarray(value, float).reshape(-1, 1) for value in np.broadcast_arrays(ttoa, a, b))
     table = {name: np.array([getattr(comparator, name) for comparator in comparators], float)
-             for name in ("k", "tau", "pole", "trip_v", "K", "t0")}
+             for name in ("k", "tau", "pole", "trip_v", "K", "t0", "tau_c", "v_sat")}
     if trip_v is not None:
         table["trip_v"] = np.asarray(trip_v, float)
-    return fire(ttoa, a, b, table["k"], table["tau"], table["pole"], table["trip_v"], table["K"], table["t0"])
+    return fire(ttoa, a, b, **table)
 
 
 def gate(t, pulse, comparator):
@@ -292,13 +482,38 @@ def stop_times(pulse, comparators):
 
 
 def ramp_delay(slope, comparator):
-    """Delay from the vin crossing of the threshold to the stop, for a vin ramp of slope V/s.
+    """Delay from the vin crossing of the threshold to the stop, for a vin ramp of slope V/s, or NaN without an edge.
 
     Exact for a coupling time constant far above the delay, where the
     low-pass lags the ramp by its pole. The coupling droop is left out.
     """
     c = comparator
-    return (c.trip_v / c.k - c.threshold_v) / slope + c.t0 + math.sqrt(c.K / (c.k * slope)) + c.pole
+    plain = math.sqrt(c.K / (c.k * slope))
+    if math.isinf(c.tau_c) and math.isinf(c.v_sat):
+        rise = plain
+    else:
+        rise = _ramp_rise(c.k * slope, c, plain)
+    return (c.trip_v / c.k - c.threshold_v) / slope + c.t0 + rise + c.pole
+
+
+def _ramp_rise(rate, comparator, guess):
+    """Time from the crossing until the first stage reaches K/2 on a gate ramp of rate V/s."""
+    c = comparator
+    leak = 1 / c.tau_c
+
+    def excess(u):
+        v = 0.5 * u * (1 + QUADRATURE_NODES)
+        overdrive = rate * v
+        drive = overdrive / (1 + overdrive / c.v_sat)
+        return 0.5 * u * float(np.sum(QUADRATURE_WEIGHTS * np.exp(-leak * (u - v)) * drive)) - 0.5 * c.K
+
+    # On a ramp s only rises, towards v_sat tau_c where the stage leaks.
+    high = guess
+    for _ in range(60):
+        if excess(high) >= 0:
+            return brentq(excess, 0.0, high, xtol=1e-21, rtol=4 * np.finfo(float).eps, maxiter=200)
+        high *= 2
+    return math.nan
 
 
 # sampled input
@@ -399,6 +614,11 @@ def _fire_sampled(t, vin, comparator, state):
         n = first - 1
         s_c = root(lambda s: gate_at(n, s) - trip, 0.0, t[first] - t[n])
         tc = t[n] + s_c
+        if not (math.isinf(comparator.tau_c) and math.isinf(comparator.v_sat)):
+            edge, index = _stage_sampled(t, g, comparator, gate_at, first, s_c, root)
+            if edge is not None:
+                return edge
+            continue
         z_c = within(n, s_c)[1]
 
         def excess(n, s):
@@ -426,13 +646,49 @@ def _fire_sampled(t, vin, comparator, state):
     return None
 
 
+def _stage_sampled(t, g, comparator, gate_at, first, s_c, root):
+    """Stop time of the leaky, saturating first stage from a crossing s_c into the interval before sample first.
+
+    Returns the stop time, or None and the sample from which to look for the
+    next crossing, where g has fallen below trip_v and s is falling.
+    """
+    c = comparator
+    leak, half = 1 / c.tau_c, 0.5 * c.K
+
+    def drive(g_values):
+        overdrive = g_values - c.trip_v
+        return overdrive / (1 + overdrive / c.v_sat)
+
+    def gained(n, low, high):
+        """Growth of s over offsets low to high within interval n, from s = 0."""
+        offsets = low + 0.5 * (high - low) * (1 + QUADRATURE_NODES)
+        weights = 0.5 * (high - low) * QUADRATURE_WEIGHTS * np.exp(-leak * (high - offsets))
+        return float(np.sum(weights * drive(gate_at(n, offsets))))
+
+    level = 0.0
+    low = s_c
+    for m in range(first, t.size):
+        n, width = m - 1, t[m] - t[m - 1]
+        start = level
+        level = math.exp(-leak * (width - low)) * start + gained(n, low, width)
+        if level >= half:
+            offset = root(lambda s: math.exp(-leak * (s - low)) * start + gained(n, low, s) - half, low, width)
+            return float(t[n] + offset + c.t0), m
+        if g[m] < c.trip_v and drive(g[m]) - leak * level < 0:
+            return None, m
+        low = 0.0
+    return None, t.size
+
+
 def stop_times_sampled(t, vin, comparators, state=None):
     """Stop time of each comparator on a piecewise-linear vin, or None where it gives no edge in the record.
 
     state holds one (y, z) a comparator, from settle(), and by default every
     network is rested at vin[0]. A comparator whose g starts at or above
     trip_v must fall below it first. After a droop before the integral is
-    reached, the next crossing starts a new integral.
+    reached, the next crossing starts a new integral. A comparator with a
+    finite tau_c or v_sat gives up a crossing where g is below trip_v and
+    its first stage's state is falling.
     """
     t, vin = _checked_samples(t, vin)
     states = state or [None] * len(comparators)
@@ -445,6 +701,8 @@ def stop_times_sampled(t, vin, comparators, state=None):
 
 COMPARATOR_KEYS = ("threshold_v", "k", "tau", "pole", "trip_v", "K", "t0")
 POSITIVE_KEYS = ("threshold_v", "k", "tau", "pole", "trip_v", "K")
+# first stage; infinite where the file leaves them out
+STAGE_KEYS = ("tau_c", "v_sat")
 
 
 def load_fit(path):
@@ -460,7 +718,21 @@ def load_fit(path):
                           "trip_v": 0.06, "K": 6e-11, "t0": 5e-10}, ...]}
 
     latency_s[i] is the mean offset from bank i's stop to its code, and bank
-    i belongs to comparators[i].
+    i belongs to comparators[i]. A comparator can also give its first
+    stage's time constant tau_c (seconds, nonzero, negative where the stage
+    regenerates) and its saturation overdrive v_sat (volts, positive), for
+    example "tau_c": 2.6e-09, "v_sat": 0.062. Either one left out is
+    infinite, which gives the plain integral of (g - trip_v).
+
+    Optional objects follow the comparators. "table" holds the law's
+    residuals at the nodes of an A x B grid (residual_s[i][j] lists one time
+    a comparator, at amplitudes[i] and bandwidths[j], both rising), and
+    "bias" holds the estimator's quantization bias in the same form with one
+    time a node. A table may name its interpolation, "linear" (the default)
+    or "quadratic":
+
+        "table": {"amplitudes": [0.2, 0.3, 0.4], "bandwidths": [2e7, 5e7, 1e8],
+                  "residual_s": [[[1e-12, -2e-12, 0.0], ...], ...], "interpolation": "quadratic"}
     """
     path = Path(path)
     if not path.is_file():
@@ -494,9 +766,13 @@ def load_fit(path):
             if key not in entry:
                 raise FitError(f"{path}: comparators[{n}] lacks the key {key}")
         values = {key: _number(entry[key], f"{path}: comparators[{n}].{key}") for key in COMPARATOR_KEYS}
-        for key in POSITIVE_KEYS:
-            if values[key] <= 0:
+        values.update({key: _number(entry[key], f"{path}: comparators[{n}].{key}") for key in STAGE_KEYS
+                       if key in entry})
+        for key in POSITIVE_KEYS + ("v_sat",):
+            if key in values and values[key] <= 0:
                 raise FitError(f"{path}: comparators[{n}].{key} must be positive")
+        if values.get("tau_c") == 0:
+            raise FitError(f"{path}: comparators[{n}].tau_c must not be zero")
         comparators.append(Comparator(**values))
     tdc = None
     if data.get("tdc") is not None:
@@ -533,7 +809,10 @@ def _table(data, count, path):
         raise FitError(f"{path}: the table's amplitudes and bandwidths must rise")
     if not np.all(np.isfinite(residual)):
         raise FitError(f"{path}: the table holds a value that is not finite")
-    return Table(tuple(amplitudes), tuple(bandwidths), tuple(_rows(plane) for plane in residual))
+    interpolation = data.get("interpolation", "linear")
+    if interpolation not in INTERPOLATIONS:
+        raise FitError(f"{path}: the table's interpolation must be one of {', '.join(INTERPOLATIONS)}")
+    return Table(tuple(amplitudes), tuple(bandwidths), tuple(_rows(plane) for plane in residual), interpolation)
 
 
 def _rows(plane):
