@@ -39,27 +39,17 @@ READ_STAGES = 18.0
 LOW_STAGES = 12.0
 STEADY_FROM = 2
 TDC_TMAX = 1e-9
-# The sampling latch sees a rising tap edge earlier or later than a falling one,
-# so the rising-edge boundaries get their own shift, searched over this span.
-APERTURE_SPAN = 0.3
-APERTURE_STEP = 0.005
 # 80 um of wire from each comparator, as in the top level
 STOP_WIRE = "10f"
 
-# The stops come through a copy of the comparator's output inverter with the
-# drawn cell's wiring capacitance, its input d falling as slowly as in the
-# comparator. With a kit inverter on d the stop to clock path was 0.03 to
-# 0.1 LSB shorter than in the whole circuit, where d falls from 80 to 20 % in
-# 2.2 LSB at slow and 2.6 LSB at tt.
-D_FALL_LSB = 2.4
-D_FALL_SPAN = (0.2, 0.8)
+# The stops come through a copy of the comparator's output inverter. With the
+# ring bench's kit inverter pair the stop edge was 36 ps against the
+# comparator's 42 to 46 ps at tt, and the bank latencies came out 0.1 LSB
+# short of the whole circuit's.
 COMPARATOR_OUTPUT = """
 .subckt comparator_output d out vdd vss
 xm11 out d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm12 out d vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-cdout d out 0.47f
-coutvdd out vdd 0.39f
-coutvss out vss 1.72f
 .ends comparator_output
 """
 
@@ -79,7 +69,9 @@ STOP_NODE = "xdut.stop{b}"
 T0_NODE = "xdut.xtdc.t0"
 Q2_NODE = "xdut.xtdc.q2"
 CLOCK_NODE = "xdut.xtdc.xlb{b}.clk"
+# the comparators' output inverter inputs, for their fall time
 D_NODES = ["xdut.xbank.xs50.xcmp.d", "xdut.xbank.xs100.xcmp.d", "xdut.xbank.xs150.xcmp.d"]
+D_FALL_SPAN = (0.2, 0.8)
 
 
 # code reading
@@ -161,61 +153,12 @@ def latency_range(tdc, bank, stops, codes):
     return best[0], best[1], int(fewest)
 
 
-def shifted_bins(bins, shift):
-    """Bins with every boundary on a rising tap edge (the odd ones from the t0 fall) moved by shift."""
-    bounds = np.concatenate(([0.0], np.cumsum(bins)))
-    bounds[1:-1:2] += shift
-    return np.diff(bounds)
-
-
-def fit_latencies(tdc, stops):
-    """Rising-edge shift and bank latencies that reproduce the codes of the TDC-alone stops.
-
-    The shift is the middle of the run of shifts with the fewest misses over all banks.
-    Returns the Tdc and, per bank, (width, misses) of its latency range.
-    """
-    lsb = tdc.lsb_s
-    shifts = np.arange(-APERTURE_SPAN, APERTURE_SPAN + 0.5 * APERTURE_STEP, APERTURE_STEP) * lsb
-    results = []
-    for shift in shifts:
-        bins = shifted_bins(tdc.bins_s, shift)
-        if bins.min() <= 0:
-            results.append(None)
-            continue
-        draft = Tdc(lsb, tdc.start_latency_s, (0.0,) * BANKS, tuple(bins))
-        results.append([latency_range(draft, bank, *zip(*stops[bank])) for bank in range(BANKS)])
-    misses = np.array([sum(fit[2] for fit in result) if result else np.inf for result in results])
-    fewest = np.flatnonzero(misses == misses.min())
-
-    # take the longest run of neighbouring shifts with the fewest misses
-    runs = np.split(fewest, np.flatnonzero(np.diff(fewest) > 1) + 1)
-    run = max(runs, key=len)
-    index = run[len(run) // 2]
-    shift = shifts[index]
-    fits = results[index]
-    bins = shifted_bins(tdc.bins_s, shift)
-    built = Tdc(lsb, tdc.start_latency_s, tuple(fit[0] for fit in fits), tuple(bins))
-    return built, shift, [(fit[1], fit[2]) for fit in fits]
-
-
 # TDC alone
 
-def d_fall(lsb):
-    """Time of the linear d edge from rail to rail."""
-    return D_FALL_LSB * lsb / (D_FALL_SPAN[1] - D_FALL_SPAN[0])
-
-
-def stop_driver(bank, edges, vdd, lsb):
-    # d falls slowly, centred on the planned stop time, and rises again as a logic edge
-    fall = d_fall(lsb)
-    points = [(0.0, vdd)]
-    for time, level in edges:
-        begin, length = (time - 0.5 * fall, fall) if level else (time, LOGIC_EDGE)
-        if begin <= points[-1][0]:
-            raise BenchError(f"stop{bank} edge at {time:.4e} s overlaps the one before")
-        points += [(begin, points[-1][1]), (begin + length, (1 - level) * vdd)]
-    lines = pwl_lines(f"stopsrc{bank}", f"stopd{bank}", points, "1")
-    lines.append(f"xsd{bank} stopd{bank} stop{bank} vdd 0 comparator_output")
+def stop_driver(bank, edges, vdd):
+    lines = pwl_lines(f"stopsrc{bank}", f"stopin{bank}", logic_points(edges, 0, vdd, LOGIC_EDGE), "1k")
+    lines.append(f"xsd{bank}a stopmid{bank} stopin{bank} vdd 0 sg13g2_inv_1")
+    lines.append(f"xsd{bank}b stopmid{bank} stop{bank} vdd 0 comparator_output")
     lines.append(f"cstopwire{bank} stop{bank} 0 {STOP_WIRE}")
     return lines
 
@@ -262,7 +205,7 @@ def tdc_run(env, pilot):
     lines += pwl_lines("startsrc", "start", logic_points(starts, 0, vdd, LOGIC_EDGE), "1k")
     lines.append("xload_start start vdd 0 logic_load")
     for bank in range(BANKS):
-        lines += stop_driver(bank, stop_edges[bank], vdd, pilot["stage"])
+        lines += stop_driver(bank, stop_edges[bank], vdd)
     nodes = ["start"] + [f"xtdc.t{k}" for k in range(5)] + ["xtdc.q2"]
     for bank in range(BANKS):
         nodes += [f"stop{bank}", f"xtdc.xlb{bank}.clk"] + [name.format(b=bank) for name in OUTPUTS]
@@ -322,19 +265,22 @@ def measure_tdc(env):
                 continue
             stops[bank].append((edge[0] - begin, ts))
 
+    draft = Tdc(lsb, start_latency, (0.0,) * BANKS, tuple(bins))
+    latencies, widths, misses = [], [], []
     for bank in range(BANKS):
         if not stops[bank]:
             raise BenchError(f"bank {bank}: no stop gave a decided code")
-    tdc, shift, ranges = fit_latencies(Tdc(lsb, start_latency, (0.0,) * BANKS, tuple(bins)), stops)
-    latencies = tdc.bank_latency_s
-    widths = [width for width, _ in ranges]
-    misses = [miss for _, miss in ranges]
+        x, ts = zip(*stops[bank])
+        middle, width, miss = latency_range(draft, bank, x, ts)
+        latencies.append(middle)
+        widths.append(width)
+        misses.append(miss)
+    tdc = Tdc(lsb, start_latency, tuple(latencies), tuple(bins))
 
     figures = {
         "lsb_ps": lsb * 1e12,
         "start_latency_lsb": start_latency / lsb,
         "bin_spread_pct": (bins.max() - bins.min()) / lsb * 100,
-        "rising_shift_lsb": shift / lsb,
         "latency_range_lsb": max(widths) / lsb,
         "tdc_undecided": undecided,
         "tdc_misfit_stops": sum(misses) + lost,
@@ -343,7 +289,7 @@ def measure_tdc(env):
         figures[f"bank_latency{bank}_lsb"] = latencies[bank] / lsb
         figures[f"latency_range{bank}_lsb"] = widths[bank] / lsb
         figures[f"clock_path{bank}_lsb"] = float(np.mean(clock_paths[bank])) / lsb
-    for index, width in enumerate(tdc.bins_s):
+    for index, width in enumerate(bins):
         figures[f"bin{index}_lsb"] = width / lsb
     (env["dir"] / "tdc.json").write_text(json.dumps(to_dict(tdc), indent=1) + "\n")
     with open(env["dir"] / "tdc_stops.csv", "w") as handle:

@@ -383,3 +383,41 @@ against the stage of their own run, so the worst error at tt went from 0.87
 to 0.41 LSB, and at fast from 0.59 to 0.77 LSB (runs of 2026-12-25, the
 deck of the CI run at 840266f run again by hand with the setting, and
 `signoff sim ... frontend --corner fast`).
+
+## Bank latencies short of the whole circuit at slow
+
+The TDC model's bank latencies come from the TDC alone and are checked
+against the whole circuit (`bank_latency`, 0.1 LSB). With the stops through a
+copy of the comparator's output inverter, driven by a kit inverter, the check
+gave 0.077 LSB at tt and 0.154 at slow. Two stops of bank 1 read one code
+higher in the whole circuit. Its stop to clock path is 0.03 to 0.1 LSB longer
+there, and the latency range of the TDC alone is 0.155 LSB wide at slow.
+
+In the whole circuit the comparator's d node (the output inverter's input)
+falls from 80 to 20 % in 2.1 to 2.2 LSB at slow and 2.2 to 2.8 LSB at tt. We
+tried three changes. The first two are one run of part 1 of the model bench
+at each corner, and the third refits the stored stops of the kit inverter
+run.
+
+| Change | tt | slow |
+|---|---|---|
+| d driven by a linear 2.4 LSB fall, rising tap boundaries shifted by a fitted offset | 0.154 | 0.308 |
+| as above, with the drawn comparator's 2.6 fF of wiring on the stop | 0.154 | 0.231 |
+| the fitted offset alone, kit inverter driver | 0.154 | 0.308 |
+
+With the slow d edge alone the stop still rose in 57 ps (20 to 80 %) at
+slow against 62 ps in the whole circuit, and the stop to clock path stayed at
+4.75 LSB against 4.82. The wiring brought it to 4.79 LSB. The fitted offset
+went to −0.15 to −0.18 LSB, narrowed nothing, and pulled the model's
+latencies down by about 0.1 LSB, away from the whole circuit. Without the
+offset the slow d edge also failed (0.154 at tt, 0.231 to 0.308 at slow),
+because with it the TDC alone's codes fit no single latency at slow (one or
+two misses in each bank). The TDC deck took up to 336 s at slow against
+253 s.
+
+Adding the measured difference in the stop to clock path to the kit inverter
+run's latencies gives 0.077 LSB at both corners, so the gap is in the clock
+path and not in the bins. The bench therefore keeps the kit inverter driver
+and one set of boundaries, and it reports the whole circuit's d fall time
+(`circuit_d_fall{b}_lsb`) next to the clock paths. The row is still missed
+at slow.
