@@ -94,10 +94,10 @@ deck took 267 s at tt and 253 s at slow, the whole-circuit deck 436 s and
 At slow the check fails by two codes of bank 1. Its stops at 25.1 and 25.9
 LSB after count 0 (in the model's frame) read 26 in the whole circuit and 25
 in the model. The whole circuit's stop-to-clock path is 0.03 to 0.1 LSB
-longer than with the copied inverter at both corners, because the comparator
-drives that inverter from its slow internal node rather than from a kit
-inverter. That moves the circuit's stamps up against the model's. Driving the
-copied inverter from a d edge as slow as the comparator's (2.1 to 2.8 LSB
-from 80 to 20 %), with or without a separate boundary shift for the rising
-tap edges, did not close the gap (0.154 LSB at tt, 0.231 to 0.308 at slow).
-The design notes give the figures.
+longer than with the copied inverter at both corners, and that moves the
+circuit's stamps up against the model's. Driving the copied inverter from a
+d edge as slow as the comparator's (2.1 to 2.8 LSB from 80 to 20 %) left the
+path unchanged, and the drawn cell's wiring closed only half of it at slow.
+Neither, with or without a separate boundary shift for the rising tap edges,
+met the check (0.154 LSB at tt, 0.231 to 0.308 at slow). The design notes
+give the figures.
