@@ -69,6 +69,9 @@ STOP_NODE = "xdut.stop{b}"
 T0_NODE = "xdut.xtdc.t0"
 Q2_NODE = "xdut.xtdc.q2"
 CLOCK_NODE = "xdut.xtdc.xlb{b}.clk"
+# the comparators' output inverter inputs, for their fall time
+D_NODES = ["xdut.xbank.xs50.xcmp.d", "xdut.xbank.xs100.xcmp.d", "xdut.xbank.xs150.xcmp.d"]
+D_FALL_SPAN = (0.2, 0.8)
 
 
 # code reading
@@ -331,8 +334,22 @@ def circuit_run(env, lsb):
     lines += dut_lines()
     nodes = ["start", T0_NODE, Q2_NODE]
     for bank in range(BANKS):
-        nodes += [STOP_NODE.format(b=bank), CLOCK_NODE.format(b=bank)] + [name.format(b=bank) for name in OUTPUTS]
+        nodes += [STOP_NODE.format(b=bank), CLOCK_NODE.format(b=bank), D_NODES[bank]]
+        nodes += [name.format(b=bank) for name in OUTPUTS]
     return transient(env, "circuit", lines, nodes, end, 50e-12), reads
+
+
+def fall_time(time, wave, vdd, edge):
+    """Fall time of d through D_FALL_SPAN, from its last upper crossing before the stop edge."""
+    high = crossings(time, wave, D_FALL_SPAN[1] * vdd, "fall")
+    low = crossings(time, wave, D_FALL_SPAN[0] * vdd, "fall")
+    high = high[high < edge]
+    if not len(high):
+        raise BenchError(f"d did not fall before the stop edge at {edge:.4e} s")
+    low = low[low > high[-1]]
+    if not len(low):
+        raise BenchError(f"d did not finish its fall after {high[-1]:.4e} s")
+    return low[0] - high[-1]
 
 
 def offsets(tdc, records, lsb):
@@ -402,8 +419,9 @@ def circuit_records(env, lsb):
                 ts = logic_code(code, clock[0], lsb, q2_falls[(q2_falls > begin) & (q2_falls < end)])
             except ValueError as error:
                 raise BenchError(f"measurement {index}, bank {bank}: {error}") from None
+            fall = fall_time(time, waves[D_NODES[bank]], vdd, edge[0])
             records.append({"measurement": index, "bank": bank, "x": float(edge[0] - begin), "ts": int(ts),
-                            "clock_path": float(clock[0] - edge[0])})
+                            "clock_path": float(clock[0] - edge[0]), "d_fall": float(fall)})
     (env["dir"] / "latency_stops.json").write_text(json.dumps({"lsb_s": lsb, "stops": records}, indent=1) + "\n")
     return records, lsb, undecided
 
@@ -417,6 +435,8 @@ def latency_figures(tdc, records, lsb, undecided):
         figures[f"model_offset{bank}_lsb"] = model
         paths = [record["clock_path"] for record in records if record["bank"] == bank]
         figures[f"circuit_clock_path{bank}_lsb"] = float(np.mean(paths)) / lsb
+        falls = [record["d_fall"] for record in records if record["bank"] == bank]
+        figures[f"circuit_d_fall{bank}_lsb"] = float(np.mean(falls)) / lsb
     figures["latency_error_lsb"] = max(abs(circuit - model) for circuit, model in pairs)
     figures["latency_stops"] = len(records)
     figures["latency_undecided"] = undecided
