@@ -12,11 +12,11 @@ sys.path.insert(0, str(ROOT))
 
 from benches.frontend import LEVELS as FRONTEND_LEVELS  # noqa: E402
 from benches.frontend import dut_lines, reference_lines, supply_lines  # noqa: E402
-from benches.ring import OUTPUTS, counted_wraps, pilot_run, tdc_deck  # noqa: E402
+from benches.ring import OUTPUTS, counted_wraps, tdc_deck  # noqa: E402
 from model.temtoa.decode import RING_PHASES, STAMP_OFFSET, stamp  # noqa: E402
 from model.temtoa.measure import MeasureError, crossings, level_at  # noqa: E402
 from model.temtoa.spice import (LOGIC_EDGE, BenchError, deck_head, environment, logic_points,  # noqa: E402
-                                pwl_lines, transient)
+                                pwl_lines, ring_stage, transient)
 from model.temtoa.tdc import Tdc, scaled, stamps, to_dict  # noqa: E402
 
 BANKS = 3
@@ -25,33 +25,24 @@ PERIOD = RING_PHASES
 UNDECIDED = (0.2, 0.8)
 LATENCY_LIMIT_LSB = 0.1
 
-# TDC alone: twenty cycles of three stops each, the k-th stop 13 + (11 k / 60 mod 10)
-# stages after the ring's first edge, so that the 60 stops fall on 60 distinct
-# fractions of an LSB and each bank's twenty on twenty fractions 0.05 LSB apart.
-# With ten cycles the latency ranges were 0.1 LSB wide at tt and 0.18 at slow.
+# The model's own run: the bank and the TDC on one supply, as they sit in the
+# whole circuit, twenty short pulses into the three comparators, the k-th
+# shifted by 11 k / 20 LSB modulo a ring period against start. Each bank's
+# twenty stops then fall on twenty fractions of an LSB 0.05 LSB apart over the
+# whole ring period. With ten cycles the latency ranges were 0.1 LSB wide at tt
+# and 0.18 at slow. Driven by kit inverters or by a copy of the comparator's
+# output inverter, the stops gave bank latencies 0.1 to 0.15 LSB away from the
+# whole circuit's, because the stop-to-clock path follows the comparator's
+# own edge (Design notes, Bank latencies short of the whole circuit at slow).
 TDC_CYCLES = 20
-TDC_FIRST = 13.0
-TDC_STEP = 11.0 / 60.0
-WARMUP_START = 0.3e-9
-WARMUP_STAGES = 6.0
-PULSE_STAGES = 4.0
+TDC_STEP_LSB = 11.0 / 20.0
 READ_STAGES = 18.0
-LOW_STAGES = 12.0
 STEADY_FROM = 2
-TDC_TMAX = 1e-9
+TDC_LEVELS = ["tdc.sp", "bank.sp", "slice.sp"]
+VCM = 0.75
+REST_LEVELS = {"vset50": 0.70, "vset100": 0.65, "vset150": 0.60}
 # 80 um of wire from each comparator, as in the top level
 STOP_WIRE = "10f"
-
-# The stops come through a copy of the comparator's output inverter. With the
-# ring bench's kit inverter pair the stop edge was 36 ps against the
-# comparator's 42 to 46 ps at tt, and the bank latencies came out 0.1 LSB
-# short of the whole circuit's.
-COMPARATOR_OUTPUT = """
-.subckt comparator_output d out vdd vss
-xm11 out d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm12 out d vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-.ends comparator_output
-"""
 
 # whole circuit: one warm-up and thirteen measurements, the pulse 10/13 LSB
 # later against start each time
@@ -155,70 +146,38 @@ def latency_range(tdc, bank, stops, codes):
 
 # TDC alone
 
-def stop_driver(bank, edges, vdd):
-    lines = pwl_lines(f"stopsrc{bank}", f"stopin{bank}", logic_points(edges, 0, vdd, LOGIC_EDGE), "1k")
-    lines.append(f"xsd{bank}a stopmid{bank} stopin{bank} vdd 0 sg13g2_inv_1")
-    lines.append(f"xsd{bank}b stopmid{bank} stop{bank} vdd 0 comparator_output")
-    lines.append(f"cstopwire{bank} stop{bank} 0 {STOP_WIRE}")
-    return lines
+def tdc_shifts():
+    """Shift of each cycle's pulse against its start, in LSB."""
+    return [(TDC_STEP_LSB * cycle) % PERIOD for cycle in range(TDC_CYCLES)]
 
 
-def tdc_positions():
-    """Sampling positions in stages after the ring's first edge, [cycle][bank]."""
-    return [[TDC_FIRST + (TDC_STEP * (BANKS * cycle + bank)) % PERIOD for bank in range(BANKS)]
-            for cycle in range(TDC_CYCLES)]
-
-
-def tdc_plan(pilot):
-    stage, first, to_clock = pilot["stage"], pilot["first_edge"], pilot["stop_to_clock"]
-    starts = []
-    stops = [[] for _ in range(BANKS)]
-    cycles = []
-
-    # warm-up cycle, so that every latch has been clocked from driven inputs
-    high = (first + WARMUP_STAGES + READ_STAGES) * stage
-    starts += [(WARMUP_START, 1), (WARMUP_START + high, 0)]
-    for bank in range(BANKS):
-        pin = WARMUP_START + (first + WARMUP_STAGES - to_clock) * stage
-        stops[bank] += [(pin, 1), (pin + PULSE_STAGES * stage, 0)]
-
-    begin = WARMUP_START + high + LOW_STAGES * stage
-    for positions in tdc_positions():
-        length = max(positions) + READ_STAGES + 1.0
-        high = (first + length) * stage
-        phase0 = begin + first * stage
-        starts += [(begin, 1), (begin + high, 0)]
-        for bank, position in enumerate(positions):
-            pin = phase0 + (position - to_clock) * stage
-            stops[bank] += [(pin, 1), (pin + PULSE_STAGES * stage, 0)]
-        cycles.append({"end": begin + high, "read": phase0 + (length - 1.0) * stage})
-        begin += high + LOW_STAGES * stage
-    return starts, stops, cycles, begin
-
-
-def tdc_run(env, pilot):
+def tdc_run(env, lsb):
+    """Bank and TDC on one supply with a short pulse into the comparators in each start cycle."""
     vdd = env["vdd"]
-    starts, stop_edges, cycles, end = tdc_plan(pilot)
-    lines = deck_head(env, "tdc as built, stops over one ring period", ["tdc.sp"])
-    lines.append(COMPARATOR_OUTPUT)
+    edges, pulses, reads, end = circuit_plan(lsb, tdc_shifts())
+    lines = deck_head(env, "tdc as built, comparator stops over one ring period", TDC_LEVELS)
     lines += tdc_deck()
-    lines += pwl_lines("startsrc", "start", logic_points(starts, 0, vdd, LOGIC_EDGE), "1k")
+    lines += [f"vref_cm refcm 0 {VCM}", "rref_cm refcm vcm 1k", "cref_cm vcm 0 10p"]
+    for node, level in REST_LEVELS.items():
+        lines += [f"vref_{node} ref_{node} 0 {level}", f"rref_{node} ref_{node} {node} 1k", f"cref_{node} {node} 0 10p"]
+    lines += ["iref vdd ibias 10u", "rref_out vdd ibias 10meg", "cwin vin 0 30f",
+              "xbank vin vcm vset50 vset100 vset150 ibias stop0 stop1 stop2 vdd 0 bank"]
+    lines += [f"cstopwire{bank} stop{bank} 0 {STOP_WIRE}" for bank in range(BANKS)]
+    lines += pwl_lines("vinsrc", "vin", box_points(pulses), "50")
+    lines += pwl_lines("startsrc", "start", logic_points(edges, 0, vdd, LOGIC_EDGE), "1k")
     lines.append("xload_start start vdd 0 logic_load")
-    for bank in range(BANKS):
-        lines += stop_driver(bank, stop_edges[bank], vdd)
     nodes = ["start"] + [f"xtdc.t{k}" for k in range(5)] + ["xtdc.q2"]
     for bank in range(BANKS):
         nodes += [f"stop{bank}", f"xtdc.xlb{bank}.clk"] + [name.format(b=bank) for name in OUTPUTS]
-    waves = transient(env, "tdc", lines, nodes, end, 10e-12, TDC_TMAX)
-    return waves, cycles
+    waves = transient(env, "tdc", lines, nodes, end, 10e-12)
+    return waves, [{"read": read} for read in reads[1:]]
 
 
 def measure_tdc(env):
     """The Tdc of this corner from one run of the TDC alone, and the figures for the report."""
     vdd = env["vdd"]
     half = vdd / 2
-    pilot = pilot_run(env)
-    waves, cycles = tdc_run(env, pilot)
+    waves, cycles = tdc_run(env, ring_stage(dict(env, dir=env["dir"] / "pilot")))
     time = waves["time"]
 
     rises = crossings(time, waves["start"], half, "rise")[1:]
@@ -309,12 +268,18 @@ def box_points(begins):
     return points
 
 
-def circuit_plan(lsb):
-    """Start edges, pulse starts and the read time of each measurement, the warm-up first."""
+def circuit_plan(lsb, shifts=None):
+    """Start edges, pulse starts and the read time of each measurement, the warm-up first.
+
+    shifts gives each measurement's pulse shift against its start in LSB,
+    by default PULSE_STEP_LSB more each time.
+    """
+    if shifts is None:
+        shifts = [PULSE_STEP_LSB * index for index in range(MEASUREMENTS)]
     edges, pulses, reads = [], [], []
     begin = FIRST_START
-    for index in range(MEASUREMENTS + 1):
-        shift = max(index - 1, 0) * PULSE_STEP_LSB * lsb
+    for index in range(len(shifts) + 1):
+        shift = (shifts[index - 1] if index else 0.0) * lsb
         high = shift + COMPARATOR_SPAN + (READ_STAGES + 1.0) * lsb
         edges += [(begin, 1), (begin + high, 0)]
         pulses.append(begin + shift)

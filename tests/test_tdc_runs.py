@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches.tdc_runs import (MEASUREMENTS, PULSE_STEP_LSB, circuit_plan, count_zero, latency_range, offsets,
-                              steady_bins, tdc_positions)
+                              steady_bins, tdc_shifts)
 from model.temtoa.measure import crossings
 from model.temtoa.spice import BenchError
 from model.temtoa.tdc import Tdc, stamps
@@ -22,20 +22,21 @@ def draft():
 
 
 def planned_stops(bank):
-    positions = np.array(tdc_positions())[:, bank]
+    positions = 13.0 + np.array(tdc_shifts())
     return (positions - LATENCY[bank] / LSB) * LSB + START
 
 
 # stop plan
 
 def test_stops_cover_every_fraction_once():
-    positions = np.array(tdc_positions()).ravel()
-    fractions = np.sort(np.round(positions % 1 * 60).astype(int) % 60)
-    assert np.array_equal(fractions, np.arange(60))
-    for bank in range(3):
-        steps = np.sort(np.round(np.array(tdc_positions())[:, bank] % 1 * 20).astype(int) % 20)
-        assert np.array_equal(steps, np.arange(20))
-    assert 9.5 < positions.max() - positions.min() < 10
+    shifts = np.array(tdc_shifts())
+    steps = np.sort(np.round(shifts % 1 * 20).astype(int) % 20)
+    assert np.array_equal(steps, np.arange(20))
+    assert shifts.min() >= 0 and shifts.max() < 10
+    assert 9 < shifts.max() - shifts.min()
+    starts = np.array(circuit_plan(LSB, tdc_shifts())[0])[::2, 0]
+    pulses = np.array(circuit_plan(LSB, tdc_shifts())[1])
+    assert np.allclose((pulses - starts)[1:] / LSB, shifts)
 
 
 def test_pulses_cover_one_period_on_distinct_fractions():

@@ -29,6 +29,9 @@ GUESS_PASSES = 3
 
 # A solve stops once it matches the three stop times to 1 fs.
 RESIDUAL_TOLERANCE = 1e-15
+# starts of a second solve where the first misses a stop by more than RESTART_S
+RESTART_S = 0.5e-12
+RESTARTS = tuple((a, b) for a in (0.22, 0.3, 0.4, 0.6) for b in (25e6, 50e6, 100e6))
 
 # judged range of the systematic error, and the quantization bias table, which
 # reaches past it because a solved A and B can lie outside the range
@@ -213,43 +216,18 @@ def _cost(residual):
     return np.where(np.isfinite(cost), cost, np.inf)
 
 
-def _fallback(times, predict):
-    """A pulse of mid-range A and B placed so that its first stop meets the earliest stop time."""
+def _placed(times, predict, a, b):
+    """Pulses of the given A and B placed so that their first stop meets the earliest stop time."""
+    first = predict(np.zeros(len(times)), a, b)
+    return np.nanmin(times, axis=1) - np.nanmin(first, axis=1), a, b
+
+
+def _gauss_newton(times, predict, parameters):
+    """Gauss-Newton steps from parameters until the mismatch stops falling; returns parameters, residual,
+    cost and iterations."""
     count = times.shape[0]
-    a, b = np.full(count, 0.3), np.full(count, 50e6)
-    first = predict(np.zeros(count), a, b)
-    ttoa = np.nanmin(times, axis=1) - np.nanmin(first, axis=1)
-    return ttoa, a, b
-
-
-def solve_batch(times, predict, guess=None):
-    """Gauss-Newton solve of many stop-time triples (shape (n, 3)) at once, closest pulse within the bounds.
-
-    predict(ttoa, a, b) takes arrays of shape (n,) and returns stop times of
-    shape (n, 3), NaN where a comparator gives no edge. guess is (ttoa, a, b)
-    as arrays, or None for the delay-free guess, which needs predict.thresholds.
-    Each step is halved until the squared mismatch falls, and A and B are held
-    within A_BOUNDS and B_BOUNDS. Three stamps can fit no pulse exactly, so
-    every row gets the pulse of least squared mismatch that the solve reaches,
-    with its largest mismatch as residual_s.
-    """
-    times = np.atleast_2d(np.asarray(times, float))
-    count = times.shape[0]
-    if guess is None:
-        if not hasattr(predict, "thresholds"):
-            raise EstimateError("a guess is needed when predict carries no thresholds")
-        guess = initial_guess(times, predict)
-    parameters = _parameters(*(np.broadcast_to(np.asarray(value, float), (count,)) for value in guess))
     residual = _residual(predict, parameters, times)
     cost = _cost(residual)
-
-    # a guess with no predicted edge restarts from a mid-range pulse
-    lost = np.flatnonzero(~np.isfinite(cost) & np.all(np.isfinite(times), axis=1))
-    if lost.size:
-        retry = _parameters(*_fallback(times[lost], predict))
-        retry_residual = _residual(predict, retry, times[lost])
-        parameters[lost], residual[lost], cost[lost] = retry, retry_residual, _cost(retry_residual)
-
     active = np.all(np.isfinite(times), axis=1) & np.isfinite(cost)
     iterations = np.zeros(count, int)
     for _ in range(ITERATIONS):
@@ -288,8 +266,47 @@ def solve_batch(times, predict, guess=None):
             pending[index[better]] = False
             step[index] *= 0.5
 
-        # a point that found no lower mismatch has reached its closest pulse
+        # a point that found no lower mismatch has reached its local minimum
         active[rows[pending | ~usable]] = False
+    return parameters, residual, cost, iterations
+
+
+def solve_batch(times, predict, guess=None):
+    """Gauss-Newton solve of many stop-time triples (shape (n, 3)) at once, closest pulse within the bounds.
+
+    predict(ttoa, a, b) takes arrays of shape (n,) and returns stop times of
+    shape (n, 3), NaN where a comparator gives no edge. guess is (ttoa, a, b)
+    as arrays, or None for the delay-free guess, which needs predict.thresholds.
+    Each step is halved until the squared mismatch falls, and A and B are held
+    within A_BOUNDS and B_BOUNDS. Three stamps can fit no pulse exactly, so
+    every row gets the pulse of least squared mismatch that the solve reaches,
+    with its largest mismatch as residual_s. A row left with a mismatch above
+    RESTART_S is solved again from each pulse of RESTARTS, and keeps the best.
+    """
+    times = np.atleast_2d(np.asarray(times, float))
+    count = times.shape[0]
+    if guess is None:
+        if not hasattr(predict, "thresholds"):
+            raise EstimateError("a guess is needed when predict carries no thresholds")
+        guess = initial_guess(times, predict)
+    parameters = _parameters(*(np.broadcast_to(np.asarray(value, float), (count,)) for value in guess))
+    parameters, residual, cost, iterations = _gauss_newton(times, predict, parameters)
+
+    # The delay-free guess can start a row in the basin of a far local
+    # minimum, so a row that misses its stops starts again from a few pulses
+    # spread over the range.
+    for a, b in RESTARTS:
+        rows = np.flatnonzero(np.all(np.isfinite(times), axis=1)
+                              & ~(np.max(np.abs(residual), axis=1) * PICOSECOND <= RESTART_S))
+        if rows.size == 0:
+            break
+        start = _parameters(*_placed(times[rows], predict, np.full(rows.size, a), np.full(rows.size, b)))
+        trial, trial_residual, trial_cost, trial_iterations = _gauss_newton(times[rows], predict, start)
+        better = trial_cost < cost[rows]
+        parameters[rows[better]] = trial[better]
+        residual[rows[better]] = trial_residual[better]
+        cost[rows[better]] = trial_cost[better]
+        iterations[rows] += trial_iterations
 
     worst = np.max(np.abs(residual), axis=1) * PICOSECOND
     converged = np.isfinite(worst)
@@ -338,8 +355,8 @@ TRAINING_B = tuple(20e6 * 5 ** ((np.arange(-1, 65) + 0.37) / 64))
 BIAS_LSB_TOLERANCE = 0.005
 # node values are held within this many LSB, and a node that no training pulse
 # reaches is held at zero by a small cost on every node's size
-BIAS_LIMIT_LSB = 5.0
-BIAS_SIZE_COST = 1e-6
+BIAS_LIMIT_LSB = 1.5
+BIAS_SIZE_COST = 1e-2
 
 
 def phase_solutions(channel, estimator, a, b, lsb, ttoa=TTOA):
