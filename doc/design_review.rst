@@ -249,3 +249,99 @@ clean-clone CI run that ended SIGNOFF FAIL. Faults 18 to 25 come from it.
        sets overflow past 2^18 LSB.
      - ``make sweep-estimate`` (second pulse after a first), and the logic
        bench's overflow cases.
+
+Review of the complete build
+----------------------------
+
+A review of the build that met every row of the specification read the
+netlists, benches, logic, model and documents, ran ten pulses that no bench
+uses through the whole circuit and the estimator at every corner, and judged
+the model on a finer A × B grid than its bench. Faults 26 to 32 come from it
+(its own numbers 19 to 24 and 30).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The systematic ToA error was judged on 81 points. On a grid of 5 mV
+       by 1 MHz the same model and estimator gave 50.8 ps at tt, with 30
+       start phases left out, because the bias table's five B nodes could
+       not follow a bias that changes with the fractional parts of the stop
+       differences, and it was taken off at any LSB.
+     - the locked row is not met at tt
+     - The mean over the start phase is exact (31 segments of a ring
+       period), every phase counts, and the bias table is the one whose
+       worst error over training pulses between the judged points is least,
+       made for the decode's own LSB. The grid is halved until its worst
+       moves by less than 1 ps.
+     - Model bench rows ``toa_systematic`` and ``toa_grid_settled`` at every
+       corner; ``test_bias_is_taken_off_at_the_decode_lsb`` with the LSB
+       3 % off. Outcome: see the datasheet, Model and estimator.
+   * - 27
+     - The whole circuit's stamps sat 0.63 LSB early against their stop
+       edges and the model's stops 18 to 20 ps late against the whole
+       circuit's, because the fit had zero latency on every bank and the
+       channel comparison placed the start crossing half an edge after the
+       source's edge. A common offset moves ttoa one for one.
+     - the main figure on transistors is twice its row
+     - The model bench measures the TDC as built (start latency, each
+       bank's latency from its stop to its sampling instant, the ten bins)
+       on its own run of the comparator bank and the TDC, and the estimator
+       decodes with it. Every time is referred to the start node's own
+       crossing, which the frontend bench writes into ``pulse.json``.
+     - Rows ``bank_latency`` (each bank's mean stamp over 13 start phases of
+       the whole circuit against the model's, within 0.1 LSB) and
+       ``circuit_toa_error`` (the estimator on the whole circuit's stop
+       edges, within 10 ps) at every corner.
+   * - 28
+     - The estimator refused a pulse whose stops it could not fit within
+       half an LSB (425 of 2000 noisy trials at tt), ``make estimate``
+       exited 1 and the precision left those trials out.
+     - a fifth of real pulses got no answer
+     - The estimator returns the closest pulse within the A and B bounds
+       with its residual, solving again from twelve pulses over the range
+       where the first solve misses a stop. The precision counts every
+       trial.
+     - ``test_closest_pulse_where_none_fits`` and
+       ``test_command_line_answers_stamps_that_fit_no_pulse``; the model
+       bench's precision.
+   * - 29
+     - ``layout/rules.py`` measured LU.b and the wide-metal spacing, which
+       the sign-off DRC checks, and had its own tests.
+     - a check of the sign-off written again
+     - Removed with its make target and tests. The specification's request
+       for such a script is listed in ``signoff/pending``.
+     - CI (the slice configuration's DRC).
+   * - 30
+     - The package case scores each stamp against its own comparator's
+       edge, so a comparator that supply bounce moves still scores zero,
+       and the reference-side Cc carries vssa onto inn.
+     - the case cannot see its fault
+     - Not built yet: a stop and ttoa shift row between the main and the
+       package cases, and a vin_return pin for the reference plates.
+     - Listed in ``signoff/pending``.
+   * - 31
+     - The frontend bench and ``make channel`` dropped start 4.5 ns and five
+       wraps after the nominal 150 mV crossing, before a slow small pulse
+       (A = 200 mV, B = 20 MHz) could be stamped.
+     - ``make channel`` failed on a valid pulse
+     - Start stays high until the law's bound on the last stop plus the
+       logic's five wraps.
+     - ``make channel CORNER=slow_cold PULSE="A=0.2 B=20e6 TOA=5n"``:
+       three stamps, worst 0.75 LSB (run of 2026-12-25).
+   * - 32
+     - A row on the estimator's ttoa from the whole circuit's stamps at one
+       start phase flips with one code: a 2 ps model difference fails it
+       about 17 % of the time, and a missing 10 ps latency passes it 37 to
+       55 % of the time.
+     - a gate both flaky and blind
+     - The rows are on unquantized stops (fault 27), and a planted missing
+       10 ps latency in the model must fail ``bank_latency_tt``.
+     - ``tests/faults/model_missing_latency.patch``; by hand, 10 ps less
+       latency gave 0.31 LSB at tt and 0.46 LSB at slow on the stored stops.

@@ -529,3 +529,28 @@ path and not in the bins. The bench therefore keeps the kit inverter driver
 and one set of boundaries, and it reports the whole circuit's d fall time
 (`circuit_d_fall{b}_lsb`) next to the clock paths. The row is still missed
 at slow.
+
+## Solve caught in a far local minimum
+
+With the leaky, saturating first stage in the law, the delay-free guess put
+A at its 800 mV bound for some stamp triples, and Gauss-Newton ended there
+in a local minimum about 100 ps from every stop. At A = 331 mV and
+B = 66.9 MHz (tt fit of the model bench, 2026-12-26) most start phases solved
+to A = 750 to 800 mV and B = 20 MHz, and the mean ToA error was −109 ps, while
+the same stamps solved from the true pulse to within 6 ps. The systematic
+error over 33 × 33 points was 112 ps before the bias table. A row whose
+mismatch stays above 0.5 ps is now solved again from twelve pulses spread
+over the range (A of 220 to 600 mV, B of 25 to 100 MHz) and keeps the
+closest, which brought the same grid to 6.9 ps before the table.
+
+## Bias table nodes at their bounds
+
+The first linear program for the bias table held its nodes within 5 LSB at
+a negligible cost on their size. Nodes that few training pulses reach then
+went to ±5 LSB and cancelled each other at the training pulses, and between
+them the table took off up to 177 ps: 78.9 ps systematic error at tt against
+6.9 ps without the table (tt fit of the model bench, 2026-12-26). Nodes are
+now held within 1.5 LSB with a cost of 0.01 on each node's size against the
+worst error (both in LSB). On the tt and slow fits of the same day the table
+then brought the worst over 33 × 33 points from 6.9 to 2.3 ps and from 26.4
+to 6.2 ps, with every node within −0.3 to 0.9 LSB.
