@@ -6,6 +6,7 @@ import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import ExitStack
 from dataclasses import asdict, replace
 from pathlib import Path
 
@@ -350,17 +351,16 @@ def circuit_stops(env, a, b, expected):
 
 # runs side by side
 
+def submit(pool, env, jobs):
+    """Futures of jobs (name, function, arguments) on the pool, each deck in its own folder."""
+    return {name: pool.submit(function, dict(env, dir=env["dir"] / name), *arguments)
+            for name, function, arguments in jobs}
+
+
 def pooled(env, jobs):
-    """Results of jobs (name, function, arguments) run side by side, each deck in its own folder."""
-    results = {}
+    """Results of jobs run side by side."""
     with ThreadPoolExecutor(max_workers=POOL) as pool:
-        futures = {}
-        for name, function, arguments in jobs:
-            own = dict(env, dir=env["dir"] / name)
-            futures[name] = pool.submit(function, own, *arguments)
-        for name, future in futures.items():
-            results[name] = future.result()
-    return results
+        return {name: future.result() for name, future in submit(pool, env, jobs).items()}
 
 
 def latency_part(env):
@@ -375,18 +375,22 @@ def latency_part(env):
 
 
 def main():
+    stack = ExitStack()
     try:
         env = environment()
         if os.environ.get("SIGNOFF_PART", "").strip():
             return latency_part(env)
 
-        # block runs that need no law
-        jobs = [("pilot", ring_stage, ()), ("tdc", measure_tdc, ()), ("coupling", coupling, ()),
-                ("trips", trip_levels, ()), ("noise", noise, ()), ("network_noise", network_noise, ())]
+        # block runs that need no law; the TDC's run is the longest and goes on
+        # beside the pulse runs
+        pool = ThreadPoolExecutor(max_workers=POOL)
+        stack.callback(pool.shutdown, cancel_futures=True)
+        tdc_run = submit(pool, env, [("tdc", measure_tdc, ())])["tdc"]
+        jobs = [("pilot", ring_stage, ()), ("coupling", coupling, ()), ("trips", trip_levels, ()),
+                ("noise", noise, ()), ("network_noise", network_noise, ())]
         jobs += [(f"ramp{slope / 1e6:.0f}", ramp_delays, (slope,)) for slope in FIT_SLOPES + (CHECK_SLOPE,)]
-        first_runs = pooled(env, jobs)
+        first_runs = {name: future.result() for name, future in submit(pool, env, jobs).items()}
         lsb = first_runs["pilot"]
-        tdc, tdc_figures = first_runs["tdc"]
         network, trips = first_runs["coupling"], first_runs["trips"]
         comparator_noise = first_runs["noise"]
         gate_noise, ktc = first_runs["network_noise"]
@@ -406,7 +410,8 @@ def main():
         jobs = [(f"pulse{n}", pulse_stops, (a, b, max(stops))) for n, ((a, b), stops) in enumerate(zip(points, expected))]
         jobs += [(f"circuit{n}", circuit_stops, (a, b, max(stops)))
                  for n, ((a, b), stops) in enumerate(zip(CIRCUIT_PULSES, circuit_expected))]
-        pulse_runs = pooled(env, jobs)
+        pulse_runs = {name: future.result() for name, future in submit(pool, env, jobs).items()}
+        tdc, tdc_figures = tdc_run.result()
         measured = np.array([pulse_runs[f"pulse{n}"] for n in range(len(points))])
 
         # law refined on the fit ramps and the nodes; the 100 mV/ns ramp and the
@@ -452,7 +457,7 @@ def main():
         # less the bias correction at each solved A and B, on a refined grid
         bias = bias_table(model, tdc.lsb_s)
         model = replace(model, bias=bias, bias_lsb_s=tdc.lsb_s)
-        grids = refined_grid(model, model, tdc.lsb_s, bias, GRID_TOLERANCE, halvings=GRID_MAX_HALVINGS,
+        grids, plain = refined_grid(model, model, tdc.lsb_s, bias, GRID_TOLERANCE, halvings=GRID_MAX_HALVINGS,
                              minimum=GRID_MIN_HALVINGS)
         last = grids[-1]
         moved = abs(last.worst_s - grids[-2].worst_s)
@@ -460,8 +465,7 @@ def main():
             print(f"model: grid of {len(grid.amplitudes)} x {len(grid.bandwidths)} points, worst "
                   f"{grid.worst_s / PICOSECOND:.2f} ps at {grid.worst_a * 1e3:.1f} mV, {grid.worst_b / 1e6:.2f} MHz",
                   file=sys.stderr)
-        raw = refined_grid(model, model, tdc.lsb_s, None, halvings=0)[0]
-        print(f"toa_uncorrected_ps = {raw.worst_s / PICOSECOND:.2f}")
+        print(f"toa_uncorrected_ps = {plain[-1].worst_s / PICOSECOND:.2f}")
         print(f"toa_grid_a_points = {len(last.amplitudes)}")
         print(f"toa_grid_b_points = {len(last.bandwidths)}")
         print(f"toa_grid_moved_ps = {moved / PICOSECOND:.3f}")
@@ -501,6 +505,8 @@ def main():
     except BenchError as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
+    finally:
+        stack.close()
     return 0
 
 

@@ -161,7 +161,7 @@ def test_missing_stop_gets_no_answer():
 def test_channel_without_an_edge_has_no_mean():
     means = phase_errors(*phase_solutions(FIT, FIT, [0.16], [50e6], LSB))
     assert np.isnan(means[0])
-    grid = toa_grid(FIT, FIT, LSB, steps=(1, 1))
+    grid = toa_grid(FIT, FIT, LSB, steps=(1, 1))[0]
     assert math.isfinite(grid.worst_s)
 
 
@@ -176,7 +176,7 @@ def test_grid_covers_the_range():
     assert list(grid_amplitudes()) == pytest.approx([0.2 + 0.025 * n for n in range(9)])
     bandwidths = grid_bandwidths()
     assert len(bandwidths) == 9 and bandwidths[0] == pytest.approx(20e6) and bandwidths[-1] == pytest.approx(100e6)
-    grid = toa_grid(FIT, FIT, LSB, steps=(2, 2))
+    grid = toa_grid(FIT, FIT, LSB, steps=(2, 2))[0]
     assert grid.means_s.shape == (3, 3)
     assert grid.worst_s == pytest.approx(np.max(np.abs(grid.means_s)))
     single = phase_errors(*phase_solutions(FIT, FIT, [grid.worst_a], [grid.worst_b], LSB))
@@ -184,11 +184,15 @@ def test_grid_covers_the_range():
 
 
 def test_refined_grid_halves_its_steps():
-    grids = refined_grid(FIT, FIT, LSB, start=(1, 1), halvings=3, minimum=2, tolerance=1e3)
+    grids, plain = refined_grid(FIT, FIT, LSB, start=(1, 1), halvings=3, minimum=2, tolerance=1e3)
     assert [len(grid.amplitudes) for grid in grids] == [2, 3, 5]
     assert [len(grid.bandwidths) for grid in grids] == [2, 3, 5]
-    every = refined_grid(FIT, FIT, LSB, start=(1, 1), halvings=2, tolerance=0.0)
+    every, _ = refined_grid(FIT, FIT, LSB, start=(1, 1), halvings=2, tolerance=0.0)
     assert len(every) == 3
+    # the finer grid holds the coarser one's points, with the same means
+    assert np.allclose(grids[2].means_s[::2, ::2], grids[1].means_s, rtol=0, atol=1e-18)
+    assert np.allclose(grids[1].means_s[::2, ::2], grids[0].means_s, rtol=0, atol=1e-18)
+    assert plain[0].means_s.shape == (2, 2)
 
 
 def test_bias_is_taken_off_at_the_decode_lsb():
@@ -197,9 +201,9 @@ def test_bias_is_taken_off_at_the_decode_lsb():
     # for that LSB, here from a coarser set of training pulses to keep the test short
     lsb = 1.03 * LSB
     training = (np.linspace(0.1985, 0.4035, 11), 20e6 * 5 ** ((np.arange(-1, 17) + 0.37) / 16))
-    raw = toa_grid(FIT, FIT, lsb, steps=(8, 8))
-    stale = toa_grid(FIT, FIT, lsb, FIT.bias, steps=(8, 8))
-    own = toa_grid(FIT, FIT, lsb, bias_table(FIT, lsb, training=training), steps=(8, 8))
+    raw = toa_grid(FIT, FIT, lsb, steps=(8, 8))[0]
+    stale = toa_grid(FIT, FIT, lsb, FIT.bias, steps=(8, 8))[0]
+    own = toa_grid(FIT, FIT, lsb, bias_table(FIT, lsb, training=training), steps=(8, 8))[0]
     print(f"worst over 9 x 9 points with the LSB 3 % off: {raw.worst_s / PS:.1f} ps raw, {stale.worst_s / PS:.1f} ps "
           f"with the fit's own table, {own.worst_s / PS:.1f} ps with a table at that LSB")
     assert own.worst_s < 20 * PS

@@ -30,7 +30,7 @@ GUESS_PASSES = 3
 # A solve stops once it matches the three stop times to 1 fs.
 RESIDUAL_TOLERANCE = 1e-15
 # starts of a second solve where the first misses a stop by more than RESTART_S
-RESTART_S = 0.5e-12
+RESTART_S = 25e-12
 RESTARTS = tuple((a, b) for a in (0.22, 0.3, 0.4, 0.6) for b in (25e6, 50e6, 100e6))
 
 # judged range of the systematic error, and the quantization bias table, which
@@ -349,8 +349,8 @@ def solve(times, predict, guess=None):
 # least (a linear program). The training pulses lie between the points of
 # every judged grid and a little past the judged range.
 
-TRAINING_A = tuple(np.round(0.1985 + 0.005 * np.arange(42), 6))
-TRAINING_B = tuple(20e6 * 5 ** ((np.arange(-1, 65) + 0.37) / 64))
+TRAINING_A = tuple(np.linspace(0.19825, 0.4041, 32))
+TRAINING_B = tuple(20e6 * 5 ** ((np.arange(-1, 49) + 0.37) / 48))
 # a decode LSB this close to the one the table was made for uses it as it is
 BIAS_LSB_TOLERANCE = 0.005
 # node values are held within this many LSB, and a node that no training pulse
@@ -508,35 +508,67 @@ def grid_bandwidths(steps=8):
     return np.geomspace(*RANGE_B, steps + 1)
 
 
-def toa_grid(channel, estimator, lsb, table=None, steps=(8, 8), ttoa=TTOA):
+class PhaseMeans:
+    """Mean ToA error over start phase at points of A and B, with and without a table, each point solved once."""
+
+    def __init__(self, channel, estimator, lsb, table=None, ttoa=TTOA):
+        self.channel, self.estimator, self.lsb, self.table, self.ttoa = channel, estimator, lsb, table, ttoa
+        self.known = {}
+
+    def __call__(self, a, b):
+        """Means with the table and without it, each of the shape of a and b."""
+        keys = list(zip(np.round(np.ravel(a), 12), np.round(np.ravel(b), 3)))
+        missing = sorted(set(key for key in keys if key not in self.known))
+        if missing:
+            new_a, new_b = (np.array(value) for value in zip(*missing))
+            solved = phase_solutions(self.channel, self.estimator, new_a, new_b, self.lsb, self.ttoa)
+            corrected = phase_errors(*solved, ttoa=self.ttoa, table=self.table)
+            plain = phase_errors(*solved, ttoa=self.ttoa)
+            self.known.update(zip(missing, zip(corrected, plain)))
+        values = np.array([self.known[key] for key in keys])
+        shape = np.shape(a)
+        return values[:, 0].reshape(shape), values[:, 1].reshape(shape)
+
+
+def toa_grid(channel, estimator, lsb, table=None, steps=(8, 8), ttoa=TTOA, means=None):
     """Mean ToA error over start phase on an even grid of A and log B over the judged range.
 
-    A point whose mean cannot be formed counts as infinitely wrong.
+    A point whose mean cannot be formed counts as infinitely wrong. means, a
+    PhaseMeans, keeps the points that finer grids share with coarser ones.
     """
+    means = means or PhaseMeans(channel, estimator, lsb, table, ttoa)
     amplitudes, bandwidths = grid_amplitudes(steps[0]), grid_bandwidths(steps[1])
-    a, b = (value.ravel() for value in np.meshgrid(amplitudes, bandwidths, indexing="ij"))
-    means = phase_errors(*phase_solutions(channel, estimator, a, b, lsb, ttoa), ttoa=ttoa, table=table)
-    magnitude = np.where(np.isfinite(means), np.abs(means), np.inf)
-    worst = int(np.argmax(magnitude))
-    return Grid(float(magnitude[worst]), float(a[worst]), float(b[worst]), amplitudes, bandwidths,
-                means.reshape(len(amplitudes), len(bandwidths)))
+    a, b = np.meshgrid(amplitudes, bandwidths, indexing="ij")
+    corrected, plain = means(a, b)
+    return _grid(amplitudes, bandwidths, corrected), _grid(amplitudes, bandwidths, plain)
+
+
+def _grid(amplitudes, bandwidths, values):
+    magnitude = np.where(np.isfinite(values), np.abs(values), np.inf)
+    worst = np.unravel_index(int(np.argmax(magnitude)), magnitude.shape)
+    return Grid(float(magnitude[worst]), float(amplitudes[worst[0]]), float(bandwidths[worst[1]]), amplitudes,
+                bandwidths, values)
 
 
 def refined_grid(channel, estimator, lsb, table=None, tolerance=1e-12, start=(8, 8), halvings=5, minimum=0,
                  ttoa=TTOA):
     """toa_grid with its steps halved at least minimum times, then until the worst moves by less than tolerance.
 
-    Returns the grids in the order they were run; the last one's worst is
-    the figure, and it is settled only if it moved by less than tolerance
-    from the one before.
+    Returns the grids in the order they were run and the grids without the
+    table beside them; the last one's worst is the figure, and it is settled
+    only if it moved by less than tolerance from the one before.
     """
-    grids = [toa_grid(channel, estimator, lsb, table, start, ttoa)]
-    for _ in range(halvings):
-        steps = tuple(2 * step for step in (len(grids[-1].amplitudes) - 1, len(grids[-1].bandwidths) - 1))
-        grids.append(toa_grid(channel, estimator, lsb, table, steps, ttoa))
-        if len(grids) > minimum and abs(grids[-1].worst_s - grids[-2].worst_s) < tolerance:
+    means = PhaseMeans(channel, estimator, lsb, table, ttoa)
+    steps = start
+    grids, plain = [], []
+    for _ in range(halvings + 1):
+        corrected, raw = toa_grid(channel, estimator, lsb, table, steps, ttoa, means)
+        grids.append(corrected)
+        plain.append(raw)
+        if len(grids) > max(minimum, 1) and abs(grids[-1].worst_s - grids[-2].worst_s) < tolerance:
             break
-    return grids
+        steps = (2 * steps[0], 2 * steps[1])
+    return grids, plain
 
 
 def precision(channel, estimator, a=0.4, b=100e6, lsb=35e-12, comparator_noise_v=2e-3, timing_noise_s=10e-12,

@@ -20,7 +20,7 @@ STEPS = (16, 16)
 
 def sweep(fit):
     """Mean ToA error over start phase on the A x B grid, the fit against itself at its own LSB."""
-    grid = toa_grid(fit, fit, fit.lsb_s, bias_for(fit, fit.lsb_s), STEPS)
+    grid = toa_grid(fit, fit, fit.lsb_s, bias_for(fit, fit.lsb_s), STEPS)[0]
     return grid.amplitudes, grid.bandwidths, grid.means_s
 
 
@@ -39,7 +39,7 @@ def mismatch(fit, offset_sigma, delay_sigma):
         part = replace(fit, comparators=tuple(replace(comparator, trip_v=comparator.trip_v + offset * comparator.k,
                                                       t0=comparator.t0 + delay)
                                               for comparator, offset, delay in zip(fit.comparators, offsets, delays)))
-        worst.append(toa_grid(part, fit, fit.lsb_s, table, (8, 8)).worst_s)
+        worst.append(toa_grid(part, fit, fit.lsb_s, table, (8, 8))[0].worst_s)
     return np.array(worst)
 
 

@@ -478,7 +478,7 @@ points for the judged grid unless given):
 | a correction for each stamp pattern, the mean over the patterns' pulses | 28.7 | 45.7 |
 | a minimax correction for each stamp pattern (linear program), on points it was not fitted on | 60.1 | 59.8 |
 | the estimator's bounds set to the judged range | 21.7 | 21.8 |
-| a table of 24 × 33 nodes whose worst mean error over 42 × 66 training pulses is least (linear program), judged on 65 × 65 points that it was not trained on | 6.2 | 8.2 |
+| a table of 24 × 33 nodes whose worst mean error over 42 × 66 training pulses is least (linear program), judged on 65 × 65 points that it was not trained on (the law of that day) | 6.2 | 8.2 |
 
 Every correction that is the mean error of some set of pulses leaves the
 worst point where it was, because stamp patterns that solve to one A and B
