@@ -102,7 +102,7 @@ Daily use:
 | `make layout` | draws level_net and comparator into `build/gds` and renders `layout/slice.png` |
 | `make test` | pytest of the decode, measurement, model, estimator, logic-bench and rule code |
 | `make fit CORNER=slow` | the model bench at one corner: fits the delay law to the extracted bank and keeps `build/fit/slow.json` |
-| `make estimate CODES=codes.csv` | ttoa, A and B of one pulse from its codes file, with the fit of `CORNER` (default tt) |
+| `make estimate CODES=codes.csv` | ttoa, A, B and the fit residual of one pulse from its codes file, with the fit of `CORNER` (default tt) |
 | `make sweep-estimate` | the model's ToA error over A and B (table and PNG in `build/sweep-tt`), after an earlier pulse, and over mismatch with `SWEEP_ARGS="--offset-sigma-mv 2.7 --delay-sigma-ps 32"` |
 | `make logic` | the self-checking logic testbench, the reset test and the lint |
 | `make flow` | the logic through the stock OpenROAD flow, timed at the slow and fast corners |

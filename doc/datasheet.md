@@ -200,12 +200,25 @@ A run of the TDC gives the LSB. The 100 mV/ns ramp and seven pulses between
 the nodes (210 mV at 22 MHz, 240 at 45, 215 at 85, 275 at 25, 330 at 75, 370
 at 22 and 385 at 95 MHz) stay out of the fit and check it.
 
-The estimator decodes each stamp to (ts + 0.5)·LSB, solves for ttoa, A and B
-by Gauss-Newton with the law and its table, takes the closest pulse where it
-misses no stop by more than half an LSB, and takes off a table of the
-quantization bias over A and B that the model computes for its LSB.
-`make estimate CODES=codes.csv` runs it on a codes file, and
-`make sweep-estimate` maps its error over A and B.
+A run of the comparator bank and the TDC on one supply gives the TDC as
+built: the LSB, the start latency (start crossing to the ring's count 0),
+each bank's latency from its stop to its sampling instant, and the ten bins,
+which alternate between the rising and the falling tap edges by up to 19 %
+at slow. Every time is counted from the start node's own crossing of vdd/2,
+as the stamps are (TDC as built, in `doc/tdc_model.md`).
+
+The estimator decodes each stamp to the centre of its bin through that model,
+solves for ttoa, A and B by Gauss-Newton with the law and its table, and
+always answers: where three stamps fit no pulse exactly it returns the
+closest pulse within A of 150 to 800 mV and B of 5 to 300 MHz, with its
+largest stop mismatch as a residual, and a solve that misses a stop by more
+than 25 ps starts again from twelve pulses over the range. It then takes off
+a bias correction at the solved A and B, a table of 24 × 33 nodes whose
+worst mean error over start phase is least over 32 × 50 training pulses,
+made for the LSB that the stamps are decoded with (the fit keeps the one for
+its own LSB). `make estimate CODES=codes.csv` prints ttoa, A, B and the
+residual, and with `--edges` solves from the codes file's stop edges instead.
+`make sweep-estimate` maps the error over A and B.
 
 | Figure | tt | slow | slow_cold | fast |
 |---|---|---|---|---|

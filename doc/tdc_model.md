@@ -41,14 +41,17 @@ numbers). `scaled()` carries the model to the LSB of another run.
 ## Measurement
 
 `measure_tdc()` in the TDC runs bench (`benches/tdc_runs.py`) simulates the
-TDC alone, with start driven and loaded as in the whole circuit. Each stop
-comes through a copy of the comparator's output inverter with 10 fF of wire,
-because the kit inverter pair of the ring bench gives a sharper edge (36 ps
-against 42 to 46 ps at tt) and the bank latencies then came out up to
-0.12 LSB short of the whole circuit's. After one warm-up cycle, twenty start
-cycles give each bank one stop, 13 to 23 stages after the ring's first edge.
-The 60 stops fall on 60 distinct fractions of an LSB, and each bank's twenty
-on fractions 0.05 LSB apart.
+comparator bank and the TDC on one supply, with start driven and loaded as in
+the whole circuit and 10 fF of wire on each stop. After one warm-up cycle,
+twenty start cycles each fire the three comparators with a 0.4 V box pulse of
+1.2 ns, shifted by 11/20 LSB more against start each time (modulo a ring
+period). Each bank's twenty stops then fall on twenty fractions of an LSB
+0.05 LSB apart, over the whole ring period. The stops come from the
+comparators themselves because the stop-to-clock path follows the
+comparator's own output edge: with kit inverters, or a copy of the
+comparator's output inverter, as stop drivers the latencies came out 0.1 to
+0.15 LSB off the whole circuit's at one corner or another (Design notes, Bank
+latencies short of the whole circuit at slow).
 
 - The bins and the LSB are the mean tap crossings over the ring periods from
   the third t0 fall on.
@@ -60,44 +63,34 @@ on fractions 0.05 LSB apart.
   code, the widest range with the fewest misses is taken, and the misses are
   reported.
 
-`latency_check()` then runs the whole circuit (comparators and TDC, no logic)
-with thirteen short measurements. A 0.4 V box pulse of 1.2 ns fires the three
-comparators, 10/13 LSB later against start each time, so the stops cover one
-ring period on thirteen distinct fractions of an LSB. For each bank the mean
-of ts + 0.5 − x/LSB over its stops is compared with the same mean of the
-model's stamps for the same stop times, the model scaled to the LSB of that
-run. The two must agree within 0.1 LSB. Each code that differs moves a mean
-by 1/13 LSB (0.077), so one such code per bank is allowed.
+The model bench runs this as one of its block runs and keeps the result in
+its fit. Its part 1 runs it again beside `circuit_records()`: the whole
+circuit (separate supplies, decoupling, logic loads, no logic) with thirteen
+short measurements, the box pulse 10/13 LSB later against start each time,
+so the stops cover one ring period on thirteen other fractions of an LSB.
+For each bank the mean of ts + 0.5 − x/LSB over its stops is compared with
+the same mean of the model's stamps for the same stop times, the model
+scaled to the LSB of that run. The two must agree within 0.1 LSB (rows
+`bank_latency` and `bank_latency_tt`). Each code that differs moves a mean by
+1/13 LSB (0.077), so one such code per bank is allowed.
 
 ## Results
+
+The figures of every corner are in the datasheet (Model and estimator) from
+the sign-off run. The first runs of this bench, with stops from a copy of
+the comparator's output inverter, gave at tt and slow:
 
 | Figure | tt | slow |
 |---|---|---|
 | LSB (ps) | 35.49 | 55.62 |
 | Start latency (LSB) | 4.04 | 3.88 |
 | Bank latency, banks 0/1/2 (LSB) | 5.59/5.60/5.56 | 5.48/5.55/5.54 |
-| Stop to bank clock, TDC alone, banks 0/1/2 (LSB) | 4.71/4.71/4.71 | 4.75/4.75/4.76 |
+| Stop to bank clock, inverter stops, banks 0/1/2 (LSB) | 4.71/4.71/4.71 | 4.75/4.75/4.76 |
 | Stop to bank clock, whole circuit, banks 0/1/2 (LSB) | 4.81/4.79/4.78 | 4.82/4.82/4.83 |
-| Widest latency range (LSB) | 0.056 | 0.155 |
-| Stops that no latency fits, undecided stops (of 60) | 1, 0 | 0, 1 |
-| Bin spread, largest minus smallest over the LSB (%) | 1.1 | 18.7 |
-| Whole circuit, mean of ts + 0.5 − x/LSB, banks 0/1/2 | −0.36/−0.40/−0.42 | −0.41/−0.20/−0.31 |
-| Model, the same mean, banks 0/1/2 | −0.44/−0.40/−0.42 | −0.41/−0.36/−0.31 |
 | Latency error, worst bank (LSB, limit 0.1) | 0.077 | 0.154 |
 | Latency error with 10 ps less bank latency in the model (LSB) | 0.31 | 0.46 |
 
-The figures are from one run of the bench at each corner, with the drawn
-comparator and level network extracted and the TDC on its schematic. The TDC
-deck took 267 s at tt and 253 s at slow, the whole-circuit deck 436 s and
-327 s, and the pilot deck under 20 s.
-
-At slow the check fails by two codes of bank 1. Its stops at 25.1 and 25.9
-LSB after count 0 (in the model's frame) read 26 in the whole circuit and 25
-in the model. The whole circuit's stop-to-clock path is 0.03 to 0.1 LSB
-longer than with the copied inverter at both corners, and that moves the
-circuit's stamps up against the model's. Driving the copied inverter from a
-d edge as slow as the comparator's (2.1 to 2.8 LSB from 80 to 20 %) left the
-path unchanged, and the drawn cell's wiring closed only half of it at slow.
-Neither, with or without a separate boundary shift for the rising tap edges,
-met the check (0.154 LSB at tt, 0.231 to 0.308 at slow). The design notes
-give the figures.
+With the comparators as stop drivers the latency error was 0.077 LSB at tt,
+slow and slow_cold and 0.000 at fast (model bench part 1, runs of
+2026-12-26 through `benches/fit.py` with the sign-off headers of each
+corner).
