@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.frontend import LEVELS as FRONTEND_LEVELS  # noqa: E402
-from benches.frontend import dut_lines, reference_lines, supply_lines  # noqa: E402
+from benches.frontend import REST_LEVELS, VCM, dut_lines, reference_lines, supply_lines  # noqa: E402
 from benches.ring import OUTPUTS, counted_wraps, tdc_deck  # noqa: E402
 from model.temtoa.decode import RING_PHASES, STAMP_OFFSET, stamp  # noqa: E402
 from model.temtoa.measure import MeasureError, crossings, level_at  # noqa: E402
@@ -39,8 +39,6 @@ TDC_STEP_LSB = 11.0 / 20.0
 READ_STAGES = 18.0
 STEADY_FROM = 2
 TDC_LEVELS = ["tdc.sp", "bank.sp", "slice.sp"]
-VCM = 0.75
-REST_LEVELS = {"vset50": 0.70, "vset100": 0.65, "vset150": 0.60}
 # 80 um of wire from each comparator, as in the top level
 STOP_WIRE = "10f"
 

@@ -137,11 +137,11 @@ Daily use:
 | rtl/ | the SystemVerilog logic |
 | tb/ | the logic's self-checking testbench, its case generator and the reset test |
 | flow/ | the OpenROAD configuration, constraints and the script that runs the stock flow |
-| model/ | the delay law, the estimator, the decode reference, the codes file, the datasheet plots and the benches' shared deck module |
+| model/ | the delay law, the TDC model, the estimator, the decode reference, the codes and pulse files, the datasheet plots and the benches' shared deck module |
 | tests/ | pytest, with our own inputs in tests/cases and planted faults in tests/faults |
 | signoff/ | the configurations, the locked limits and the open items |
-| doc/ | datasheet, design review table, design notes, and the mismatch, crossing and ring-sweep records |
+| doc/ | datasheet, design review table, design notes, the TDC model, and the mismatch, crossing and ring-sweep records |
 
 See `doc/datasheet.md` for the circuit and its figures, `doc/design_review.rst`
-for the faults found in the plan and the first cut, and `doc/design_notes.md`
+for the faults found in the plan, the first cut and the complete build, and `doc/design_notes.md`
 for the failures met while building it.

@@ -379,7 +379,22 @@ the ring bench's stage. Case 4 wrote no stamp for the
 comparator that was high at start at any corner. With the package model the
 supply pins moved by up to 4.6, 6.7, 13.7 and 13.1 mV (vdda, vssa, vddd,
 vssd) while the ring ran. The bank-to-bank differences of the stop-to-clock
-path, 0.02 to 0.07 LSB, are not in the model yet.
+path, 0.02 to 0.07 LSB, are in the model's bank latencies.
+
+### Arrival time of drawn pulses
+
+`make toa-check CORNER=...` draws twelve pulses with a fixed seed (A from 200
+to 400 mV, B from 20 to 100 MHz on a log scale, TOA from 4 to 8 ns after the
+start source's edge, so the start phase is drawn too), runs each through the
+whole circuit and its logic (the frontend bench's main case), and runs the
+estimator on each codes file with the fit of that corner. The true ttoa is
+the pulse's begin at the vin source less the start crossing that the run
+measured. The error from the stamps carries the quantization of one start
+phase, which the estimator's gain turns into tens of ps for each pulse. The
+error from the stop edges solves the unquantized stop crossings of the same
+runs and shows the model against the whole circuit alone.
+
+TOA_CHECK_TABLES
 
 ## Logic
 
