@@ -100,7 +100,7 @@ with N = 2, 16 and 255 at 24 and 55.6 ps LSB, within one LSB of ts1 − ts0.
 ## Specification
 
 Every row of the specification, with its worst figure at each corner in the
-sign-off run of `.ci/run` at commit cad6aa0 (2026-12-25). The comparator rows run on the
+sign-off run of `.ci/run` at commit 65405de (2026-12-26). The comparator rows run on the
 extracted level network and comparator, the TDC rows on the schematic with
 estimated wire loads, and the model rows on the model fitted to the
 extracted bank. The sections below give each figure's schematic value where
@@ -112,23 +112,27 @@ one was run.
 | Propagation delay, 100 mV/ns | ≤ 2.5 ns | 1.61 | 1.88 | 1.81 | 1.43 | extracted |
 | Delay spread, 50 and 150 mV against 100 mV | ≤ 10 % | 1.8 | 1.8 | 1.3 | 1.9 | extracted |
 | TDC stage delay | ≤ 70 ps at slow | 35.5 | 55.6 | 55.1 | 24.0 | schematic |
-| Systematic ToA error | ≤ 20 ps | 16.4 | 12.9 | 13.8 | 2.2 | model |
+| Systematic ToA error | ≤ 20 ps | 2.4 | 7.6 | 10.6 | 1.9 | model |
 | Standby power, ring gated off | ≤ 240 µW at tt | 159.7 | | | | extracted bank, schematic TDC |
-| Model against transistors on delay | ≤ 10 % | 1.8 | 3.4 | 4.9 | 1.4 | model and extracted |
+| Model against transistors on delay | ≤ 10 % | 2.2 | 0.6 | 0.7 | 2.1 | model and extracted |
 | Whole circuit, each stamp against its comparator edge | ≤ 1.5 LSB | 0.96 | 0.64 | 0.77 | 0.93 | extracted bank, schematic TDC |
 | Ring start | ≤ 150 ps | 40.9 | 57.3 | 60.5 | 30.4 | schematic |
 | Logic bench and reset test | 0 failures | 0 | | | | Icarus |
-| Flow setup and hold slack, 5 % derate | ≥ 0 ns | | 0.152/0.194 | | 0.083/0.065 | routed logic |
+| Flow setup and hold slack, 5 % derate, worst of slow and fast | ≥ 0 ns | 0.083/0.065 | | | | routed logic |
 | Flow violations | 0 | 0 | | | | routed logic |
-| ToA precision, stretch | ≤ 120 ps rms | 103.1 | 118.4 | 115.5 | 96.1 | model |
+| ToA precision, stretch | ≤ 120 ps rms | 116.4 | 129.4 | 94.1 | 102.3 | model |
 | Delay mismatch sigma, stretch | ≤ 40 ps | 32.3 | | | | extracted, 30 samples |
 
 The whole-circuit row is the worst over the main pulse and cases 1 to 4. The
 project adds its own rows: the coupling time constant (at least 600 ns), the
 static hysteresis (at least 5 mV), the ring sweep's count, late-count and
-hit errors (none), the start phases with no solution (none), no stamp for a
-comparator high at start, and the slice's delay alone (at most 2.5 ns). All
-are met at every corner.
+hit errors (none), no stamp for a comparator high at start, the slice's
+delay alone (at most 2.5 ns), and the model against the whole circuit: each
+bank's mean stamp over 13 start phases against the model's (at most
+0.1 LSB), the estimator on the whole circuit's stop edges and on the bank's
+own stop times between the law's nodes (each at most 10 ps), and the
+systematic grid's last halving (the worst moves by at most 1 ps). All are
+met at every corner. The precision stretch row is missed at slow.
 
 ## Comparator and level network
 
@@ -222,84 +226,86 @@ residual, and with `--edges` solves from the codes file's stop edges instead.
 
 | Figure | tt | slow | slow_cold | fast |
 |---|---|---|---|---|
-| LSB from the bench's own TDC run (ps) | 35.5 | 55.6 | 55.1 | 24.0 |
-| Law against transistors at 100 mV/ns, 50/100/150 mV (%, row ≤ 10) | 1.8/1.8/1.7 | 3.2/3.4/2.1 | 4.3/4.9/3.4 | 1.1/1.2/1.4 |
-| Law's largest miss on the nine pulses (ps) | 51 | 101 | 125 | 39 |
-| Law and table, largest miss between the nodes (ps) | 14.3 | 22.0 | 35.7 | 11.7 |
-| Estimator on the transistors' own stop times between the nodes (ps) | 7.3 | 30.5 | 42.0 | 3.4 |
-| Systematic ToA error over A and B, 200 start phases (ps, row ≤ 20) | 16.4 | 12.9 | 13.8 | 2.2 |
-| The same without the bias table (ps) | 28.0 | 18.6 | 19.5 | 3.3 |
-| Start phases with no solution | 0 | 0 | 0 | 0 |
-| ToA precision at 400 mV and 100 MHz (ps rms, stretch ≤ 120) | 103.1 | 118.4 | 115.5 | 96.1 |
-| Trials of 2000 with no solution, left out of the precision | 425 | 136 | 106 | 349 |
+| LSB from the bench's run of the bank and TDC (ps) | 35.50 | 55.47 | 55.03 | 24.01 |
+| Start latency, start crossing to count 0 (LSB) | 4.07 | 3.92 | 4.00 | 4.19 |
+| Bank latency, stop to sampling instant, banks 0/1/2 (LSB) | 5.66/5.63/5.65 | 5.67/5.68/5.73 | 5.70/5.71/5.63 | 5.69/5.63/5.71 |
+| Bin spread, largest minus smallest over the LSB (%) | 1.0 | 18.7 | 15.0 | 13.1 |
+| Law against transistors at 100 mV/ns, 50/100/150 mV (%, row ≤ 10) | 0.0/0.2/2.2 | 0.1/0.6/0.3 | 0.5/0.7/0.1 | 0.0/0.1/2.1 |
+| Law's largest miss on the twenty pulses (ps) | 31.8 | 26.0 | 35.4 | 27.3 |
+| Law and table, largest miss between the nodes (ps) | 17.1 | 13.4 | 12.7 | 18.1 |
+| Estimator on the bank's own stop times between the nodes (ps, own row ≤ 10) | 2.0 | 1.3 | 1.8 | 2.4 |
+| Estimator on the whole circuit's stop edges, three pulses (ps, own row ≤ 10) | 1.0 | 1.6 | 1.4 | 1.1 |
+| Each bank's mean stamp, whole circuit against the model (LSB, own row ≤ 0.1) | 0.077 | 0.077 | 0.077 | 0.000 |
+| Systematic ToA error over A and B (ps, row ≤ 20) | 2.4 | 7.6 | 10.6 | 1.9 |
+| The same without the bias table (ps) | 7.7 | 24.5 | 46.6 | 2.7 |
+| Worst point of the systematic error (mV, MHz) | 400, 38.5 | 362.5, 44.7 | 362.5, 100 | 350, 100 |
+| ToA precision at 400 mV and 100 MHz, every trial (ps rms, stretch ≤ 120) | 116.4 | 129.4 | 94.1 | 102.3 |
 | Comparator noise at the trip point, 1 kHz to 1 GHz (mV rms) | 1.71 | 1.72 | 1.08 | 1.82 |
-| Recovery after a 400 mV pulse held 100 ns (µs) | 2.5 | 2.5 | 3.1 | 2.5 |
 
-All figures are from the model bench in the sign-off run of `.ci/run`
-at commit cad6aa0 (2026-12-25), except the recovery, which `make sweep-estimate` computed from
-that run's fits. The systematic error is the worst over A from 200 to 400 mV
-in 25 mV steps and B from 20 to 100 MHz at nine points, each the mean over 200
-start phases, and its worst point lies at A = 350 to 400 mV and B = 67 to
-100 MHz at every corner. The bias table's nodes lie at every other point of
-that grid. The precision run adds 2 mV rms to each trip level and 10 ps rms
-to each stop (seed 1). The trials for which the estimator found no pulse
-within half an LSB of every stop are left out of its rms, so the precision
-reads better than it is. The noise is an estimate from .noise, since
-ngspice's devices are silent in a transient. The rhigh of one level network
-puts 63.5 µV rms on its gate at tt against 64.4 µV of kT/C (network .noise
-run, 100 Hz to 100 MHz), and 53 to 66 µV at the other corners.
+All figures are from the model bench in the sign-off run of `.ci/run` at
+commit 65405de (2026-12-26). The systematic error is the worst over a grid
+of A from 200 to 400 mV and B from 20 to 100 MHz that starts at 9 × 9 points
+and is halved until its worst moves by less than 1 ps. It ended on 33 × 33
+points at every corner (the last halving moved the worst by 0.2 ps at tt and
+by nothing at the other corners). Each point is the exact mean over a start
+phase spread evenly over a ring period. The bias table is trained on pulses
+between the points of every such grid, so the row is judged on points that
+the table has not seen. The precision run adds 2 mV rms to each trip level
+and 10 ps rms to each stop (seed 1) and counts every one of its 2000 trials.
+The noise is an estimate from .noise, since ngspice's devices are silent in
+a transient. The rhigh of one level network puts 63.5 µV rms on its gate at
+tt against 64.4 µV of kT/C (network .noise run, 100 Hz to 100 MHz), and 53
+to 66 µV at the other corners.
 
-The systematic row judges the model, whose table is exact at its nodes. Fed
-with the transistors' own stop times at the two pulses between the nodes,
-the estimator is off by up to 42 ps at slow_cold, because the law misses the
-slow corners by up to 125 ps and the table interpolates that between nodes.
-The model leaves out the comparator's finite gain and each bank's own
-stop-to-code offset, and treats the ten ring bins as equal (`model_fidelity`,
-`bank_skew` and `ring_bins` in `signoff/pending`).
+The law's table is exact at its nodes, so the model is checked where it was
+not fitted: at seven pulses between the nodes, fed with the bank's own stop
+times, and at three pulses through the whole circuit with the ring running,
+fed with its stop edges from the start crossing. Both stay within 2.4 ps of
+the true ttoa at every corner. Part 1 of the bench runs the whole circuit
+(comparators and TDC, no logic) over 13 start phases with short pulses and
+compares each bank's mean stamp less its stop edge with the model's stamps
+for the same edges. Each differing code moves a bank's mean by 1/13 LSB.
 
 With 2.7 mV of offset and 32 ps of delay mismatch on each comparator, drawn
 for 30 fixed-seed parts and left untrimmed, the worst systematic error over A
-and B is 372 ps for the median part and 1.32 ns for the worst of the 30 (tt
-fit of the sign-off run, `make sweep-estimate` with
+and B was 372 ps for the median part and 1.32 ns for the worst of the 30 (tt
+fit of the sign-off run at commit cad6aa0, `make sweep-estimate` with
 `SWEEP_ARGS="--offset-sigma-mv 2.7 --delay-sigma-ps 32"`). The estimator
 multiplies the differences between the three stamps, so an untrimmed part
 needs its offsets and delays measured and put into its own fit, which the
 project does not do yet.
 
-The main figure sets the model beside the whole circuit. For the frontend's
-main pulse (A = 250 mV, B = 50 MHz, 5 ns after start) the model's stop times
-come out later than the transistors' by:
+For the frontend's main pulse (A = 250 mV, B = 50 MHz, 5 ns after the start
+source's edge) the model's stops and stamps beside the whole circuit's:
 
-| Comparator | tt | slow | slow_cold | fast |
+| Figure | tt | slow | slow_cold | fast |
 |---|---|---|---|---|
-| 50 mV (ps) | 19.5 | 20.1 | 21.0 | 21.2 |
-| 100 mV (ps) | 20.2 | 22.2 | 23.5 | 21.5 |
-| 150 mV (ps) | 7.2 | 16.8 | 20.9 | 8.0 |
-| Estimate from the transistors' stamps, ttoa less the pulse's (ps) | −120 | −48 | −108 | −31 |
+| Model stop less the whole circuit's, 50/100/150 mV (ps) | −0.1/−0.2/−0.3 | −0.4/0.0/0.0 | −0.7/0.0/−0.6 | −0.5/−0.3/−0.3 |
+| Stamps, whole circuit (model where it differs) | 216/253/311 | 142/166/203 | 142/165/202 (201) | 310/363/448 |
+| Estimate from the stamps, ttoa less the true ttoa (ps) | −17.4 | −55.5 | +60.4 | +23.2 |
+| Estimate from the stop edges (ps) | +0.2 | +1.0 | +2.3 | +0.8 |
 
-From `python3 -m model.temtoa.channel` (what `make channel` runs) on the codes
-and fits of the sign-off run. These figures count the pulse from 25 ps before
-the start crossing, half the start edge, which leaves out the start node's
-own RC (1 kΩ into the logic load and the TDC's start inputs, about 20 ps). So
-part of the common 20 ps is the reference. The frontend bench now measures
-the start crossing and writes it with the pulse into `pulse.json` beside the
-codes, and `make channel` takes the true ttoa from there. The table has not
-been rerun with it yet. A common offset of the three stops moves ttoa one
-for one, and the spread between the comparators (13 ps at tt and fast, 5 ps
-at slow and 3 ps at slow_cold) is amplified by the estimator on top of that.
-One pulse at one start phase carries the quantization of its three stamps,
-which the precision row puts at about 100 ps rms.
+From `python3 -m model.temtoa.channel` (what `make channel` runs) on the
+codes, pulse files and fits of the sign-off run. The true ttoa is the pulse's
+begin less the start crossing that the run measured. One pulse at one start
+phase carries the quantization of its three stamps, which the estimator's
+gain turns into tens of ps, while the stop edges show the model alone.
 
 ![Delay against input slope, law and transistors](figures/delay_slope.png)
 
 The delay of the 100 mV comparator on ramps at each corner: the fitted law
 (lines) against the extracted transistors (dots), from the model bench in the
-sign-off run. The 100 mV/ns point is held out of the fit.
+sign-off run at commit 65405de. The 100 mV/ns point is held out of the fit.
+The law is fitted on the exponential pulses with the ramps at a small
+weight, so at slow and slow_cold it misses the 200 and 400 mV/ns ramps by up
+to 0.25 ns. On the exponential pulses the residual table takes what the law
+misses, and law and table stay within 13 to 18 ps between the nodes.
 
 ![Systematic ToA error over A and B at tt](figures/toa_error.png)
 
-The mean ToA error over 200 start phases at each point of the grid at tt,
-from the model fitted in the sign-off run (`make sweep-estimate`).
+The mean ToA error over start phase at each point of a 17 × 17 grid at tt,
+with the bias table taken off, from the model fitted in the sign-off run at
+commit 65405de (`make figures`, which runs `make sweep-estimate`'s map).
 
 ## TDC
 
@@ -394,7 +400,58 @@ phase, which the estimator's gain turns into tens of ps for each pulse. The
 error from the stop edges solves the unquantized stop crossings of the same
 runs and shows the model against the whole circuit alone.
 
-TOA_CHECK_TABLES
+At tt:
+
+| Pulse | A (mV) | B (MHz) | TOA (ns) | True ttoa (ns) | Estimated ttoa (ns) | Error (ps) | Error from edges (ps) | Residual (ps) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 251.1 | 32.63 | 7.305 | 7.2608 | 7.2345 | -26.3 | 0.1 | 0.0 |
+| 2 | 289.5 | 67.51 | 6.627 | 6.5828 | 6.5637 | -19.1 | -0.5 | 0.0 |
+| 3 | 221.2 | 31.79 | 5.982 | 5.9378 | 5.8979 | -39.9 | -0.4 | 0.0 |
+| 4 | 290.2 | 27.23 | 4.601 | 4.5568 | 4.4794 | -77.4 | 0.2 | 0.0 |
+| 5 | 303.1 | 27.67 | 5.559 | 5.5148 | 5.4396 | -75.2 | 0.1 | 0.0 |
+| 6 | 370.8 | 96.67 | 5.677 | 5.6328 | 5.6126 | -20.2 | 0.4 | 0.0 |
+| 7 | 281.2 | 74.93 | 4.803 | 4.7588 | 4.6475 | -111.3 | -0.4 | 0.0 |
+| 8 | 258.0 | 43.95 | 6.098 | 6.0538 | 5.9686 | -85.2 | -0.1 | 0.0 |
+| 9 | 277.1 | 24.74 | 7.183 | 7.1388 | 7.1532 | 14.4 | 0.3 | 0.0 |
+| 10 | 379.8 | 25.68 | 5.009 | 4.9648 | 5.0291 | 64.3 | -0.4 | 0.0 |
+| 11 | 334.4 | 22.74 | 4.650 | 4.6058 | 4.6145 | 8.7 | -1.0 | 0.0 |
+| 12 | 338.3 | 30.34 | 6.803 | 6.7588 | 6.7414 | -17.4 | -0.0 | 0.0 |
+
+At slow_cold:
+
+| Pulse | A (mV) | B (MHz) | TOA (ns) | True ttoa (ns) | Estimated ttoa (ns) | Error (ps) | Error from edges (ps) | Residual (ps) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 251.1 | 32.63 | 7.305 | 7.2624 | 7.2999 | 37.5 | -0.9 | 0.0 |
+| 2 | 289.5 | 67.51 | 6.627 | 6.5844 | 6.7041 | 119.7 | -1.4 | 0.0 |
+| 3 | 221.2 | 31.79 | 5.982 | 5.9394 | 5.9289 | -10.5 | -0.3 | 0.0 |
+| 4 | 290.2 | 27.23 | 4.601 | 4.5584 | 4.5696 | 11.2 | 0.5 | 0.0 |
+| 5 | 303.1 | 27.67 | 5.559 | 5.5164 | 5.3952 | -121.2 | 0.6 | 0.0 |
+| 6 | 370.8 | 96.67 | 5.677 | 5.6344 | 5.5424 | -92.0 | 0.6 | 0.0 |
+| 7 | 281.2 | 74.93 | 4.803 | 4.7604 | 4.6254 | -135.0 | -2.5 | 0.0 |
+| 8 | 258.0 | 43.95 | 6.098 | 6.0554 | 6.0434 | -12.0 | 0.5 | 0.0 |
+| 9 | 277.1 | 24.74 | 7.183 | 7.1404 | 7.0822 | -58.2 | 1.4 | 0.0 |
+| 10 | 379.8 | 25.68 | 5.009 | 4.9664 | 4.8730 | -93.4 | 1.1 | 0.0 |
+| 11 | 334.4 | 22.74 | 4.650 | 4.6074 | 4.7178 | 110.4 | 0.6 | 0.0 |
+| 12 | 338.3 | 30.34 | 6.803 | 6.7604 | 6.9099 | 149.5 | -0.6 | 0.0 |
+
+| Figure | tt | slow_cold |
+|---|---|---|
+| Error from the stamps, mean and rms (ps) | −32.1, 57.1 | −7.9, 93.2 |
+| Error from the stop edges, mean and rms (ps) | −0.2, 0.4 | −0.1, 1.1 |
+| The model's own stamps for the same pulses and start phases, mean error (ps) | −11.4 | −2.1 |
+| Stamps equal to the model's, of 36 | 33 | 32 |
+
+The frontend runs are of 2026-12-26 (`make toa-check`, the frontend bench as
+at commit 65405de), each solved with the fit of its corner from the sign-off
+run at that commit. The stop edges of the whole circuit and the model's stops
+agree to within 2.5 ps, so the estimate from the edges is within 2.5 ps of the
+true ttoa for every pulse. The estimate from the stamps scatters by 57 and
+93 ps rms, and the mean of twelve such pulses has a standard error of 16 to
+27 ps. At the same twelve start phases the model's own stamps give −11.4 and
+−2.1 ps mean, and the stamps that differ from the model's (three at tt, all
+one code lower in the circuit, and four at slow_cold, all one code higher) are
+stops within a few ps of a bin edge. The tt mean of −32 ps stays outside the
+±20 ps that we aimed for; `signoff/pending` lists it.
 
 ## Logic
 
