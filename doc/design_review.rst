@@ -282,7 +282,8 @@ the model on a finer A × B grid than its bench. Faults 26 to 32 come from it
        moves by less than 1 ps.
      - Model bench rows ``toa_systematic`` and ``toa_grid_settled`` at every
        corner; ``test_bias_is_taken_off_at_the_decode_lsb`` with the LSB
-       3 % off. Outcome: see the datasheet, Model and estimator.
+       3 % off. Sign-off run at commit 65405de: 2.4, 7.6, 10.6 and 1.9 ps
+       (tt, slow, slow_cold, fast) on 33 × 33 points.
    * - 27
      - The whole circuit's stamps sat 0.63 LSB early against their stop
        edges and the model's stops 18 to 20 ps late against the whole
@@ -298,7 +299,10 @@ the model on a finer A × B grid than its bench. Faults 26 to 32 come from it
      - Rows ``bank_latency`` (each bank's mean stamp over 13 start phases of
        the whole circuit against the model's, within 0.1 LSB) and
        ``circuit_toa_error`` (the estimator on the whole circuit's stop
-       edges, within 10 ps) at every corner.
+       edges, within 10 ps) at every corner: at most 0.077 LSB and 1.6 ps in
+       the sign-off run at commit 65405de. ``make toa-check``: −32.1 ps mean
+       at tt and −7.9 ps at slow_cold from the stamps, −0.2 and −0.1 ps from
+       the stop edges (datasheet, Arrival time of drawn pulses).
    * - 28
      - The estimator refused a pulse whose stops it could not fit within
        half an LSB (425 of 2000 noisy trials at tt), ``make estimate``
@@ -343,5 +347,6 @@ the model on a finer A × B grid than its bench. Faults 26 to 32 come from it
      - a gate both flaky and blind
      - The rows are on unquantized stops (fault 27), and a planted missing
        10 ps latency in the model must fail ``bank_latency_tt``.
-     - ``tests/faults/model_missing_latency.patch``; by hand, 10 ps less
-       latency gave 0.31 LSB at tt and 0.46 LSB at slow on the stored stops.
+     - ``tests/faults/model_missing_latency.patch``: in the sign-off run at
+       commit 65405de ``bank_latency_tt`` read 0.308 LSB with it and
+       0.077 LSB without.

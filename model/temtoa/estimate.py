@@ -281,7 +281,7 @@ def solve_batch(times, predict, guess=None):
     within A_BOUNDS and B_BOUNDS. Three stamps can fit no pulse exactly, so
     every row gets the pulse of least squared mismatch that the solve reaches,
     with its largest mismatch as residual_s. A row left with a mismatch above
-    RESTART_S is solved again from each pulse of RESTARTS, and keeps the best.
+    RESTART_S is solved again from the pulse of RESTARTS that misses them least, and keeps the better.
     """
     times = np.atleast_2d(np.asarray(times, float))
     count = times.shape[0]
@@ -293,14 +293,16 @@ def solve_batch(times, predict, guess=None):
     parameters, residual, cost, iterations = _gauss_newton(times, predict, parameters)
 
     # The delay-free guess can start a row in the basin of a far local
-    # minimum, so a row that misses its stops starts again from a few pulses
-    # spread over the range.
-    for a, b in RESTARTS:
-        rows = np.flatnonzero(np.all(np.isfinite(times), axis=1)
-                              & ~(np.max(np.abs(residual), axis=1) * PICOSECOND <= RESTART_S))
-        if rows.size == 0:
-            break
-        start = _parameters(*_placed(times[rows], predict, np.full(rows.size, a), np.full(rows.size, b)))
+    # minimum, so a row that misses its stops starts again from whichever of
+    # a few pulses spread over the range misses them least.
+    rows = np.flatnonzero(np.all(np.isfinite(times), axis=1)
+                          & ~(np.max(np.abs(residual), axis=1) * PICOSECOND <= RESTART_S))
+    if rows.size:
+        starts = [_parameters(*_placed(times[rows], predict, np.full(rows.size, a), np.full(rows.size, b)))
+                  for a, b in RESTARTS]
+        costs = np.stack([_cost(_residual(predict, start, times[rows])) for start in starts])
+        best = np.argmin(costs, axis=0)
+        start = np.stack(starts)[best, np.arange(rows.size)]
         trial, trial_residual, trial_cost, trial_iterations = _gauss_newton(times[rows], predict, start)
         better = trial_cost < cost[rows]
         parameters[rows[better]] = trial[better]

@@ -527,8 +527,15 @@ Adding the measured difference in the stop to clock path to the kit inverter
 run's latencies gives 0.077 LSB at both corners, so the gap is in the clock
 path and not in the bins. The bench therefore keeps the kit inverter driver
 and one set of boundaries, and it reports the whole circuit's d fall time
-(`circuit_d_fall{b}_lsb`) next to the clock paths. The row is still missed
-at slow.
+(`circuit_d_fall{b}_lsb`) next to the clock paths.
+
+The fix was to let the comparators drive the stops of the model's own run:
+the bank and the TDC on one supply, twenty box pulses into the comparators,
+each shifted by 11/20 LSB more against start. The stop edges then have the
+comparator's own shape, and the check gave 0.077 LSB at tt, slow and
+slow_cold and 0.000 at fast (model bench part 1, runs of 2026-12-26, and the
+sign-off run at commit 65405de). The deck of the bank and TDC took about
+12 minutes at slow_cold under the load of that sign-off run.
 
 ## Solve caught in a far local minimum
 
