@@ -561,3 +561,19 @@ now held within 1.5 LSB with a cost of 0.01 on each node's size against the
 worst error (both in LSB). On the tt and slow fits of the same day the table
 then brought the worst over 33 × 33 points from 6.9 to 2.3 ps and from 26.4
 to 6.2 ps, with every node within −0.3 to 0.9 LSB.
+
+## CI far above its aim again
+
+The sign-off run of `.ci/run` at commit 65405de (2026-12-26) took 2685 s for
+the spec check alone, against about 1400 s before the model carried the TDC.
+Each corner's model bench now runs the comparator bank and TDC over twenty
+start cycles (about 12 minutes at slow_cold under load), its part 1 runs that
+deck again beside the whole circuit over thirteen start phases (about
+11 minutes), and the bias table, the refined grid and the precision take
+2 to 8 minutes of Python. The planted wiring fault then reruns the model
+bench at tt with a bank whose stamps fit no pulse, so nearly every solve
+restarted twelve times, and that run alone took over 40 minutes. A solve now
+restarts once, from the spread pulse that misses its stops least, which
+keeps the systematic figures of every corner and halves the Python time.
+Running the bank and TDC deck once for both parts of the model bench, and a
+cheaper planted fault run, are the next steps.
