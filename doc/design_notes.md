@@ -575,5 +575,12 @@ bench at tt with a bank whose stamps fit no pulse, so nearly every solve
 restarted twelve times, and that run alone took over 40 minutes. A solve now
 restarts once, from the spread pulse that misses its stops least, which
 keeps the systematic figures of every corner and halves the Python time.
-Running the bank and TDC deck once for both parts of the model bench, and a
-cheaper planted fault run, are the next steps.
+That run ended the CI run with SIGNOFF FAIL (faults 3 of 4) after 5480 s,
+because the model bench did not finish within its 45 minutes under the
+fault. The wiring fault is now checked on the delay row, where the slip
+makes the 150 mV comparator fire at 100 mV and its delay spread reads 30.6 %
+at tt (`signoff sim` of the delay bench on a patched copy); it still moves
+the model's figures (the estimator on the whole circuit's stop edges was
+365 ps off at tt under it). Running the bank and TDC deck once for both
+parts of the model bench, and a model run that stays short under a broken
+bank, are the next steps.
