@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """TDC runs: the TDC as built at one corner, and its bank latencies against the whole circuit."""
 
 import json
@@ -15,7 +14,7 @@ from benches.frontend import REST_LEVELS, VCM, dut_lines, reference_lines, suppl
 from benches.ring import OUTPUTS, counted_wraps, tdc_deck  # noqa: E402
 from model.temtoa.decode import RING_PHASES, STAMP_OFFSET, stamp  # noqa: E402
 from model.temtoa.measure import MeasureError, crossings, level_at  # noqa: E402
-from model.temtoa.spice import (LOGIC_EDGE, BenchError, deck_head, environment, logic_points,  # noqa: E402
+from model.temtoa.spice import (LOGIC_EDGE, BenchError, deck_head, logic_points,  # noqa: E402
                                 pwl_lines, ring_stage, transient)
 from model.temtoa.tdc import Tdc, scaled, stamps, to_dict  # noqa: E402
 
@@ -23,7 +22,6 @@ BANKS = 3
 PERIOD = RING_PHASES
 # a bit read between these fractions of vdd is undecided
 UNDECIDED = (0.2, 0.8)
-LATENCY_LIMIT_LSB = 0.1
 
 # The model's own run: the bank and the TDC on one supply, as they sit in the
 # whole circuit, twenty short pulses into the three comparators, the k-th
@@ -328,11 +326,6 @@ def offsets(tdc, records, lsb):
     return result
 
 
-def latency_check(env, tdc):
-    """Each bank's mean stamp against its stop edge in the whole circuit, beside the model's."""
-    return latency_figures(tdc, *circuit_records(env, tdc.lsb_s))
-
-
 def circuit_records(env, lsb):
     """Stop edges and stamps of the whole circuit's measurements, pulses placed for lsb.
 
@@ -404,23 +397,3 @@ def latency_figures(tdc, records, lsb, undecided):
     figures["latency_stops"] = len(records)
     figures["latency_undecided"] = undecided
     return figures
-
-
-def main():
-    env = environment()
-    tdc, figures = measure_tdc(env)
-    figures.update(latency_check(env, tdc))
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-    if figures["latency_error_lsb"] > LATENCY_LIMIT_LSB:
-        print(f"tdc runs: the model's bank latencies miss the whole circuit by {figures['latency_error_lsb']:.3f} LSB",
-              file=sys.stderr)
-    return 0
-
-
-if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, MeasureError) as error:
-        print(f"tdc runs failed: {error}", file=sys.stderr)
-        sys.exit(1)

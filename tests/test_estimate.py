@@ -212,16 +212,18 @@ def test_bias_is_taken_off_at_the_decode_lsb():
 
 
 def test_bias_table_weights_match_its_interpolation():
-    from model.temtoa.estimate import node_weights
     from model.temtoa.law import Table
     amplitudes, bandwidths = (0.2, 0.3, 0.4), (20e6, 45e6, 100e6)
     values = np.arange(9.0).reshape(3, 3) * 1e-12
     table = Table(amplitudes, bandwidths, values[:, :, None].tolist())
     a = np.array([0.2, 0.25, 0.39, 0.45, 0.1])
     b = np.array([20e6, 33e6, 99e6, 200e6, 5e6])
-    weights = node_weights(amplitudes, bandwidths, a, b)
+    weights = table.node_weights(a, b)
     assert np.allclose(weights @ values.ravel(), table.correction(a, b)[:, 0], rtol=0, atol=1e-18)
     assert np.allclose(weights.sum(axis=1), 1.0)
+    curved = Table(amplitudes, bandwidths, values[:, :, None].tolist(), "quadratic")
+    assert np.allclose(curved.node_weights(a, b) @ values.ravel(), curved.correction(a, b)[:, 0], rtol=0,
+                       atol=1e-18)
 
 
 def test_bias_table_leaves_the_judged_range_to_points_it_did_not_train_on():

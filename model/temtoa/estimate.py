@@ -402,23 +402,6 @@ def _bias(table, solutions):
     return table.correction(*_solved(solutions))[:, 0]
 
 
-def node_weights(amplitudes, bandwidths, a, b):
-    """Weights of a table's nodes (flattened, A major) in its interpolation at each (a, b), as Table.correction."""
-    amplitudes = np.asarray(amplitudes, float)
-    rates = np.log(np.asarray(bandwidths, float))
-    a = np.atleast_1d(np.asarray(a, float))
-    rate = np.log(np.atleast_1d(np.asarray(b, float)))
-    i = np.clip(np.searchsorted(amplitudes, a) - 1, 0, len(amplitudes) - 2)
-    j = np.clip(np.searchsorted(rates, rate) - 1, 0, len(rates) - 2)
-    u = np.clip((a - amplitudes[i]) / (amplitudes[i + 1] - amplitudes[i]), 0, 1)
-    v = np.clip((rate - rates[j]) / (rates[j + 1] - rates[j]), 0, 1)
-    columns = len(rates)
-    nodes = np.stack([i * columns + j, (i + 1) * columns + j, i * columns + j + 1, (i + 1) * columns + j + 1], axis=1)
-    values = np.stack([(1 - u) * (1 - v), u * (1 - v), (1 - u) * v, u * v], axis=1)
-    rows = np.repeat(np.arange(len(a)), 4)
-    return csr_matrix((values.ravel(), (rows, nodes.ravel())), shape=(len(a), len(amplitudes) * columns))
-
-
 def bias_table(fit, lsb, amplitudes=BIAS_A, bandwidths=BIAS_B, training=(TRAINING_A, TRAINING_B)):
     """The correction table of the fit against itself at lsb whose worst mean error over the training pulses is least."""
     a, b = (value.ravel() for value in np.meshgrid(*training, indexing="ij"))
@@ -431,7 +414,8 @@ def bias_table(fit, lsb, amplitudes=BIAS_A, bandwidths=BIAS_B, training=(TRAININ
     solved_a, solved_b = _solved(solutions.take(segments))
     share = csr_matrix((weights[kept].ravel(), (np.repeat(np.arange(kept.size), shifts.shape[1]),
                                                np.arange(segments.size))), shape=(kept.size, segments.size))
-    spread = share @ node_weights(amplitudes, bandwidths, solved_a, solved_b)
+    grid = Table(tuple(amplitudes), tuple(bandwidths), np.zeros((len(amplitudes), len(bandwidths), 1)).tolist())
+    spread = share @ grid.node_weights(solved_a, solved_b)
     means = np.sum(errors[kept] * weights[kept], axis=1) / lsb
 
     # minimise the worst |mean - spread @ table|, in LSB; the table is the

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
+from scipy.sparse import csr_matrix
 
 from .tdc import from_dict as tdc_from_dict
 
@@ -89,6 +90,22 @@ class Table:
         along_a = _weights(np.asarray(self.amplitudes, float), a, quadratic)
         along_b = _weights(np.log(np.asarray(self.bandwidths, float)), rate, quadratic)
         return np.einsum("ni,ijc,nj->nc", along_a, residual, along_b)
+
+    def node_weights(self, a, b):
+        """Weight of each node (flattened, A major) in correction() at each (a, b), as a sparse matrix."""
+        a = np.atleast_1d(np.asarray(a, float))
+        rate = np.log(np.atleast_1d(np.asarray(b, float)))
+        quadratic = self.interpolation == "quadratic"
+        along_a = _weights(np.asarray(self.amplitudes, float), a, quadratic)
+        along_b = _weights(np.log(np.asarray(self.bandwidths, float)), rate, quadratic)
+        rows_a, nodes_a = np.nonzero(along_a)
+        rows_b, nodes_b = np.nonzero(along_b)
+        first = csr_matrix((along_a[rows_a, nodes_a], (rows_a, nodes_a)), shape=along_a.shape)
+        second = csr_matrix((along_b[rows_b, nodes_b], (rows_b, nodes_b)), shape=along_b.shape)
+        # row-wise outer product of the two sparse rows
+        pairs = first[:, np.repeat(np.arange(along_a.shape[1]), along_b.shape[1])].multiply(
+            second[:, np.tile(np.arange(along_b.shape[1]), along_a.shape[1])])
+        return pairs.tocsr()
 
 
 INTERPOLATIONS = ("linear", "quadratic")
