@@ -5,8 +5,10 @@ PULSE ?= A=0.25 B=50e6 TOA=20n
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# the drawn slice, made from layout/slice.py by the layout target
+GDS := build/gds/level_net.gds build/gds/comparator.gds
 
-.PHONY: all rtl bank mismatch hysteresis crossings ring ring-sweep standby coupling frontend channel toa-check fit estimate sweep-estimate logic flow figures layout test signoff pending clean
+.PHONY: all rtl bank convergence mismatch hysteresis crossings ring ring-sweep standby coupling frontend channel toa-check fit estimate sweep-estimate logic flow figures layout test signoff pending clean
 
 all: rtl test
 
@@ -26,6 +28,10 @@ mismatch: layout
 
 hysteresis: layout
 	signoff sim signoff/temtoa.toml hysteresis --corner $(CORNER) --out build/signoff/hysteresis-$(CORNER)
+
+# Convergence of the TDC decks at halved tolerances, outside CI (design notes, Converged ring).
+convergence: $(GDS)
+	signoff sim benches/convergence.toml convergence --corner $(CORNER) --out build/convergence-$(CORNER)
 
 # Crossings of the specification's ranges beyond the sign-off corners, outside CI.
 # VIEW=--schematic simulates the schematic of a block that is drawn.
@@ -47,26 +53,31 @@ ring-sweep:
 
 # The frontend bench runs the single pulse alone when TEMTOA_PULSE is set, and
 # the model's stamps for the same pulse are printed beside the transistors'.
-channel: layout build/fit/$(CORNER).json
+# It needs the drawn slice and the fit, and remakes neither while they are fresh.
+channel: $(GDS) build/fit/$(CORNER).json
 	TEMTOA_PULSE="$(PULSE)" signoff sim signoff/temtoa.toml frontend --corner $(CORNER) --at case=0 --out build/signoff/channel-$(CORNER)
 	cp build/signoff/channel-$(CORNER)/spec/frontend/$(CORNER)_case_0.0/codes.csv codes.csv
 	cp build/signoff/channel-$(CORNER)/spec/frontend/$(CORNER)_case_0.0/pulse.json pulse.json
 	$(PYTHON) -m model.temtoa.channel --codes codes.csv --fit build/fit/$(CORNER).json --pulse-file pulse.json
 
-# Twelve drawn pulses through the whole circuit and the estimator, outside CI.
-# TOA_ARGS="--pulses 1,2" runs some of them.
+# Forty drawn pulses through the whole circuit and the estimator, from the
+# circuit's stamps and from the model's for the same stop edges, outside CI.
+# TOA_JOBS pulses run at once; TOA_ARGS="--pulses 1,2" runs some of them.
+TOA_JOBS ?= 8
 TOA_ARGS ?=
-toa-check: build/fit/$(CORNER).json
-	$(PYTHON) benches/toa_check.py --corner $(CORNER) --fit build/fit/$(CORNER).json --jobs $(JOBS) --out build/toa-check-$(CORNER) $(TOA_ARGS)
+toa-check: $(GDS) build/fit/$(CORNER).json
+	$(PYTHON) benches/toa_check.py --corner $(CORNER) --fit build/fit/$(CORNER).json --jobs $(TOA_JOBS) --out build/toa-check-$(CORNER) $(TOA_ARGS)
 
 # The model bench fits the delay law at one corner and keeps its parameters in build/fit.
 fit: build/fit/$(CORNER).json
 
-GDS := build/gds/level_net.gds build/gds/comparator.gds
 $(GDS) &: layout/slice.py
 	$(MAKE) layout
 
-build/fit/%.json: $(GDS) $(wildcard circuits/*.sp) benches/fit.py
+# what the model bench runs
+FIT_INPUTS := $(GDS) $(wildcard circuits/*.sp) benches/fit.py benches/tdc_runs.py benches/frontend.py benches/ring.py \
+	$(wildcard model/temtoa/*.py)
+build/fit/%.json: $(FIT_INPUTS)
 	signoff sim signoff/temtoa.toml model --corner $* --out build/signoff/fit-$*
 	mkdir -p build/fit
 	cp build/signoff/fit-$*/spec/model/$*/fit.json $@

@@ -3,9 +3,10 @@
 
 import json
 import math
+import multiprocessing
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from contextlib import ExitStack
 from dataclasses import asdict, replace
 from pathlib import Path
@@ -20,16 +21,16 @@ from scipy.optimize import least_squares, lsq_linear  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.temtoa.estimate import (Estimator, Predictor, bias_table, precision, refined_grid,  # noqa: E402
-                                   solve_batch)
+from model.temtoa.estimate import (Estimator, Predictor, bias_table, holdout, precision,  # noqa: E402
+                                   refined_grid, solve_batch)
 from model.temtoa.law import Comparator, Fit, Table, fire_bank, ramp_delay  # noqa: E402
 from model.temtoa.measure import crossings, first_after  # noqa: E402
-from model.temtoa.spice import (LOGIC_EDGE, BenchError, crossing_time, deck_head, environment,  # noqa: E402
-                                exponential_points, logic_points, measures, need, pwl_lines, ring_stage, run_deck,
+from model.temtoa.spice import (LOGIC_EDGE, NATURAL, BenchError, crossing_time, deck_head, environment,  # noqa: E402
+                                exponential_points, logic_points, measures, need, pwl_lines, run_deck,
                                 transient)
 from model.temtoa.tdc import to_dict as tdc_record  # noqa: E402
 from benches.frontend import dut_lines, reference_lines, supply_lines  # noqa: E402
-from benches.tdc_runs import circuit_records, latency_figures, measure_tdc  # noqa: E402
+from benches.tdc_runs import measure_both  # noqa: E402
 
 LEVELS = ["slice.sp", "bank.sp"]
 THRESHOLDS = (0.05, 0.10, 0.15)
@@ -80,7 +81,7 @@ CIRCUIT_START = 1e-9
 CIRCUIT_TOA = 3e-9
 
 # independent decks run side by side, one ngspice thread each
-POOL = 4
+POOL = 8
 PICOSECOND = 1e-12
 NANOSECOND = 1e-9
 
@@ -321,7 +322,7 @@ def refine(comparator, ramps, points, stops, trip_up=None):
 
 # whole circuit
 
-def circuit_stops(env, a, b, expected):
+def circuit_stops(env, a, b, expected, method=NATURAL):
     """Stop edges of the whole circuit, ring running, from its start crossing, and the pulse's true ttoa.
 
     The pulse begins CIRCUIT_TOA after the start source's edge at the vin
@@ -339,7 +340,7 @@ def circuit_stops(env, a, b, expected):
     lines += pwl_lines("startsrc", "start", logic_points([(CIRCUIT_START, 1)], 0, vdd, LOGIC_EDGE), "1k")
     lines += dut_lines()
     nodes = ["start"] + [f"xdut.stop{bank}" for bank in range(3)]
-    waves = transient(env, name, lines, nodes, end, 50e-12, control=["set xtrtol=7"])
+    waves = transient(env, name, lines, nodes, end, 50e-12, method=method)
     start = first_after(crossings(waves["time"], waves["start"], half, "rise"), 0.0)
     if start is None:
         raise BenchError(f"{name}: start never rose")
@@ -357,40 +358,41 @@ def submit(pool, env, jobs):
             for name, function, arguments in jobs}
 
 
-def pooled(env, jobs):
-    """Results of jobs run side by side."""
-    with ThreadPoolExecutor(max_workers=POOL) as pool:
-        return {name: future.result() for name, future in submit(pool, env, jobs).items()}
+def systematic(channel, estimator, lsb, bias, label, pool):
+    """Worst mean ToA error over the refined grid and the hold-out points, each printed.
 
-
-def latency_part(env):
-    """The model's TDC against the whole circuit's stamps over the start phases, both runs side by side."""
-    lsb = ring_stage(dict(env, dir=env["dir"] / "pilot"))
-    runs = pooled(env, [("tdc", measure_tdc, ()), ("circuit", circuit_records, (lsb,))])
-    tdc, figures = runs["tdc"]
-    figures.update(latency_figures(tdc, *runs["circuit"]))
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    Returns the grids, the grids without the bias table, and the hold-out's
+    worst with its A and B.
+    """
+    grids, plain = refined_grid(channel, estimator, lsb, bias, GRID_TOLERANCE, halvings=GRID_MAX_HALVINGS,
+                                minimum=GRID_MIN_HALVINGS, pool=pool)
+    for grid in grids:
+        print(f"{label}: grid of {len(grid.amplitudes)} x {len(grid.bandwidths)} points, worst "
+              f"{grid.worst_s / PICOSECOND:.2f} ps at {grid.worst_a * 1e3:.1f} mV, {grid.worst_b / 1e6:.2f} MHz",
+              file=sys.stderr)
+    random = holdout(channel, estimator, lsb, bias, pool=pool)
+    print(f"{label}: hold-out points, worst {random[0] / PICOSECOND:.2f} ps at {random[1] * 1e3:.1f} mV, "
+          f"{random[2] / 1e6:.2f} MHz", file=sys.stderr)
+    return grids, plain, random
 
 
 def main():
     stack = ExitStack()
     try:
         env = environment()
-        if os.environ.get("SIGNOFF_PART", "").strip():
-            return latency_part(env)
 
-        # block runs that need no law; the TDC's run is the longest and goes on
-        # beside the pulse runs
+        # The model's TDC and the whole circuit's run as decks side by side with
+        # the block runs below.
         pool = ThreadPoolExecutor(max_workers=POOL)
         stack.callback(pool.shutdown, cancel_futures=True)
-        tdc_run = submit(pool, env, [("tdc", measure_tdc, ())])["tdc"]
-        jobs = [("pilot", ring_stage, ()), ("coupling", coupling, ()), ("trips", trip_levels, ()),
-                ("noise", noise, ()), ("network_noise", network_noise, ())]
+        lead = ThreadPoolExecutor(max_workers=1)
+        stack.callback(lead.shutdown, cancel_futures=True)
+        jobs = [("coupling", coupling, ()), ("trips", trip_levels, ()), ("noise", noise, ()),
+                ("network_noise", network_noise, ())]
         jobs += [(f"ramp{slope / 1e6:.0f}", ramp_delays, (slope,)) for slope in FIT_SLOPES + (CHECK_SLOPE,)]
-        first_runs = {name: future.result() for name, future in submit(pool, env, jobs).items()}
-        lsb = first_runs["pilot"]
+        tdc_runs = lead.submit(measure_both, env, pool)
+        first_runs = submit(pool, env, jobs)
+        first_runs = {name: future.result() for name, future in first_runs.items()}
         network, trips = first_runs["coupling"], first_runs["trips"]
         comparator_noise = first_runs["noise"]
         gate_noise, ktc = first_runs["network_noise"]
@@ -411,8 +413,9 @@ def main():
         jobs += [(f"circuit{n}", circuit_stops, (a, b, max(stops)))
                  for n, ((a, b), stops) in enumerate(zip(CIRCUIT_PULSES, circuit_expected))]
         pulse_runs = {name: future.result() for name, future in submit(pool, env, jobs).items()}
-        tdc, tdc_figures = tdc_run.result()
         measured = np.array([pulse_runs[f"pulse{n}"] for n in range(len(points))])
+        built, circuit_tdc, tdc_figures = tdc_runs.result()
+        tdc = built.tdc
 
         # law refined on the fit ramps and the nodes; the 100 mV/ns ramp and the
         # points between the nodes stay out of the fit
@@ -455,23 +458,31 @@ def main():
 
         # systematic error of the model over A x B, exact over the start phase,
         # less the bias correction at each solved A and B, on a refined grid
-        bias = bias_table(model, tdc.lsb_s)
+        # The phase means run on worker processes, the decks being done.
+        solver = ProcessPoolExecutor(max_workers=POOL, mp_context=multiprocessing.get_context("forkserver"))
+        stack.callback(solver.shutdown, cancel_futures=True)
+        bias = bias_table(model, tdc.lsb_s, pool=solver)
         model = replace(model, bias=bias, bias_lsb_s=tdc.lsb_s)
-        grids, plain = refined_grid(model, model, tdc.lsb_s, bias, GRID_TOLERANCE, halvings=GRID_MAX_HALVINGS,
-                             minimum=GRID_MIN_HALVINGS)
+        grids, plain, random = systematic(model, model, tdc.lsb_s, bias, "model", solver)
         last = grids[-1]
         moved = abs(last.worst_s - grids[-2].worst_s)
-        for grid in grids:
-            print(f"model: grid of {len(grid.amplitudes)} x {len(grid.bandwidths)} points, worst "
-                  f"{grid.worst_s / PICOSECOND:.2f} ps at {grid.worst_a * 1e3:.1f} mV, {grid.worst_b / 1e6:.2f} MHz",
-                  file=sys.stderr)
         print(f"toa_uncorrected_ps = {plain[-1].worst_s / PICOSECOND:.2f}")
         print(f"toa_grid_a_points = {len(last.amplitudes)}")
         print(f"toa_grid_b_points = {len(last.bandwidths)}")
         print(f"toa_grid_moved_ps = {moved / PICOSECOND:.3f}")
         print(f"toa_worst_a_mv = {last.worst_a * 1e3:.1f}")
         print(f"toa_worst_b_mhz = {last.worst_b / 1e6:.2f}")
-        print(f"toa_error_ps = {last.worst_s / PICOSECOND:.2f}")
+        print(f"toa_grid_error_ps = {last.worst_s / PICOSECOND:.2f}")
+        print(f"toa_holdout_error_ps = {random[0] / PICOSECOND:.2f}")
+        print(f"toa_error_ps = {max(last.worst_s, random[0]) / PICOSECOND:.2f}")
+
+        # the same estimator on a channel whose TDC is the whole circuit's as measured
+        channel = replace(model, tdc=circuit_tdc.tdc)
+        circuit_grids, _, circuit_random = systematic(channel, model, tdc.lsb_s, bias, "whole circuit's TDC", solver)
+        print(f"circuit_tdc_grid_moved_ps = "
+              f"{abs(circuit_grids[-1].worst_s - circuit_grids[-2].worst_s) / PICOSECOND:.3f}")
+        print(f"circuit_tdc_holdout_error_ps = {circuit_random[0] / PICOSECOND:.2f}")
+        print(f"circuit_tdc_toa_error_ps = {max(circuit_grids[-1].worst_s, circuit_random[0]) / PICOSECOND:.2f}")
 
         spread = precision(model, model, lsb=tdc.lsb_s, seed=PRECISION_SEED, table=bias)
         print(f"precision_ps = {spread.rms_s / PICOSECOND:.1f}")
@@ -482,17 +493,16 @@ def main():
                                   for comparator in comparators],
                   "table": {"amplitudes": list(GRID_A), "bandwidths": list(GRID_B),
                             "residual_s": table.residual_s, "interpolation": table.interpolation},
-                  "tdc": tdc_record(tdc),
+                  "tdc": tdc_record(tdc), "tdc_aperture_s": built.aperture_s,
+                  "circuit_tdc": tdc_record(circuit_tdc.tdc), "circuit_aperture_s": circuit_tdc.aperture_s,
                   "bias": {"lsb_s": tdc.lsb_s, "amplitudes": list(bias.amplitudes),
                            "bandwidths": list(bias.bandwidths), "residual_s": bias.residual_s},
                   "trips": trips, "noise_v": comparator_noise, "gate_noise_v": gate_noise, "ktc_v": ktc,
                   "ramps": {f"{slope:.0f}": ramps[slope] for slope in ramps},
                   "pulses": {"points": points.tolist(), "measured_s": measured.tolist(), "law_s": law.tolist()}}
         (env["dir"] / "fit.json").write_text(json.dumps(record, indent=2))
-        print(f"lsb_ps = {tdc.lsb_s / PICOSECOND:.3f}")
-        print(f"pilot_lsb_ps = {lsb / PICOSECOND:.3f}")
         for name, value in tdc_figures.items():
-            print(f"{name} = {value}")
+            print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
         print(f"noise_mv = {comparator_noise * 1e3:.3f}")
         for index, comparator in enumerate(comparators):
             print(f"t0_ns = {comparator.t0 * 1e9:.4f}")

@@ -15,9 +15,9 @@ from model.temtoa.decode import COUNT_DELAY, STAMP_OFFSET, stamp  # noqa: E402
 from model.temtoa.measure import (MISSING_ERROR_LSB, MeasureError, crossings, edges_within,  # noqa: E402
                                   first_after, level_at, read_stamps, split_code, stage_delay,
                                   stamp_error, worst)
-from model.temtoa.spice import (LOGIC_EDGE, BenchError, deck_head, environment, logic_points, pwl_lines,  # noqa: E402
-                                calibration_off, exponential_points, parse_pulse, ring_stage,
-                                tdc_outputs, transient)
+from model.temtoa.spice import (CONVERGED, LOGIC_EDGE, BenchError, deck_head, environment,  # noqa: E402
+                                logic_points, pwl_lines, calibration_off, exponential_points, parse_pulse,
+                                ring_stage, tdc_outputs, transient)
 
 LEVELS = ["tdc.sp", "bank.sp", "slice.sp", "temtoa.sp"]
 BANKS = 3
@@ -221,14 +221,11 @@ def dut_lines():
     return lines
 
 
-def simulate(env, name, lines, nodes, stop_time):
+def simulate(env, name, lines, nodes, stop_time, method):
     # Start is held low from time zero, which sets the ring, the hit flags and the
     # prescaler, and rst_n resets the logic, so an operating point that ngspice
     # replaced by a transient one leaves no latch state behind.
-    # With any XSPICE device in the deck ngspice lowers trtol from 7 to 1, which
-    # doubled the time points; xtrtol keeps the 7 of every other bench (design
-    # notes, Frontend bench at trtol 1).
-    return transient(env, name, lines, nodes, stop_time, 50e-12, control=["set xtrtol=7"])
+    return transient(env, name, lines, nodes, stop_time, 50e-12, method=method)
 
 
 def stop_node(bank):
@@ -274,7 +271,7 @@ def logic_lines(vdd, vvp):
     return lines
 
 
-def main_run(env, plan, package):
+def main_run(env, plan, package, method=CONVERGED):
     vdd = env["vdd"]
     vvp = compile_logic(env["dir"])
     stamps = env["dir"] / "stamps.log"
@@ -299,7 +296,7 @@ def main_run(env, plan, package):
     nodes = ["start", T0_NODE] + [stop_node(b) for b in range(BANKS)] + [clock_node(b) for b in range(BANKS)]
     if package:
         nodes += ["vdda", "vssa", "vddd", "vssd"]
-    waves = simulate(env, "main", lines, nodes, stop_time)
+    waves = simulate(env, "main", lines, nodes, stop_time, method)
     return waves, read_stamps(stamps)
 
 
@@ -424,7 +421,10 @@ def main():
     for index, measurement in enumerate(plan, 1):
         print(f"frontend: measurement {index} start {measurement['start'] * 1e9:.3f} ns, high "
               f"{measurement['high'] * 1e9:.3f} ns", file=sys.stderr)
-    waves, logged = main_run(env, plan, case == "package")
+    # At trtol 7 the stamps sat up to 0.26 LSB off the converged ones at tt, a
+    # tenth of the row's margin being 0.1 LSB, so every case takes the step of
+    # the TDC decks (design notes, Converged ring).
+    waves, logged = main_run(env, plan, case == "package", CONVERGED)
     results = evaluate(env, plan, waves, logged)
     log_codes(results)
 

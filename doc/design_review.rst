@@ -309,9 +309,9 @@ the model on a finer A × B grid than its bench. Faults 26 to 32 come from it
        exited 1 and the precision left those trials out.
      - a fifth of real pulses got no answer
      - The estimator returns the closest pulse within the A and B bounds
-       with its residual, solving again from twelve pulses over the range
-       where the first solve misses a stop. The precision counts every
-       trial.
+       with its residual. Where the first solve misses a stop by more than
+       25 ps it solves once more, from the one of twelve pulses over the
+       range that misses the stops least. The precision counts every trial.
      - ``test_closest_pulse_where_none_fits`` and
        ``test_command_line_answers_stamps_that_fit_no_pulse``; the model
        bench's precision.
@@ -350,3 +350,94 @@ the model on a finer A × B grid than its bench. Faults 26 to 32 come from it
      - ``tests/faults/model_missing_latency.patch``: in the sign-off run at
        commit 65405de ``bank_latency_tt`` read 0.308 LSB with it and
        0.077 LSB without.
+
+Review of the arrival-time work
+-------------------------------
+
+A review of the build that carried the TDC as built into the model read the
+model, the TDC runs and the new rows, ran small model scripts, ran forty
+pulses that no bench uses through the whole circuit and its logic at tt
+(thirty at slow_cold, ten at slow and at fast), and judged the model at
+1500 random points of A × B. Faults 33 to 38 come from it (its own numbers
+31 to 36).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - At trtol 7 the ring sped up when a pulse's breakpoints shortened the
+       step: in all forty runs the t0 falls at the first stop sat 0.12 to
+       0.27 LSB ahead of the ring's steady line, against 0.024, 0.004 and
+       0.001 LSB with step limits of 4, 2 and 1 ps.
+     - the model was measured below its own numerical noise
+     - Every deck that measures the TDC model or checks it against the
+       whole circuit, and the frontend, runs with the trapezoidal rule at
+       trtol 1, where halving the tolerance moved the ring's phase at a
+       stop by 0.0015 LSB and each bank's clock path by 0.0013 LSB. The
+       decks are windows that run the ring only from three periods before
+       the first stop to four LSB after the last bank clock.
+     - ``make convergence CORNER=tt`` (Design notes, Converged ring). The
+       frontend's figure still moved by 0.17 LSB from trtol 1 to 0.5
+       (frontend_step), and the ring benches were not in that run
+       (ring_step), both in ``signoff/pending``.
+   * - 34
+     - The estimator's gain on one stop is 2 to 5, of opposite sign on banks
+       0 and 1, so ±0.077 LSB on those banks gave 25.6 ps systematic error,
+       while ``bank_latency`` resolved 0.077 LSB with a signed mean.
+     - a row passed a failure of the specification's main row
+     - Each bank's latency is its clock path, without quantization, plus one
+       aperture fitted on the codes of all three banks. New rows at every
+       corner: ``clock_path`` (0.02 LSB), ``stamp_difference`` over 40
+       start phases (0.05 LSB) and ``circuit_tdc_toa_error`` (20 ps), with
+       tt copies for the planted faults.
+     - ``tests/faults/model_skewed_latency.patch`` (bank 0 +2 ps, bank 1
+       −2 ps) on ``clock_path_tt`` and
+       ``tests/faults/model_missing_latency.patch`` on ``bank_latency_tt``.
+       FAULT_RESULTS
+   * - 35
+     - The whole circuit's stamps read one code off the model's for the
+       same stop edge in 17 of 120 stamps at tt, and no constant latency
+       explained them.
+     - per-bank errors near 0.2 LSB
+     - As 33 and 34. The bank clock is the reference of each stop's sample,
+       because the local clock inside a latch moved by 0.025 LSB rms from
+       stop to stop (Design notes, Bank apertures behind the bank clocks).
+     - ``stamp_difference`` and ``make toa-check``, which prints the
+       model's stamps and estimate beside the circuit's. TOA_RESULTS
+   * - 36
+     - The TDC-alone run skipped stops with no or two clocks and
+       undecodable codes, and took the widest latency range with the fewest
+       misses, and no row judged the misses.
+     - a TDC model that did not give back its own run was accepted
+     - A stop that does not clock its bank once fails the run; undecided
+       codes and codes the fitted model does not give back count in
+       ``tdc_misfit_stops``, at most 0.
+     - Model bench at every corner. MISFIT_RESULTS
+   * - 37
+     - The open item on the toa-check's mean named the quantization of
+       twelve start phases as its cause, while the model's stamps at the
+       same phases gave −11 ps and three stamps one code off gave −21 ps.
+     - an open item named the wrong cause
+     - ``make toa-check`` runs forty pulses, eight at once, and prints beside
+       each the estimate from the model's stamps for the same stop edges,
+       the circuit's difference from it and the codes that differ, with
+       each mean's standard error.
+     - The datasheet, Arrival time of drawn pulses.
+   * - 38
+     - The bias table's training pulses were said to lie between the points
+       of every judged grid, but at 65 points a side 34 of 64 A cells held
+       none.
+     - a claim that was not true
+     - The claim now says what holds: the training pulses lie off the
+       points of every judged grid. A seeded set of 400 random points over
+       A × B, which neither the training nor the grids hold, joins the
+       systematic figure.
+     - ``test_bias_table_trains_off_the_points_of_every_judged_grid``,
+       ``test_holdout_points_are_seeded_in_range_and_off_the_training_pulses``;
+       the model bench prints ``toa_holdout_error_ps``. HOLDOUT_RESULTS

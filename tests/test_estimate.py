@@ -226,7 +226,7 @@ def test_bias_table_weights_match_its_interpolation():
                        atol=1e-18)
 
 
-def test_bias_table_leaves_the_judged_range_to_points_it_did_not_train_on():
+def test_bias_table_trains_off_the_points_of_every_judged_grid():
     from model.temtoa.estimate import TRAINING_A, TRAINING_B
     judged_a = np.linspace(0.2, 0.4, 257)
     judged_b = np.log(np.geomspace(20e6, 100e6, 257))
@@ -234,6 +234,34 @@ def test_bias_table_leaves_the_judged_range_to_points_it_did_not_train_on():
     assert np.min(np.abs(np.subtract.outer(np.log(TRAINING_B), judged_b))) > 1e-5
     assert min(TRAINING_A) < 0.2 and max(TRAINING_A) > 0.4
     assert min(TRAINING_B) < 20e6 and max(TRAINING_B) > 100e6
+
+
+def test_holdout_points_are_seeded_in_range_and_off_the_training_pulses():
+    from model.temtoa.estimate import TRAINING_A, TRAINING_B, holdout_points
+    a, b = holdout_points()
+    again_a, again_b = holdout_points()
+    assert np.array_equal(a, again_a) and np.array_equal(b, again_b)
+    assert not np.array_equal(a, holdout_points(seed=1)[0])
+    assert len(a) == len(b) == 400
+    assert a.min() >= 0.2 and a.max() <= 0.4 and b.min() >= 20e6 and b.max() <= 100e6
+    # spread over the range, B in log
+    assert np.ptp(a) > 0.19 and np.ptp(np.log(b)) > 0.95 * np.log(5)
+    assert np.min(np.abs(np.subtract.outer(a, np.array(TRAINING_A)))) > 1e-7
+    assert np.min(np.abs(np.subtract.outer(np.log(b), np.log(TRAINING_B)))) > 1e-9
+
+
+def test_holdout_gives_the_worst_of_its_points():
+    from concurrent.futures import ThreadPoolExecutor
+    from model.temtoa.estimate import PhaseMeans, holdout
+    a = np.array([0.22, 0.31, 0.39])
+    b = np.array([25e6, 60e6, 95e6])
+    worst, worst_a, worst_b = holdout(FIT, FIT, LSB, points=(a, b))
+    means = np.abs(PhaseMeans(FIT, FIT, LSB)(a, b)[0])
+    assert worst == pytest.approx(means.max())
+    assert (worst_a, worst_b) == (a[np.argmax(means)], b[np.argmax(means)])
+    # the same on a pool, in chunks
+    with ThreadPoolExecutor(2) as pool:
+        assert holdout(FIT, FIT, LSB, points=(a[::-1], b[::-1]), pool=pool)[0] == pytest.approx(worst)
 
 
 def test_precision_is_repeatable():
@@ -465,3 +493,18 @@ def test_channel_needs_a_pulse(tmp_path, capsys):
         channel.main(arguments)
     assert channel.main(arguments + ["--pulse-file", str(tmp_path / "pulse.json")]) == 2
     assert "pulse file" in capsys.readouterr().err
+
+
+def test_phase_solutions_on_a_pool_keep_the_order_of_the_points():
+    from concurrent.futures import ThreadPoolExecutor
+    from model.temtoa.estimate import pooled_phase_solutions
+    a = np.array([0.21, 0.26, 0.33, 0.38, 0.4])
+    b = np.array([22e6, 90e6, 41e6, 70e6, 33e6])
+    plain, shifts, weights = phase_solutions(FIT, FIT, a, b, LSB)
+    with ThreadPoolExecutor(3) as pool:
+        pooled, pooled_shifts, pooled_weights = pooled_phase_solutions(FIT, FIT, a, b, LSB, pool)
+    # the law's searches run over a whole batch, so the last bits differ
+    assert np.allclose(shifts, pooled_shifts, rtol=0, atol=1e-20)
+    assert np.allclose(weights, pooled_weights, rtol=0, atol=1e-13)
+    assert np.allclose(plain.ttoa, pooled.ttoa, rtol=0, atol=1e-18, equal_nan=True)
+    assert np.array_equal(plain.converged, pooled.converged)

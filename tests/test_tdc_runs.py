@@ -1,81 +1,90 @@
 import numpy as np
 import pytest
 
-from benches.tdc_runs import (MEASUREMENTS, PULSE_STEP_LSB, circuit_plan, count_zero, latency_range, offsets,
-                              steady_bins, tdc_shifts)
+from benches.tdc_runs import (BANKS, CLOCK_MARGIN_LSB, FIRST_STOP_LSB, RECOVERY_MARGIN, Measured, Pilot,
+                              comparison, count_zero, deck_shifts, measure, model_clock_paths,
+                              phase_at_stop, sampling_fit, steady_bins, window_plan, window_shifts)
+from model.temtoa.decode import STAMP_OFFSET
 from model.temtoa.measure import crossings
 from model.temtoa.spice import BenchError
 from model.temtoa.tdc import Tdc, stamps
 
 LSB = 40e-12
 START = 4.1 * LSB
-LATENCY = (5.3 * LSB, 5.55 * LSB, 4.9 * LSB)
+PATHS = (4.8 * LSB, 4.75 * LSB, 4.9 * LSB)
+APERTURE = 0.87 * LSB
 BINS = tuple(LSB * (1.08 if j % 2 == 0 else 0.92) for j in range(10))
+PILOT = Pilot(LSB, (1.45e-9, 1.50e-9, 1.55e-9), (4.7e-9, 4.2e-9, 4.1e-9), (0.19e-9, 0.19e-9, 0.20e-9))
 
 
-def built():
-    return Tdc(LSB, START, LATENCY, BINS)
+def built(paths=PATHS, aperture=APERTURE):
+    return Tdc(LSB, START, tuple(path + aperture for path in paths), BINS)
 
 
-def draft():
-    return Tdc(LSB, START, (0.0,) * 3, BINS)
+def windows(count, paths=PATHS, aperture=APERTURE, first=45.0):
+    """Windows as read_windows gives them, the stops on count fractions of an LSB, sampled aperture after
+    the clock."""
+    sampler = Tdc(LSB, START, (aperture,) * 3, BINS)
+    result = []
+    for shift in window_shifts(count):
+        banks = []
+        for bank in range(BANKS):
+            x = (first + shift + 0.3 * bank) * LSB
+            clock = x + paths[bank]
+            banks.append({"x": x, "clock": clock, "ts": int(stamps(sampler, clock, bank)), "phase": 0.0})
+        result.append({"begin": 0.0, "zero": START, "periods": [list(BINS)], "lsb": LSB, "banks": banks})
+    return result
 
 
-def planned_stops(bank):
-    positions = 13.0 + np.array(tdc_shifts())
-    return (positions - LATENCY[bank] / LSB) * LSB + START
+# window plan
 
-
-# stop plan
-
-def test_stops_cover_every_fraction_once():
-    shifts = np.array(tdc_shifts())
-    steps = np.sort(np.round(shifts % 1 * 20).astype(int) % 20)
-    assert np.array_equal(steps, np.arange(20))
+@pytest.mark.parametrize("count", [20, 40])
+def test_stops_fall_on_distinct_fractions_over_one_period(count):
+    shifts = np.array(window_shifts(count))
+    assert len(shifts) == count
+    fractions = np.sort(np.round(shifts % 1 * count).astype(int) % count)
+    assert np.array_equal(fractions, np.arange(count))
     assert shifts.min() >= 0 and shifts.max() < 10
-    assert 9 < shifts.max() - shifts.min()
-    starts = np.array(circuit_plan(LSB, tdc_shifts())[0])[::2, 0]
-    pulses = np.array(circuit_plan(LSB, tdc_shifts())[1])
-    assert np.allclose((pulses - starts)[1:] / LSB, shifts)
+    assert shifts.max() - shifts.min() > 9
 
 
-def test_pulses_cover_one_period_on_distinct_fractions():
-    _, pulses, _, _ = circuit_plan(LSB)
-    starts = np.array(circuit_plan(LSB)[0])[::2, 0]
-    shift = (np.array(pulses) - starts)[1:] / LSB
-    assert len(shift) == MEASUREMENTS
-    assert len(set(np.round(shift % 1 * 13).astype(int) % 13)) == MEASUREMENTS
-    assert shift.max() - shift.min() == pytest.approx((MEASUREMENTS - 1) * PULSE_STEP_LSB)
-
-
-# latency fit
-
-def test_latency_range_finds_each_bank():
-    for bank in range(3):
-        x = planned_stops(bank)
-        middle, width, misses = latency_range(draft(), bank, x, stamps(built(), x, bank))
-        assert misses == 0
-        assert 0 < width < 0.15 * LSB
-        assert abs(middle - LATENCY[bank]) <= width / 2
-
-
-def test_latency_range_holds_codes_a_count_off():
-    x = planned_stops(0)
-    ts = stamps(built(), x, 0)
-    ts[4] += 1
-    middle, _, misses = latency_range(draft(), 0, x, ts)
-    assert misses == 1
-    assert abs(middle - LATENCY[0]) < 0.2 * LSB
-
-    # every code one period up moves the latency by a period, not by a miss
-    middle, _, misses = latency_range(draft(), 0, x, stamps(built(), x, 0) + 10)
-    assert misses == 0
-    assert middle - LATENCY[0] == pytest.approx(10 * LSB, abs=0.1 * LSB)
-
-
-def test_latency_range_needs_a_stop():
+def test_a_count_that_repeats_a_fraction_is_refused():
     with pytest.raises(BenchError):
-        latency_range(draft(), 1, [], [])
+        window_shifts(22)
+
+
+def test_decks_take_every_window_once_each_spread_over_the_period():
+    decks = deck_shifts(40, 10)
+    assert [len(deck) for deck in decks] == [10, 10, 10, 10]
+    assert sorted(np.concatenate(decks)) == sorted(window_shifts(40))
+    for deck in decks:
+        assert max(deck) - min(deck) > 8
+
+
+def test_window_plan_places_stops_clocks_and_reads():
+    shifts = [0.0, 3.3, 9.9]
+    edges, pulses, reads, end = window_plan(PILOT, shifts)
+    rises, falls = np.array(edges[0::2])[:, 0], np.array(edges[1::2])[:, 0]
+    assert len(rises) == len(pulses) == len(reads) == 4
+    for rise, fall, box, read, shift in zip(rises, falls, pulses, reads, [0.0] + shifts):
+        first_stop = box + min(PILOT.stops) - rise
+        assert first_stop == pytest.approx((FIRST_STOP_LSB + shift) * LSB)
+        last_clock = box + max(s + p for s, p in zip(PILOT.stops, PILOT.clock_paths))
+        assert fall - last_clock == pytest.approx(CLOCK_MARGIN_LSB * LSB)
+        assert fall < read
+    # every box after the comparators of the one before have fallen, and each read before the next start
+    for box, next_box, read, next_rise in zip(pulses, pulses[1:], reads, rises[1:]):
+        assert next_box - box >= max(PILOT.falls) + RECOVERY_MARGIN - 1e-15
+        assert 0 < next_rise - read < 0.1e-9
+    assert reads[-1] < end
+
+
+def test_window_plan_with_a_stop_after_its_first_period_of_start():
+    late = Pilot(LSB, (0.5e-9, 0.6e-9, 0.7e-9), (3e-9, 3e-9, 3e-9), (0.2e-9,) * 3)
+    edges, pulses, _, _ = window_plan(late, [0.0])
+    # the box comes after start when the comparators are faster than the first stop's place
+    assert pulses[0] > edges[0][0]
+    assert pulses[0] + late.stops[0] - edges[0][0] == pytest.approx(FIRST_STOP_LSB * LSB)
 
 
 # ring timing
@@ -85,6 +94,11 @@ def test_count_zero_ignores_the_start_up():
     falls[0] -= 0.6 * LSB
     falls[1] -= 0.2 * LSB
     assert count_zero(falls) == pytest.approx(1e-9 + 4.1 * LSB, abs=1e-16)
+
+
+def test_count_zero_needs_two_steady_falls():
+    with pytest.raises(BenchError):
+        count_zero([1e-9, 1.4e-9, 1.8e-9])
 
 
 def test_steady_bins_from_ideal_taps():
@@ -102,21 +116,128 @@ def test_steady_bins_from_ideal_taps():
         for j, (tap, way) in enumerate(order):
             at = 2 * LSB + turn * 10 * LSB + edges[j]
             taps[tap][time >= at] = 0.0 if way == "fall" else 1.0
-    bins = steady_bins(time, taps, crossings(time, taps[0], 0.5, "fall"), 0.5)
-    assert np.allclose(bins, BINS, rtol=0, atol=2 * step)
+    periods = steady_bins(time, taps, crossings(time, taps[0], 0.5, "fall"), 0.5)
+    assert len(periods) == 5
+    assert np.allclose(np.mean(periods, axis=0), BINS, rtol=0, atol=2 * step)
 
 
-# circuit against model
+def test_phase_at_stop_sees_a_ring_that_speeds_up():
+    falls = 4 * LSB + 10 * LSB * np.arange(8)
+    assert phase_at_stop(falls, 45 * LSB, LSB) == pytest.approx(0.0, abs=1e-9)
+    ahead = falls.copy()
+    ahead[5:] -= 0.2 * LSB
+    assert phase_at_stop(ahead, 45 * LSB, LSB) == pytest.approx(-0.2)
+    late = falls.copy()
+    late[5:] += 0.1 * LSB
+    assert phase_at_stop(late, 45 * LSB, LSB) == pytest.approx(0.1)
+    # no steady line before a stop in the second period
+    assert phase_at_stop(falls, 15 * LSB, LSB) is None
 
-def test_offsets_agree_for_the_model_itself():
-    records = []
-    for bank in range(3):
-        x = 50 * LSB + np.arange(MEASUREMENTS) * PULSE_STEP_LSB * LSB
-        records += [{"bank": bank, "x": float(v), "ts": int(t)} for v, t in zip(x, stamps(built(), x, bank))]
-    for circuit, model in offsets(built(), records, LSB):
-        assert circuit == pytest.approx(model, abs=1e-12)
 
-    # 10 ps less latency in the model shows as more than 0.1 LSB
-    short = Tdc(LSB, START, tuple(t - 10e-12 for t in LATENCY), BINS)
-    shifted = offsets(short, records, LSB)
-    assert max(abs(circuit - model) for circuit, model in shifted) > 0.1
+# the TDC from its windows
+
+def test_aperture_is_found_from_the_codes_of_all_banks():
+    records = [record for window in windows(20) for record in window["banks"]]
+    clocks = [record["clock"] for record in records]
+    codes = [record["ts"] for record in records]
+    aperture, shift, room, misses = sampling_fit(LSB, START, BINS, clocks, codes)
+    assert misses == 0 and room > 0
+    assert abs(aperture - APERTURE) <= room
+    assert abs(shift) <= 2 * room
+
+
+def test_a_later_sample_of_rising_taps_is_found_as_a_shift():
+    # the latches take rising taps 0.05 LSB late: each rising edge of the bins moves by that
+    shift = 0.05 * LSB
+    moved = [width + shift * (1 if j % 2 == 0 else -1) for j, width in enumerate(BINS)]
+    sampler = Tdc(LSB, START, (APERTURE,) * 3, tuple(moved))
+    clocks = np.array([record["clock"] for window in windows(40) for record in window["banks"]])
+    clocks = np.concatenate([clocks, clocks + 0.37 * LSB, clocks + 0.71 * LSB])
+    codes = [int(stamps(sampler, clock, 0)) for clock in clocks]
+    aperture, found, room, misses = sampling_fit(LSB, START, BINS, clocks, codes)
+    assert misses == 0
+    assert found == pytest.approx(shift, abs=0.02 * LSB)
+    assert aperture == pytest.approx(APERTURE, abs=0.02 * LSB)
+
+
+def test_codes_no_sample_can_give_count_as_misses():
+    records = [record for window in windows(20) for record in window["banks"]]
+    codes = [record["ts"] for record in records]
+    codes[7] += 1
+    codes[11] -= 1
+    aperture, _, room, misses = sampling_fit(LSB, START, BINS, [record["clock"] for record in records], codes)
+    assert 2 <= misses <= 3 and room >= 0
+    assert abs(aperture - APERTURE) < 0.05 * LSB
+
+
+def test_the_sampling_fit_needs_a_stop():
+    with pytest.raises(BenchError):
+        sampling_fit(LSB, START, BINS, [], [])
+
+
+def test_measure_gives_each_bank_its_path_and_the_shared_aperture():
+    measured = measure(windows(20))
+    assert measured.misses == 0 and measured.undecided == 0
+    assert measured.tdc.lsb_s == pytest.approx(LSB)
+    assert measured.tdc.start_latency_s == pytest.approx(START)
+    for bank in range(BANKS):
+        assert measured.clock_paths[bank] == pytest.approx(PATHS[bank])
+        assert measured.tdc.bank_latency_s[bank] == pytest.approx(PATHS[bank] + APERTURE, abs=0.03 * LSB)
+    assert model_clock_paths(measured) == pytest.approx(list(PATHS))
+
+
+def test_undecided_codes_are_counted_and_left_out():
+    runs = windows(20)
+    runs[3]["banks"][1]["ts"] = None
+    measured = measure(runs)
+    assert measured.undecided == 1 and measured.misses == 0
+
+
+# model against the whole circuit
+
+def test_model_against_itself_agrees():
+    model = measure(windows(20))
+    circuit = measure(windows(40))
+    figures = comparison(model, circuit)
+    assert figures["clock_path_error_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["stamp_difference_lsb"] <= 1 / 40 + 1e-12
+    assert figures["latency_error_lsb"] <= 1 / 40 + 1e-12
+    assert figures["latency_phases"] == 40
+
+
+def test_a_differential_latency_fault_shows_on_the_clock_path():
+    model = measure(windows(20))
+    circuit = measure(windows(40))
+    skewed = Tdc(LSB, START, tuple(t + s for t, s in zip(model.tdc.bank_latency_s, (2e-12, -2e-12, 0.0))), BINS)
+    faulty = Measured(skewed, model.clock_paths, model.aperture_s, model.aperture_width_s, 0, 0, model.windows)
+    figures = comparison(faulty, circuit)
+    assert figures["clock_path_error_lsb"] == pytest.approx(2e-12 / LSB)
+    assert figures["clock_path_error_lsb"] > 0.02
+
+
+def test_the_circuit_longer_path_by_a_fifth_of_an_lsb():
+    model = measure(windows(20))
+    longer = tuple(path + 0.2 * LSB for path in PATHS)
+    circuit = measure(windows(40, paths=longer))
+    figures = comparison(model, circuit)
+    assert figures["clock_path_error_lsb"] == pytest.approx(0.2)
+    assert 0.1 < figures["stamp_difference_lsb"] < 0.3
+    assert 0.1 < figures["latency_error_lsb"] < 0.3
+    assert figures["bank_offset0_lsb"] > figures["model_offset0_lsb"]
+
+
+def test_a_circuit_without_a_decided_stop_fails():
+    model = measure(windows(20))
+    runs = windows(40)
+    for window in runs:
+        window["banks"][2]["ts"] = None
+    runs[0]["banks"][2]["ts"] = int(stamps(built(), runs[0]["banks"][2]["x"], 2))
+    circuit = measure(runs)
+    for window in circuit.windows:
+        window["banks"][2]["ts"] = None
+    with pytest.raises(BenchError):
+        comparison(model, circuit)
+
+
+def test_stamp_offset_is_the_decode_one():
+    assert built().stamp_offset == STAMP_OFFSET

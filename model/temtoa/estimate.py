@@ -40,6 +40,11 @@ RANGE_B = (20e6, 100e6)
 BIAS_A = tuple(np.round(np.linspace(0.19, 0.42, 24), 6))
 BIAS_B = tuple(np.geomspace(16e6, 125e6, 33))
 TTOA = 20e-9
+# random points that join the judged grid
+HOLDOUT_POINTS = 400
+HOLDOUT_SEED = 36
+# a batch of points solved on a pool is cut into this many chunks
+CHUNKS = 32
 
 class EstimateError(ValueError):
     pass
@@ -348,8 +353,10 @@ def solve(times, predict, guess=None):
 # A and B come from pulses with different means. So the correction that is
 # taken off at each solved A and B is not the mean error at that point but
 # the table whose worst mean error over a dense set of training pulses is
-# least (a linear program). The training pulses lie between the points of
-# every judged grid and a little past the judged range.
+# least (a linear program). The training pulses lie off the points of every
+# judged grid and a little past the judged range, and a seeded set of random
+# points, which neither the training pulses nor the grids hold, joins the
+# judged figure.
 
 TRAINING_A = tuple(np.linspace(0.19825, 0.4041, 32))
 TRAINING_B = tuple(20e6 * 5 ** ((np.arange(-1, 49) + 0.37) / 48))
@@ -380,6 +387,23 @@ def phase_solutions(channel, estimator, a, b, lsb, ttoa=TTOA):
     return solve_batch(times, Predictor.of(estimator)), shifts, weights
 
 
+def _chunks(count):
+    return [chunk for chunk in np.array_split(np.arange(count), min(count, CHUNKS)) if len(chunk)]
+
+
+def pooled_phase_solutions(channel, estimator, a, b, lsb, pool=None, ttoa=TTOA):
+    """phase_solutions, with the points solved in chunks side by side where pool, an executor, is given."""
+    if pool is None:
+        return phase_solutions(channel, estimator, a, b, lsb, ttoa)
+    a, b = np.atleast_1d(np.asarray(a, float)), np.atleast_1d(np.asarray(b, float))
+    parts = [pool.submit(phase_solutions, channel, estimator, a[chunk], b[chunk], lsb, ttoa)
+             for chunk in _chunks(a.size)]
+    results = [part.result() for part in parts]
+    solutions = Solutions(*(np.concatenate([getattr(result[0], field) for result in results])
+                            for field in ("ttoa", "a", "b", "converged", "iterations", "residual_s")))
+    return solutions, np.concatenate([result[1] for result in results]), np.concatenate([result[2] for result in results])
+
+
 def phase_errors(solutions, shifts, weights, ttoa=TTOA, table=None):
     """Mean ToA error of each point over its segments, with table's correction taken off at each solved A and B.
 
@@ -402,10 +426,10 @@ def _bias(table, solutions):
     return table.correction(*_solved(solutions))[:, 0]
 
 
-def bias_table(fit, lsb, amplitudes=BIAS_A, bandwidths=BIAS_B, training=(TRAINING_A, TRAINING_B)):
+def bias_table(fit, lsb, amplitudes=BIAS_A, bandwidths=BIAS_B, training=(TRAINING_A, TRAINING_B), pool=None):
     """The correction table of the fit against itself at lsb whose worst mean error over the training pulses is least."""
     a, b = (value.ravel() for value in np.meshgrid(*training, indexing="ij"))
-    solutions, shifts, weights = phase_solutions(fit, fit, a, b, lsb)
+    solutions, shifts, weights = pooled_phase_solutions(fit, fit, a, b, lsb, pool)
     errors = solutions.ttoa.reshape(shifts.shape) - (TTOA + shifts)
     kept = np.flatnonzero(np.all(np.isfinite(errors), axis=1))
     if kept.size < a.size // 2:
@@ -494,11 +518,20 @@ def grid_bandwidths(steps=8):
     return np.geomspace(*RANGE_B, steps + 1)
 
 
-class PhaseMeans:
-    """Mean ToA error over start phase at points of A and B, with and without a table, each point solved once."""
+def _phase_means(channel, estimator, a, b, lsb, ttoa, table):
+    solved = phase_solutions(channel, estimator, a, b, lsb, ttoa)
+    return phase_errors(*solved, ttoa=ttoa, table=table), phase_errors(*solved, ttoa=ttoa)
 
-    def __init__(self, channel, estimator, lsb, table=None, ttoa=TTOA):
+
+class PhaseMeans:
+    """Mean ToA error over start phase at points of A and B, with and without a table, each point solved once.
+
+    With pool, an executor, the points are solved in chunks side by side.
+    """
+
+    def __init__(self, channel, estimator, lsb, table=None, ttoa=TTOA, pool=None):
         self.channel, self.estimator, self.lsb, self.table, self.ttoa = channel, estimator, lsb, table, ttoa
+        self.pool = pool
         self.known = {}
 
     def __call__(self, a, b):
@@ -507,13 +540,37 @@ class PhaseMeans:
         missing = sorted(set(key for key in keys if key not in self.known))
         if missing:
             new_a, new_b = (np.array(value) for value in zip(*missing))
-            solved = phase_solutions(self.channel, self.estimator, new_a, new_b, self.lsb, self.ttoa)
-            corrected = phase_errors(*solved, ttoa=self.ttoa, table=self.table)
-            plain = phase_errors(*solved, ttoa=self.ttoa)
+            arguments = (self.channel, self.estimator)
+            rest = (self.lsb, self.ttoa, self.table)
+            if self.pool is None:
+                corrected, plain = _phase_means(*arguments, new_a, new_b, *rest)
+            else:
+                parts = [self.pool.submit(_phase_means, *arguments, new_a[chunk], new_b[chunk], *rest)
+                         for chunk in _chunks(len(missing))]
+                results = [part.result() for part in parts]
+                corrected = np.concatenate([result[0] for result in results])
+                plain = np.concatenate([result[1] for result in results])
             self.known.update(zip(missing, zip(corrected, plain)))
         values = np.array([self.known[key] for key in keys])
         shape = np.shape(a)
         return values[:, 0].reshape(shape), values[:, 1].reshape(shape)
+
+
+def holdout_points(count=HOLDOUT_POINTS, seed=HOLDOUT_SEED):
+    """Seeded random points, A uniform and B log-uniform over the judged range."""
+    draws = np.random.default_rng(seed).random((count, 2))
+    a = RANGE_A[0] + draws[:, 0] * (RANGE_A[1] - RANGE_A[0])
+    b = np.exp(math.log(RANGE_B[0]) + draws[:, 1] * math.log(RANGE_B[1] / RANGE_B[0]))
+    return a, b
+
+
+def holdout(channel, estimator, lsb, table=None, points=None, ttoa=TTOA, pool=None):
+    """Worst |mean ToA error| over start phase at the hold-out points, and its A and B, with the table."""
+    a, b = holdout_points() if points is None else points
+    corrected, _ = PhaseMeans(channel, estimator, lsb, table, ttoa, pool)(np.asarray(a), np.asarray(b))
+    magnitude = np.where(np.isfinite(corrected), np.abs(corrected), np.inf)
+    worst = int(np.argmax(magnitude))
+    return float(magnitude[worst]), float(np.asarray(a)[worst]), float(np.asarray(b)[worst])
 
 
 def toa_grid(channel, estimator, lsb, table=None, steps=(8, 8), ttoa=TTOA, means=None):
@@ -537,14 +594,14 @@ def _grid(amplitudes, bandwidths, values):
 
 
 def refined_grid(channel, estimator, lsb, table=None, tolerance=1e-12, start=(8, 8), halvings=5, minimum=0,
-                 ttoa=TTOA):
+                 ttoa=TTOA, pool=None):
     """toa_grid with its steps halved at least minimum times, then until the worst moves by less than tolerance.
 
     Returns the grids in the order they were run and the grids without the
     table beside them; the last one's worst is the figure, and it is settled
     only if it moved by less than tolerance from the one before.
     """
-    means = PhaseMeans(channel, estimator, lsb, table, ttoa)
+    means = PhaseMeans(channel, estimator, lsb, table, ttoa, pool)
     steps = start
     grids, plain = [], []
     for _ in range(halvings + 1):

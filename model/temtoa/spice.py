@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 from .codes import THRESHOLDS_MV
@@ -26,6 +27,36 @@ osdi {osdi}/mosvar.osdi
 
 # Rise and fall time of the benches' start, stop and rst_n drivers.
 LOGIC_EDGE = 50e-12
+
+
+@dataclass(frozen=True)
+class Step:
+    """Integration method and truncation-error tolerance of a transient, and a step limit where tmax is given."""
+
+    method: str = "gear"
+    trtol: float = 7.0
+    tmax: float = None
+
+    def __str__(self):
+        return f"{self.method}, trtol {self.trtol:g}" + ("" if self.tmax is None else f", {self.tmax * 1e12:g} ps")
+
+    def lines(self):
+        # The deck's own options follow the header's, so they win.
+        return [f".option method={self.method} trtol={self.trtol:g}"]
+
+    def control(self):
+        # With an XSPICE device in the deck ngspice sets trtol to 1 unless xtrtol is given.
+        return [f"set xtrtol={self.trtol:g}"]
+
+
+# At trtol 7 the ring runs 0.5 to 1 % slow and speeds up by up to 0.2 LSB of
+# phase whenever a pulse's breakpoints shorten the step, so every deck that
+# measures the TDC model or checks it against the whole circuit runs with the
+# trapezoidal rule at this tolerance. Halving it moved the ring's phase at a
+# stop and each bank's clock path by less than 0.01 LSB (design notes,
+# Converged ring).
+CONVERGED = Step("trap", 1.0)
+NATURAL = Step()
 
 # One kit inverter a pin stands for the logic's input.
 LOGIC_LOAD = """
@@ -204,16 +235,22 @@ def tdc_lines(vdd_node, vss_node, banks=3):
     return lines
 
 
-def transient(env, name, lines, nodes, stop_time, step, tmax=None, control=()):
+def transient(env, name, lines, nodes, stop_time, step, tmax=None, control=(), method=None):
     """Run a transient to stop_time and return the named node voltages by name, with "time".
 
     The deck's start-up must set every latch (start held low from time zero),
     because an operating point that ngspice replaced by a transient one is accepted.
-    control holds lines for the .control section before the run.
+    control holds lines for the .control section before the run. method, a
+    Step, sets the integration method and step limit in place of tmax.
     """
+    options = []
+    if method is not None:
+        tmax = method.tmax
+        options = method.lines()
+        control = tuple(method.control()) + tuple(line for line in control if not line.startswith("set xtrtol"))
     tran = f".tran {step:.3e} {stop_time:.6e}" + ("" if tmax is None else f" 0 {tmax:.3e}")
     saved = " ".join(f"v({node})" for node in nodes)
-    lines = lines + [tran, f".save {saved}", ".control", *control, "set wr_singlescale", "set wr_vecnames", "run",
+    lines = lines + options + [tran, f".save {saved}", ".control", *control, "set wr_singlescale", "set wr_vecnames", "run",
                      f"wrdata {name}.txt {saved}", ".endc"]
     run_deck(env, name, lines, transient_op=True)
     try:
@@ -229,7 +266,7 @@ def transient(env, name, lines, nodes, stop_time, step, tmax=None, control=()):
     return {node: waves[node.lower()] for node in ["time"] + nodes}
 
 
-def ring_stage(env, start=1e-9, span=3e-9):
+def ring_stage(env, start=1e-9, span=3e-9, method=None):
     """Ring stage at this corner, from the TDC alone with its stops held low, started once."""
     vdd = env["vdd"]
     lines = deck_head(env, "ring stage", ["tdc.sp"])
@@ -237,7 +274,7 @@ def ring_stage(env, start=1e-9, span=3e-9):
     lines += pwl_lines("startsrc", "start", logic_points([(start, 1)], 0, vdd, LOGIC_EDGE), "1k")
     lines += [f"rstop{bank} stop{bank} 0 1k" for bank in range(3)]
     lines += tdc_lines("vddd", "0", 3)
-    waves = transient(env, "pilot", lines, ["xtdc.t0"], start + span, 50e-12)
+    waves = transient(env, "pilot", lines, ["xtdc.t0"], start + span, 50e-12, method=method)
     falls = crossings(waves["time"], waves["xtdc.t0"], vdd / 2, "fall")
     return stage_delay(edges_within(falls, start, math.inf))
 

@@ -96,7 +96,8 @@ Daily use:
 |---|---|
 | `make bank CORNER=slow` | delay and coupling benches of the comparator bank at one corner, and the 30-sample mismatch run at tt |
 | `make channel PULSE="A=0.25 B=50e6 TOA=20n"` | the whole circuit with its logic for one pulse, writing `codes.csv` and `pulse.json` (the pulse and the measured start crossing), and the model's three stamps beside the transistors' |
-| `make toa-check CORNER=slow` | twelve fixed-seed pulses (A 200 to 400 mV, B 20 to 100 MHz, TOA 4 to 8 ns) through the whole circuit, and the estimator's ttoa error from the stamps and from the stop edges, into `build/toa-check-slow/table.md` |
+| `make toa-check CORNER=slow` | forty fixed-seed pulses (A 200 to 400 mV, B 20 to 100 MHz, TOA 4 to 8 ns) through the whole circuit, eight at once, and the estimator's ttoa error from the circuit's stamps, from the model's stamps for the same stop edges and from the stop edges, into `build/toa-check-slow/table.md` |
+| `make convergence CORNER=tt` | the TDC decks, the frontend's main pulse and a whole-circuit pulse at the error control's own step and at halved tolerances, outside CI |
 | `make ring CORNER=fast` | ring, prescaler and latch banks: the timing deck and the five parts of the stop sweep |
 | `make ring-sweep CORNER=slow_cold` | the stop sweep alone |
 | `make mismatch CORNER=fast` | the 30-sample mismatch run at any corner |

@@ -216,7 +216,8 @@ solves for ttoa, A and B by Gauss-Newton with the law and its table, and
 always answers: where three stamps fit no pulse exactly it returns the
 closest pulse within A of 150 to 800 mV and B of 5 to 300 MHz, with its
 largest stop mismatch as a residual, and a solve that misses a stop by more
-than 25 ps starts again from twelve pulses over the range. It then takes off
+than 25 ps is solved once more, from the one of twelve pulses over the range
+that misses the stops least. It then takes off
 a bias correction at the solved A and B, a table of 24 × 33 nodes whose
 worst mean error over start phase is least over 32 × 50 training pulses,
 made for the LSB that the stamps are decoded with (the fit keeps the one for

@@ -546,9 +546,16 @@ B = 66.9 MHz (tt fit of the model bench, 2026-12-26) most start phases solved
 to A = 750 to 800 mV and B = 20 MHz, and the mean ToA error was −109 ps, while
 the same stamps solved from the true pulse to within 6 ps. The systematic
 error over 33 × 33 points was 112 ps before the bias table. A row whose
-mismatch stays above 0.5 ps is now solved again from twelve pulses spread
-over the range (A of 220 to 600 mV, B of 25 to 100 MHz) and keeps the
-closest, which brought the same grid to 6.9 ps before the table.
+largest stop mismatch after the first solve is above 25 ps (`RESTART_S`),
+or not finite, is now solved once more: the twelve pulses of `RESTARTS` (A
+of 220, 300, 400 and 600 mV by B of 25, 50 and 100 MHz), each placed so that
+its first stop meets the earliest stop time, are scored by their squared
+mismatch to the three stops, Gauss-Newton starts again from the one that
+misses them least, and the row keeps the second solve where its squared
+mismatch is lower than the first's. The 6.9 ps on the same grid before the
+table was measured with the first form of the restart, which solved a row
+above 0.5 ps again from each of the twelve pulses in turn until it came
+within 0.5 ps, and kept the closest.
 
 ## Bias table nodes at their bounds
 
@@ -584,3 +591,88 @@ the model's figures (the estimator on the whole circuit's stop edges was
 365 ps off at tt under it). Running the bank and TDC deck once for both
 parts of the model bench, and a model run that stays short under a broken
 bank, are the next steps.
+
+## Converged ring
+
+At the error control's own step (gear, trtol 7) a free-running ring is only
+as accurate as the step, and the step changes whenever a source's
+breakpoints or a comparator's edge shorten it. A ring deck run by hand at tt
+with a burst of 70 breakpoints 7 ps apart on an unconnected source showed
+what that does. The ring ran at 35.51 ps a stage before the burst and its t0
+falls sat 0.148 LSB early after it. A step limit of 8, 4, 2 and 1 ps gave
+0.135, 0.038, 0.005 and 0.001 LSB, and stages of 35.50, 35.24, 35.16 and
+35.14 ps. The trapezoidal rule was far better at the same cost. Without a
+limit it gave 0.066 LSB (35.33 ps), and with trtol 1, 0.5 and 0.25 it gave
+0.0145, 0.0076 and 0.0034 LSB (35.17, 35.15 and 35.14 ps). Where the ring
+runs, trtol 1 takes about as many points as a 4 ps limit, but idle spans
+still get long steps, so it costs less than a limit in a deck that waits
+for its comparators between measurements.
+
+The convergence run (`make convergence CORNER=tt`, 2026-12-26) then ran the
+model's TDC decks (20 start phases), one deck of the whole circuit's windows
+(10 phases), the frontend's main pulse and one whole-circuit pulse of the
+model bench at four settings, all from one pilot so that every setting
+runs the same stops. Each line is the move from the setting above it.
+
+| Setting | LSB (ps) | Phase at a stop, largest (LSB) | Clock path moved, model / circuit (LSB) | Model latency moved (LSB) | Frontend stamp error moved (LSB) | Whole-circuit stop edges moved (ps) |
+|---|---|---|---|---|---|---|
+| gear, trtol 7 | 35.519 | 0.020 | | | | |
+| trapezoidal, trtol 2 | 35.216 | 0.020 | 0.028 / 0.026 | 0.037 | 0.73 | 0.35 |
+| trapezoidal, trtol 1 | 35.184 | 0.019 | 0.0025 / 0.0023 | 0.06 | 0.80 | 0.12 |
+| trapezoidal, trtol 0.5 | 35.165 | 0.020 | 0.0012 / 0.0013 | 0.0006 | 0.17 | 0.014 |
+
+The ring's phase at a stop moved by 0.0015 LSB or less from trtol 1 to 0.5,
+and each bank's clock path and latency by 0.0013 and 0.0006 LSB, so every
+deck that measures the TDC model or checks it against the whole circuit
+runs at trtol 1 with the trapezoidal rule (`CONVERGED` in the decks'
+module). The phase at a stop of about 0.02 LSB did not move with the step:
+the t0 fall after a bank's clock comes that much later than the line through
+the ring's earlier falls, in the model's run and the whole circuit's alike,
+so it is the latches' load on the taps and not the simulator. The latency
+moved by 0.06 LSB from trtol 2 to 1 because ten codes a bank place the
+aperture only to a few hundredths of an LSB, and by 0.0006 from 1 to 0.5.
+
+The frontend's worst stamp error moved by 0.26 LSB from trtol 7 to trtol 1,
+more than a tenth of its margin, so the frontend runs at the converged step
+too. From trtol 1 to 0.5 it still moved by 0.17 LSB. Its stamps lie 216 to
+311 LSB after start and the run's LSB moved by 0.05 %, so each edge's
+reference moved by 0.1 to 0.17 LSB while a stamp stays on its code until
+the edge crosses a bin. That is a tenth of the row's 1.5 LSB, and the
+item frontend_step stays open. The whole circuit's stop edges moved by
+0.12 ps from trtol 2 to 1 and 0.35 ps from trtol 7 to 2, against the 9 ps
+margin of the estimator's 10 ps row on them, so the model bench's three
+whole-circuit pulses keep trtol 7. The ring and ring-sweep benches keep
+trtol 7 as well. Their rows count errors, and they were not in the
+convergence run.
+
+## Bank apertures behind the bank clocks
+
+Each bank's latency is its stop-to-clock path, measured without
+quantization, plus the time from the bank clock to the latches' sampling
+instant, which the identical latches share and which is fitted on the codes
+of all three banks together. In the first converged run of 40 start phases
+at tt no single aperture fitted every code: the codes of bank 0 asked for
+0.91 LSB behind its clock and those of bank 2 for 0.87. We tried the local
+clock inside the first latch of each bank as the reference. Its crossing
+moved by 0.025 LSB rms from stop to stop, because that latch's own input
+loads its clock inverters differently at each ring phase, while the bank
+clock moved by 0.001 LSB rms. The bank clock stays the reference, and each
+stop's own clock crossing enters the fit. Fits with a separate aperture
+for each bank, or for the rising and falling tap edges, did not make the
+whole circuit's 120 codes consistent either: about 0.01 LSB of the sampling
+instant is not explained by any of them.
+
+## TDC decks kept short
+
+The model's TDC and the whole circuit's now run as windows: each window
+fires the comparators with one box, and its start rises just so long before
+the first stop that the ring has run three periods, and falls four LSB after
+the last bank clock. A pilot run of the model's bank and TDC fires once and
+gives the LSB, the box delays and the clock paths that place the windows.
+The latches keep their codes while start is low and are read just before
+the next start, so no window runs the ring for the 18 stages of the
+reading. The next box waits until the 50 mV comparator has fallen back,
+about 3.3 ns after its box at tt, because it sits only 50 mV below its
+threshold. The model's 20 windows run as two decks and the whole circuit's
+40 as four, side by side, each after a warm-up window. At tt one deck of 11
+windows takes about 7000 time points.

@@ -40,57 +40,45 @@ numbers). `scaled()` carries the model to the LSB of another run.
 
 ## Measurement
 
-`measure_tdc()` in the TDC runs bench (`benches/tdc_runs.py`) simulates the
-comparator bank and the TDC on one supply, with start driven and loaded as in
-the whole circuit and 10 fF of wire on each stop. After one warm-up cycle,
-twenty start cycles each fire the three comparators with a 0.4 V box pulse of
-1.2 ns, shifted by 11/20 LSB more against start each time (modulo a ring
-period). Each bank's twenty stops then fall on twenty fractions of an LSB
-0.05 LSB apart, over the whole ring period. The stops come from the
-comparators themselves because the stop-to-clock path follows the
-comparator's own output edge: with kit inverters, or a copy of the
-comparator's output inverter, as stop drivers the latencies came out 0.1 to
-0.15 LSB off the whole circuit's at one corner or another (Design notes, Bank
-latencies short of the whole circuit at slow).
+`measure_both()` in the TDC runs (`benches/tdc_runs.py`) measures the TDC
+twice at each corner, on converged decks (trapezoidal rule, trtol 1; Design
+notes, Converged ring): once on the comparator bank and the TDC on one
+supply, which gives the model, and once on the whole circuit (separate
+supplies, decoupling, logic loads, no logic), which checks it. Both run as
+windows. A window fires the three comparators with a 0.4 V box pulse of
+1.2 ns, shifted against its start by (10 + 1) k / N LSB modulo a ring
+period, so the N windows' stops fall on N fractions of an LSB 1/N apart
+over the whole ring period. The model takes 20 windows and the whole
+circuit 40. A pilot run of the bank and TDC, fired once, gives the LSB and
+the box delays that place the windows (Design notes, TDC decks kept short).
 
 - The bins and the LSB are the mean tap crossings over the ring periods from
-  the third t0 fall on.
-- The start latency comes from a straight line through the t0 falls from the
-  third one on, taken back to count 0, so the slower first period of the
-  start-up does not move the bins.
-- Each bank's latency is the middle of the range of latencies for which
-  `stamps()` reproduces every code of that bank. Where no latency fits every
-  code, the widest range with the fewest misses is taken, and the misses are
-  reported.
+  the third t0 fall on, over every window.
+- The start latency comes from a straight line through each window's t0
+  falls from the third one on, taken back to count 0, averaged over the
+  windows.
+- Each bank's clock path is the mean time from its stop crossing to its
+  bank clock's crossing, without quantization.
+- One sampling aperture, the time from a bank clock's crossing to the
+  latches' sampling instant, is fitted on the codes of all three banks: the
+  middle of the range of apertures for which every stop's own clock crossing
+  plus the aperture falls in the bin of its code. Where no aperture fits
+  every code, the widest range with the fewest misses is taken.
+- Each bank's latency is its clock path plus the aperture.
 
-The model bench runs this as one of its block runs and keeps the result in
-its fit. Its part 1 runs it again beside `circuit_records()`: the whole
-circuit (separate supplies, decoupling, logic loads, no logic) with thirteen
-short measurements, the box pulse 10/13 LSB later against start each time,
-so the stops cover one ring period on thirteen other fractions of an LSB.
-For each bank the mean of ts + 0.5 − x/LSB over its stops is compared with
-the same mean of the model's stamps for the same stop times, the model
-scaled to the LSB of that run. The two must agree within 0.1 LSB (rows
-`bank_latency` and `bank_latency_tt`). Each code that differs moves a mean by
-1/13 LSB (0.077), so one such code per bank is allowed.
+A stop that does not clock its bank exactly once fails the run. A code with
+a bit between 20 and 80 % of vdd at its reading is undecided and counts,
+with every code the fitted model does not give back, in `tdc_misfit_stops`.
 
-## Results
+The model bench compares the model with the whole circuit on the rows
 
-The figures of every corner are in the datasheet (Model and estimator) from
-the sign-off run. The first runs of this bench, with stops from a copy of
-the comparator's output inverter, gave at tt and slow:
-
-| Figure | tt | slow |
+| Row | Figure | Limit |
 |---|---|---|
-| LSB (ps) | 35.49 | 55.62 |
-| Start latency (LSB) | 4.04 | 3.88 |
-| Bank latency, banks 0/1/2 (LSB) | 5.59/5.60/5.56 | 5.48/5.55/5.54 |
-| Stop to bank clock, inverter stops, banks 0/1/2 (LSB) | 4.71/4.71/4.71 | 4.75/4.75/4.76 |
-| Stop to bank clock, whole circuit, banks 0/1/2 (LSB) | 4.81/4.79/4.78 | 4.82/4.82/4.83 |
-| Latency error, worst bank (LSB, limit 0.1) | 0.077 | 0.154 |
-| Latency error with 10 ps less bank latency in the model (LSB) | 0.31 | 0.46 |
+| `clock_path` | each bank's clock path as the model carries it (its latency less the aperture) against the whole circuit's | 0.02 LSB |
+| `stamp_difference` | each bank's mean of the absolute difference between the whole circuit's stamps and the model's for the same stop edges, 40 phases | 0.05 LSB |
+| `bank_latency` | each bank's mean of ts + 0.5 − x/LSB, whole circuit against the model's stamps for the same stop edges | 0.1 LSB |
+| `circuit_tdc_toa_error` | systematic ToA error of the model's estimator on a channel whose TDC is the whole circuit's as measured | 20 ps |
+| `tdc_misfit_stops` | codes of the model's own run that are undecided or not given back by the fitted model | 0 |
 
-With the comparators as stop drivers the latency error was 0.077 LSB at tt,
-slow and slow_cold and 0.000 at fast (model bench part 1, runs of
-2026-12-26 through `benches/fit.py` with the sign-off headers of each
-corner).
+The model is scaled to the LSB of the whole circuit's run for the stamp
+rows. Each code that differs moves a bank's stamp difference by 1/40 LSB.
