@@ -241,3 +241,71 @@ def test_a_circuit_without_a_decided_stop_fails():
 
 def test_stamp_offset_is_the_decode_one():
     assert built().stamp_offset == STAMP_OFFSET
+
+
+# reading a run
+
+def synthetic_run(paths, aperture, vdd=1.0, step=0.5e-12):
+    """Waves of two windows of an ideal ring, stops and clocks, with each bank's latches holding the ideal code of
+    its clock plus aperture; returns the waves, the read times and the true (x, clock, stamp) of each stop."""
+    from benches.ring import OUTPUTS
+    from model.temtoa.decode import codes_at
+    begins, high, end = [1e-9, 4e-9], 60 * LSB, 7e-9
+    time = np.arange(0.0, end, step)
+    waves = {"time": time, "start": np.zeros_like(time), "xtdc.q2": np.zeros_like(time)}
+    order = [(0, "fall"), (3, "rise"), (1, "fall"), (4, "rise"), (2, "fall"),
+             (0, "rise"), (3, "fall"), (1, "rise"), (4, "fall"), (2, "rise")]
+    taps = {k: np.full_like(time, level) for k, level in enumerate((1.0, 1.0, 1.0, 0.0, 0.0))}
+    truth = []
+    for bank in range(BANKS):
+        for name in ("stop{b}", "xtdc.xlb{b}.clk") + tuple(OUTPUTS):
+            waves[name.format(b=bank)] = np.zeros_like(time)
+    for number, begin in enumerate(begins):
+        waves["start"][(time >= begin) & (time < begin + high)] = vdd
+        for turn in range(6):
+            for j, (tap, way) in enumerate(order):
+                at = begin + START + turn * 10 * LSB + j * LSB
+                if at < begin + high:
+                    taps[tap][(time >= at) & (time < begin + high)] = 0.0 if way == "fall" else 1.0
+        for bank in range(BANKS):
+            x = (41.3 + 2.7 * number + 1.1 * bank) * LSB
+            clock = x + paths[bank]
+            stage = int((clock + aperture - START) // LSB)
+            tap_bits, q, q_late, _ = codes_at(stage)
+            bits = dict(zip(["f{b}0", "f{b}1", "f{b}2", "f{b}3", "f{b}4"], tap_bits))
+            bits.update(zip(["c{b}2", "c{b}1", "c{b}0"], q))
+            bits.update(zip(["l{b}2", "l{b}1", "l{b}0"], q_late))
+            bits["hit{b}"] = 1
+            held = (time >= begin + clock) & (time < begin + 3e-9)
+            for name, bit in bits.items():
+                waves[name.format(b=bank)][held] = bit * vdd
+            waves[f"stop{bank}"][(time >= begin + x) & (time < begin + x + 1e-9)] = vdd
+            waves[f"xtdc.xlb{bank}.clk"][(time >= begin + clock) & (time < begin + clock + 0.1e-9)] = vdd
+            truth.append((x, clock, stage + STAMP_OFFSET))
+    for k in range(5):
+        waves[f"xtdc.t{k}"] = taps[k] * vdd
+    reads = [begin + 2.9e-9 for begin in begins]
+    return waves, reads, truth
+
+
+def test_windows_read_back_the_stops_clocks_and_stamps_of_an_ideal_run():
+    from benches.tdc_runs import MODEL_NODES, read_windows
+    waves, reads, truth = synthetic_run(PATHS, APERTURE)
+    found = read_windows(waves, [0.0] + reads[1:], 1.0, MODEL_NODES, 1)
+    assert len(found) == 1
+    window = found[0]
+    assert window["lsb"] == pytest.approx(LSB, rel=1e-3)
+    assert window["zero"] == pytest.approx(START, abs=0.01 * LSB)
+    for bank, record in enumerate(window["banks"]):
+        x, clock, ts = truth[BANKS + bank]
+        assert record["x"] == pytest.approx(x, abs=1e-12)
+        assert record["clock"] == pytest.approx(clock, abs=1e-12)
+        assert record["ts"] == ts
+
+
+def test_a_stop_that_never_clocks_its_bank_fails_the_run():
+    from benches.tdc_runs import MODEL_NODES, read_windows
+    waves, reads, _ = synthetic_run(PATHS, APERTURE)
+    waves["xtdc.xlb1.clk"][:] = 0.0
+    with pytest.raises(BenchError):
+        read_windows(waves, [0.0] + reads[1:], 1.0, MODEL_NODES, 1)

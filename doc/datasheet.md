@@ -208,8 +208,15 @@ A run of the comparator bank and the TDC on one supply gives the TDC as
 built: the LSB, the start latency (start crossing to the ring's count 0),
 each bank's latency from its stop to its sampling instant, and the ten bins,
 which alternate between the rising and the falling tap edges by up to 19 %
-at slow. Every time is counted from the start node's own crossing of vdd/2,
-as the stamps are (TDC as built, in `doc/tdc_model.md`).
+at slow. Each latency is the bank's stop-to-clock path, measured without
+quantization, plus one sampling aperture that the identical latches share;
+the aperture, and the shift by which the latches take a rising tap later
+than a falling one, are fitted on the codes of all three banks over 20
+start phases. Every time is counted from the start node's own crossing of
+vdd/2, as the stamps are (TDC as built, in `doc/tdc_model.md`). These runs,
+the whole circuit's beside them and the frontend use the trapezoidal rule
+at trtol 1, where the ring's phase at a stop is converged to 0.002 LSB
+(Design notes, Converged ring).
 
 The estimator decodes each stamp to the centre of its bin through that model,
 solves for ttoa, A and B by Gauss-Newton with the law and its table, and
@@ -250,8 +257,8 @@ and is halved until its worst moves by less than 1 ps. It ended on 33 × 33
 points at every corner (the last halving moved the worst by 0.2 ps at tt and
 by nothing at the other corners). Each point is the exact mean over a start
 phase spread evenly over a ring period. The bias table is trained on pulses
-between the points of every such grid, so the row is judged on points that
-the table has not seen. The precision run adds 2 mV rms to each trip level
+that lie off the points of every such grid, and 400 seeded random points
+over A × B, which neither the training nor the grids hold, join the figure. The precision run adds 2 mV rms to each trip level
 and 10 ps rms to each stop (seed 1) and counts every one of its 2000 trials.
 The noise is an estimate from .noise, since ngspice's devices are silent in
 a transient. The rhigh of one level network puts 63.5 µV rms on its gate at
@@ -262,10 +269,13 @@ The law's table is exact at its nodes, so the model is checked where it was
 not fitted: at seven pulses between the nodes, fed with the bank's own stop
 times, and at three pulses through the whole circuit with the ring running,
 fed with its stop edges from the start crossing. Both stay within 2.4 ps of
-the true ttoa at every corner. Part 1 of the bench runs the whole circuit
-(comparators and TDC, no logic) over 13 start phases with short pulses and
-compares each bank's mean stamp less its stop edge with the model's stamps
-for the same edges. Each differing code moves a bank's mean by 1/13 LSB.
+the true ttoa at every corner. The bench also measures the whole circuit's
+TDC (comparators and TDC, no logic) over 40 start phases with short pulses,
+as it measures the model's, and compares the two: each bank's clock path,
+the mean absolute difference of each bank's stamps from the model's for the
+same stop edges (each differing code moves it by 1/40 LSB), each bank's mean
+stamp less its stop edge, and the systematic ToA error of the model's
+estimator on a channel that carries the whole circuit's TDC.
 
 With 2.7 mV of offset and 32 ps of delay mismatch on each comparator, drawn
 for 30 fixed-seed parts and left untrimmed, the worst systematic error over A

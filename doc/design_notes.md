@@ -657,10 +657,23 @@ clock inside the first latch of each bank as the reference. Its crossing
 moved by 0.025 LSB rms from stop to stop, because that latch's own input
 loads its clock inverters differently at each ring phase, while the bank
 clock moved by 0.001 LSB rms. The bank clock stays the reference, and each
-stop's own clock crossing enters the fit. Fits with a separate aperture
-for each bank, or for the rising and falling tap edges, did not make the
-whole circuit's 120 codes consistent either: about 0.01 LSB of the sampling
-instant is not explained by any of them.
+stop's own clock crossing enters the fit.
+
+The first run of the model bench at every corner with one aperture (runs
+of 2026-12-26 with `signoff sim`) met every new row but one: at slow_cold
+one of the model's own 60 codes fitted no single aperture, because the
+latches took the rising taps about 0.05 LSB later than the falling ones
+(the latch probe gave the same kind of skew at 1.08 V, see latch_skew). The
+fit now takes that shift of the bins' rising edges as a second unknown and
+keeps the smallest shift that leaves the codes the most room, a linear
+program on the same codes. Refitted on the stored codes of those runs, the
+model's codes all fitted at every corner with 0.003 to 0.018 LSB of room,
+the shift came out −0.012, 0, 0.050 and 0.032 LSB at tt, slow, slow_cold
+and fast, and the stamp differences against the whole circuit stayed
+within 0.05 LSB. A separate aperture for each bank did not fit the codes
+better. About 0.01 LSB of the sampling instant follows neither the bank nor
+the tap's direction, so the whole circuit's 120 codes leave one code
+unfitted at tt.
 
 ## TDC decks kept short
 
