@@ -15,7 +15,7 @@ from model.temtoa.decode import COUNT_DELAY, STAMP_OFFSET, stamp  # noqa: E402
 from model.temtoa.measure import (MISSING_ERROR_LSB, MeasureError, crossings, edges_within,  # noqa: E402
                                   first_after, level_at, read_stamps, split_code, stage_delay,
                                   stamp_error, worst)
-from model.temtoa.spice import (CONVERGED, LOGIC_EDGE, BenchError, deck_head, environment,  # noqa: E402
+from model.temtoa.spice import (CONVERGED, LOGIC_EDGE, NATURAL, BenchError, deck_head, environment,  # noqa: E402
                                 logic_points, pwl_lines, calibration_off, exponential_points, parse_pulse,
                                 ring_stage, tdc_outputs, transient)
 
@@ -421,10 +421,11 @@ def main():
     for index, measurement in enumerate(plan, 1):
         print(f"frontend: measurement {index} start {measurement['start'] * 1e9:.3f} ns, high "
               f"{measurement['high'] * 1e9:.3f} ns", file=sys.stderr)
-    # At trtol 7 the stamps sat up to 0.26 LSB off the converged ones at tt, a
-    # tenth of the row's margin being 0.1 LSB, so every case takes the step of
-    # the TDC decks (design notes, Converged ring).
-    waves, logged = main_run(env, plan, case == "package", CONVERGED)
+    # A given pulse checks the model's TDC against the whole circuit and takes
+    # the converged step. The cases keep trtol 7, which keeps CI within its
+    # time, although their stamps sat up to 0.26 LSB off the converged ones at
+    # tt (design notes, Converged ring; frontend_step in the open items).
+    waves, logged = main_run(env, plan, case == "package", CONVERGED if pulse_text else NATURAL)
     results = evaluate(env, plan, waves, logged)
     log_codes(results)
 

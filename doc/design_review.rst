@@ -377,15 +377,15 @@ pulses that no bench uses through the whole circuit and its logic at tt
        0.001 LSB with step limits of 4, 2 and 1 ps.
      - the model was measured below its own numerical noise
      - Every deck that measures the TDC model or checks it against the
-       whole circuit, and the frontend, runs with the trapezoidal rule at
+       whole circuit runs with the trapezoidal rule at
        trtol 1, where halving the tolerance moved the ring's phase at a
        stop by 0.0015 LSB and each bank's clock path by 0.0013 LSB. The
        decks are windows that run the ring only from three periods before
        the first stop to four LSB after the last bank clock.
      - ``make convergence CORNER=tt`` (Design notes, Converged ring). The
-       frontend's figure still moved by 0.17 LSB from trtol 1 to 0.5
-       (frontend_step), and the ring benches were not in that run
-       (ring_step), both in ``signoff/pending``.
+       frontend's cases keep trtol 7 to hold CI within its time although
+       their figure moved by 0.26 LSB (frontend_step), and the ring benches
+       were not in that run (ring_step), both in ``signoff/pending``.
    * - 34
      - The estimator's gain on one stop is 2 to 5, of opposite sign on banks
        0 and 1, so ±0.077 LSB on those banks gave 25.6 ps systematic error,
@@ -399,7 +399,10 @@ pulses that no bench uses through the whole circuit and its logic at tt
      - ``tests/faults/model_skewed_latency.patch`` (bank 0 +2 ps, bank 1
        −2 ps) on ``clock_path_tt`` and
        ``tests/faults/model_missing_latency.patch`` on ``bank_latency_tt``.
-       FAULT_RESULTS
+       In the clean-clone run at commit ff8dfd6 (faults 5 of 5 caught)
+       the skewed latency read 0.057 LSB on ``clock_path_tt`` (0.000
+       without it) and the missing latency 0.325 LSB on
+       ``bank_latency_tt`` (0.025 without it).
    * - 35
      - The whole circuit's stamps read one code off the model's for the
        same stop edge in 17 of 120 stamps at tt, and no constant latency
@@ -409,7 +412,11 @@ pulses that no bench uses through the whole circuit and its logic at tt
        because the local clock inside a latch moved by 0.025 LSB rms from
        stop to stop (Design notes, Bank apertures behind the bank clocks).
      - ``stamp_difference`` and ``make toa-check``, which prints the
-       model's stamps and estimate beside the circuit's. TOA_RESULTS
+       model's stamps and estimate beside the circuit's. In the clean-clone
+       run at commit ff8dfd6 the worst bank's stamp difference was 0.050,
+       0, 0 and 0.025 LSB (tt, slow, slow_cold, fast); in ``make
+       toa-check`` 4 of 84 stamps at tt and 2 of 99 at slow_cold read one
+       code below the model's (Datasheet, Arrival time of drawn pulses).
    * - 36
      - The TDC-alone run skipped stops with no or two clocks and
        undecodable codes, and took the widest latency range with the fewest
@@ -418,7 +425,10 @@ pulses that no bench uses through the whole circuit and its logic at tt
      - A stop that does not clock its bank once fails the run; undecided
        codes and codes the fitted model does not give back count in
        ``tdc_misfit_stops``, at most 0.
-     - Model bench at every corner. MISFIT_RESULTS
+     - Model bench at every corner: 0 at every corner in the clean-clone run
+       at commit ff8dfd6, after the fit took the latches' later sampling of
+       rising taps (up to 0.05 LSB at slow_cold) beside the aperture; with
+       one aperture alone one code of slow_cold did not fit.
    * - 37
      - The open item on the toa-check's mean named the quantization of
        twelve start phases as its cause, while the model's stamps at the
@@ -440,4 +450,6 @@ pulses that no bench uses through the whole circuit and its logic at tt
        systematic figure.
      - ``test_bias_table_trains_off_the_points_of_every_judged_grid``,
        ``test_holdout_points_are_seeded_in_range_and_off_the_training_pulses``;
-       the model bench prints ``toa_holdout_error_ps``. HOLDOUT_RESULTS
+       the model bench prints ``toa_holdout_error_ps``: 2.7, 6.0, 8.5 and
+       1.3 ps against 3.2, 6.6, 9.1 and 2.0 ps on the grid (run at commit
+       ff8dfd6).

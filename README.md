@@ -30,7 +30,9 @@ bounce of the digital ground does not reach the comparator inputs.
 
 Figures marked ext run the drawn level network and comparator from their
 extracted netlists (capacitance only) and come from the sign-off run of
-`.ci/run` at commit 65405de (2026-12-26). Figures marked sch are from the schematic with
+`.ci/run` at commit 65405de (2026-12-26); the model's rows, from systematic
+ToA error to precision, come from the clean-clone run of `.ci/run` at commit
+ff8dfd6 (2026-12-26). Figures marked sch are from the schematic with
 junction areas and estimated wire loads, from `signoff sim --schematic` runs
 of the same day. The TDC, the bias and the logic are not drawn, so their
 figures and the whole circuit's are from the sign-off run with the TDC on its
@@ -55,11 +57,15 @@ the sigma of 30 fixed-seed samples at tt.
 | Whole circuit, cases 2/3/4, worst stamp error (LSB) | ≤ 1.5 | | 0.68/0.60/0.76 | | 0.64/0.59/0.36 | | 0.48/0.46/0.77 | | 0.93/0.74/0.79 |
 | Whole circuit with the package model (LSB) | ≤ 1.5 | | 0.96 | | | | | | |
 | Model against transistors, 100 mV/ns, 50/100/150 mV (%) | ≤ 10 | | 0.0/0.2/2.2 | | 0.1/0.6/0.3 | | 0.5/0.7/0.1 | | 0.0/0.1/2.1 |
-| Systematic ToA error, model, 33 × 33 points (ps) | ≤ 20 | | 2.4 | | 7.6 | | 10.6 | | 1.9 |
+| Systematic ToA error, model, 33 × 33 and 400 random points (ps) | ≤ 20 | | 3.2 | | 6.6 | | 9.1 | | 2.0 |
+| Systematic ToA error on the whole circuit's TDC, model (ps) | ≤ 20 | | 3.0 | | 6.4 | | 9.2 | | 2.0 |
 | Estimator on the bank's stop times between the law's nodes (ps) | ≤ 10 | | 2.0 | | 1.3 | | 1.8 | | 2.4 |
 | Estimator on the whole circuit's stop edges (ps) | ≤ 10 | | 1.0 | | 1.6 | | 1.4 | | 1.1 |
-| Each bank's mean stamp, whole circuit against the model (LSB) | ≤ 0.1 | | 0.077 | | 0.077 | | 0.077 | | 0.000 |
-| ToA precision, model, every trial, stretch (ps rms) | ≤ 120 | | 116.4 | | 129.4 | | 94.1 | | 102.3 |
+| Each bank's clock path, whole circuit against the model, 40 start phases (LSB) | ≤ 0.02 | | 0.0000 | | 0.0001 | | 0.0001 | | 0.0001 |
+| Each bank's stamps against the model's, mean absolute difference (LSB) | ≤ 0.05 | | 0.050 | | 0.000 | | 0.000 | | 0.025 |
+| Each bank's mean stamp, whole circuit against the model (LSB) | ≤ 0.1 | | 0.025 | | 0.000 | | 0.000 | | 0.025 |
+| Codes of the model's own TDC run it does not give back | 0 | | 0 | | 0 | | 0 | | 0 |
+| ToA precision, model, every trial, stretch (ps rms) | ≤ 120 | | 109.4 | | 122.2 | | 87.6 | | 94.6 |
 | Logic bench failures | 0 | 0 | | | | | | | |
 | Flow setup / hold slack at slow (4.00 ns) and fast (1.73 ns), 5 % derate (ns) | ≥ 0 | | | 0.152/0.194 | | | | 0.083/0.065 | |
 | Flow violations | 0 | 0 | | | | | | | |

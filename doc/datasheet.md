@@ -100,7 +100,9 @@ with N = 2, 16 and 255 at 24 and 55.6 ps LSB, within one LSB of ts1 − ts0.
 ## Specification
 
 Every row of the specification, with its worst figure at each corner in the
-sign-off run of `.ci/run` at commit 65405de (2026-12-26). The comparator rows run on the
+sign-off run of `.ci/run` at commit 65405de (2026-12-26), and the model's
+rows (systematic ToA error, model against transistors, precision) from the
+clean-clone run of `.ci/run` at commit ff8dfd6 (2026-12-26). The comparator rows run on the
 extracted level network and comparator, the TDC rows on the schematic with
 estimated wire loads, and the model rows on the model fitted to the
 extracted bank. The sections below give each figure's schematic value where
@@ -112,7 +114,7 @@ one was run.
 | Propagation delay, 100 mV/ns | ≤ 2.5 ns | 1.61 | 1.88 | 1.81 | 1.43 | extracted |
 | Delay spread, 50 and 150 mV against 100 mV | ≤ 10 % | 1.8 | 1.8 | 1.3 | 1.9 | extracted |
 | TDC stage delay | ≤ 70 ps at slow | 35.5 | 55.6 | 55.1 | 24.0 | schematic |
-| Systematic ToA error | ≤ 20 ps | 2.4 | 7.6 | 10.6 | 1.9 | model |
+| Systematic ToA error | ≤ 20 ps | 3.2 | 6.6 | 9.1 | 2.0 | model |
 | Standby power, ring gated off | ≤ 240 µW at tt | 159.7 | | | | extracted bank, schematic TDC |
 | Model against transistors on delay | ≤ 10 % | 2.2 | 0.6 | 0.7 | 2.1 | model and extracted |
 | Whole circuit, each stamp against its comparator edge | ≤ 1.5 LSB | 0.96 | 0.64 | 0.77 | 0.93 | extracted bank, schematic TDC |
@@ -120,19 +122,22 @@ one was run.
 | Logic bench and reset test | 0 failures | 0 | | | | Icarus |
 | Flow setup and hold slack, 5 % derate, worst of slow and fast | ≥ 0 ns | 0.083/0.065 | | | | routed logic |
 | Flow violations | 0 | 0 | | | | routed logic |
-| ToA precision, stretch | ≤ 120 ps rms | 116.4 | 129.4 | 94.1 | 102.3 | model |
+| ToA precision, stretch | ≤ 120 ps rms | 109.4 | 122.2 | 87.6 | 94.6 | model |
 | Delay mismatch sigma, stretch | ≤ 40 ps | 32.3 | | | | extracted, 30 samples |
 
 The whole-circuit row is the worst over the main pulse and cases 1 to 4. The
 project adds its own rows: the coupling time constant (at least 600 ns), the
 static hysteresis (at least 5 mV), the ring sweep's count, late-count and
 hit errors (none), no stamp for a comparator high at start, the slice's
-delay alone (at most 2.5 ns), and the model against the whole circuit: each
-bank's mean stamp over 13 start phases against the model's (at most
-0.1 LSB), the estimator on the whole circuit's stop edges and on the bank's
-own stop times between the law's nodes (each at most 10 ps), and the
-systematic grid's last halving (the worst moves by at most 1 ps). All are
-met at every corner. The precision stretch row is missed at slow.
+delay alone (at most 2.5 ns), and the model against the whole circuit over
+40 start phases: each bank's clock path (at most 0.02 LSB), its stamps
+against the model's for the same stop edges (mean absolute difference at
+most 0.05 LSB), its mean stamp (at most 0.1 LSB), the systematic ToA error
+on a channel with the whole circuit's TDC (at most 20 ps), and every code of
+the model's own run given back by it. The estimator on the whole circuit's
+stop edges and on the bank's own stop times between the law's nodes must
+stay within 10 ps, and each systematic grid's last halving must move its
+worst by at most 1 ps.
 
 ## Comparator and level network
 
@@ -214,8 +219,8 @@ the aperture, and the shift by which the latches take a rising tap later
 than a falling one, are fitted on the codes of all three banks over 20
 start phases. Every time is counted from the start node's own crossing of
 vdd/2, as the stamps are (TDC as built, in `doc/tdc_model.md`). These runs,
-the whole circuit's beside them and the frontend use the trapezoidal rule
-at trtol 1, where the ring's phase at a stop is converged to 0.002 LSB
+the whole circuit's beside them and a given pulse of the frontend use the
+trapezoidal rule at trtol 1, where the ring's phase at a stop is converged to 0.002 LSB
 (Design notes, Converged ring).
 
 The estimator decodes each stamp to the centre of its bin through that model,
@@ -234,28 +239,36 @@ residual, and with `--edges` solves from the codes file's stop edges instead.
 
 | Figure | tt | slow | slow_cold | fast |
 |---|---|---|---|---|
-| LSB from the bench's run of the bank and TDC (ps) | 35.50 | 55.47 | 55.03 | 24.01 |
-| Start latency, start crossing to count 0 (LSB) | 4.07 | 3.92 | 4.00 | 4.19 |
-| Bank latency, stop to sampling instant, banks 0/1/2 (LSB) | 5.66/5.63/5.65 | 5.67/5.68/5.73 | 5.70/5.71/5.63 | 5.69/5.63/5.71 |
-| Bin spread, largest minus smallest over the LSB (%) | 1.0 | 18.7 | 15.0 | 13.1 |
+| LSB from the bench's run of the bank and TDC (ps) | 35.18 | 55.14 | 54.68 | 23.81 |
+| Start latency, start crossing to count 0 (LSB) | 4.10 | 3.94 | 4.03 | 4.21 |
+| Stop to bank clock, banks 0/1/2 (LSB) | 4.811/4.799/4.790 | 4.827/4.833/4.838 | 4.847/4.848/4.850 | 4.813/4.809/4.809 |
+| Bank clock to sampling instant, and the latches' delay on rising taps (LSB) | 0.874, -0.012 | 0.895, +0.000 | 0.939, +0.050 | 0.912, +0.032 |
+| Bank latency, stop to sampling instant, banks 0/1/2 (LSB) | 5.685/5.673/5.664 | 5.722/5.728/5.733 | 5.787/5.788/5.789 | 5.725/5.721/5.721 |
+| Bin spread, largest minus smallest over the LSB (%) | 2.3 | 18.7 | 25.2 | 6.4 |
 | Law against transistors at 100 mV/ns, 50/100/150 mV (%, row ≤ 10) | 0.0/0.2/2.2 | 0.1/0.6/0.3 | 0.5/0.7/0.1 | 0.0/0.1/2.1 |
 | Law's largest miss on the twenty pulses (ps) | 31.8 | 26.0 | 35.4 | 27.3 |
 | Law and table, largest miss between the nodes (ps) | 17.1 | 13.4 | 12.7 | 18.1 |
 | Estimator on the bank's own stop times between the nodes (ps, own row ≤ 10) | 2.0 | 1.3 | 1.8 | 2.4 |
 | Estimator on the whole circuit's stop edges, three pulses (ps, own row ≤ 10) | 1.0 | 1.6 | 1.4 | 1.1 |
-| Each bank's mean stamp, whole circuit against the model (LSB, own row ≤ 0.1) | 0.077 | 0.077 | 0.077 | 0.000 |
-| Systematic ToA error over A and B (ps, row ≤ 20) | 2.4 | 7.6 | 10.6 | 1.9 |
-| The same without the bias table (ps) | 7.7 | 24.5 | 46.6 | 2.7 |
-| Worst point of the systematic error (mV, MHz) | 400, 38.5 | 362.5, 44.7 | 362.5, 100 | 350, 100 |
-| ToA precision at 400 mV and 100 MHz, every trial (ps rms, stretch ≤ 120) | 116.4 | 129.4 | 94.1 | 102.3 |
-| Comparator noise at the trip point, 1 kHz to 1 GHz (mV rms) | 1.71 | 1.72 | 1.08 | 1.82 |
+| Each bank's clock path, model against whole circuit (LSB, own row ≤ 0.02) | 0.0000 | 0.0001 | 0.0001 | 0.0001 |
+| Stamps against the model's for the same stop edges, mean absolute difference, worst bank (LSB, own row ≤ 0.05) | 0.050 | 0.000 | 0.000 | 0.025 |
+| Each bank's mean stamp, whole circuit against the model (LSB, own row ≤ 0.1) | 0.025 | 0.000 | 0.000 | 0.025 |
+| Codes of the model's own run that it does not give back (own row ≤ 0) | 0 | 0 | 0 | 0 |
+| Codes of the whole circuit's run that its own fit does not give back | 1 | 0 | 0 | 0 |
+| Systematic ToA error over A and B, grid and 400 random points (ps, row ≤ 20) | 3.2, 2.7 | 6.6, 6.0 | 9.1, 8.5 | 2.0, 1.3 |
+| The same without the bias table (ps) | 7.0 | 26.5 | 57.0 | 3.0 |
+| Worst point of the systematic error (mV, MHz) | 400.0, 25.7 | 362.5, 44.7 | 356.2, 100.0 | 362.5, 100.0 |
+| Systematic ToA error on the whole circuit's TDC (ps, own row ≤ 20) | 3.0 | 6.4 | 9.2 | 2.0 |
+| ToA precision at 400 mV and 100 MHz, every trial (ps rms, stretch ≤ 120) | 109.4 | 122.2 | 87.6 | 94.6 |
+| Comparator noise at the trip point, 1 kHz to 1 GHz (mV rms) | 1.71 | 1.72 | 1.07 | 1.82 |
 
-All figures are from the model bench in the sign-off run of `.ci/run` at
-commit 65405de (2026-12-26). The systematic error is the worst over a grid
+All figures are from the model bench in the clean-clone run of `.ci/run` at
+commit ff8dfd6 (2026-12-26). The systematic error is the worst over a grid
 of A from 200 to 400 mV and B from 20 to 100 MHz that starts at 9 × 9 points
-and is halved until its worst moves by less than 1 ps. It ended on 33 × 33
-points at every corner (the last halving moved the worst by 0.2 ps at tt and
-by nothing at the other corners). Each point is the exact mean over a start
+and is halved until its worst moves by less than 1 ps, and over 400 seeded
+random points. The grid ended on 33 × 33 points at every corner (the last
+halving moved the worst by 1.0 ps at tt, 0.2 ps at slow_cold and by nothing
+at slow and fast). Each point is the exact mean over a start
 phase spread evenly over a ring period. The bias table is trained on pulses
 that lie off the points of every such grid, and 400 seeded random points
 over A × B, which neither the training nor the grids hold, join the figure. The precision run adds 2 mV rms to each trip level
@@ -390,9 +403,10 @@ A missing stamp counts as 1000 LSB.
 
 From the frontend bench in the sign-off run at commit cad6aa0 (2026-12-25),
 with the drawn cells extracted and the TDC on its schematic. ngspice runs it
-at trtol 7, as every other bench, although its XSPICE devices would lower
-that to 1 (Design notes, Frontend bench at trtol 1), so the run's LSB equals
-the ring bench's stage. Case 4 wrote no stamp for the
+at trtol 7 with the error control's own step, as the ring bench, so the
+run's LSB equals the ring bench's stage. At the converged step of the
+model's decks the main pulse's stamp errors moved by up to 0.26 LSB at tt
+(Design notes, Converged ring). Case 4 wrote no stamp for the
 comparator that was high at start at any corner. With the package model the
 supply pins moved by up to 4.6, 6.7, 13.7 and 13.1 mV (vdda, vssa, vddd,
 vssd) while the ring ran. The bank-to-bank differences of the stop-to-clock
@@ -400,69 +414,133 @@ path, 0.02 to 0.07 LSB, are in the model's bank latencies.
 
 ### Arrival time of drawn pulses
 
-`make toa-check CORNER=...` draws twelve pulses with a fixed seed (A from 200
+`make toa-check CORNER=...` draws forty pulses with a fixed seed (A from 200
 to 400 mV, B from 20 to 100 MHz on a log scale, TOA from 4 to 8 ns after the
 start source's edge, so the start phase is drawn too), runs each through the
-whole circuit and its logic (the frontend bench's main case), and runs the
-estimator on each codes file with the fit of that corner. The true ttoa is
-the pulse's begin at the vin source less the start crossing that the run
-measured. The error from the stamps carries the quantization of one start
-phase, which the estimator's gain turns into tens of ps for each pulse. The
-error from the stop edges solves the unquantized stop crossings of the same
-runs and shows the model against the whole circuit alone.
+whole circuit and its logic (the frontend bench's main case, at the
+converged step of the model's decks), eight at once, and runs the estimator on each codes file
+with the fit of that corner. The true ttoa is the pulse's begin at the vin
+source less the start crossing that the run measured. Beside each estimate
+from the circuit's stamps stands the estimate from the model's own stamps
+for the same stop edges, the fit's TDC scaled to the run's LSB. The error
+from the stamps carries the quantization of one start phase, which the
+estimator's gain turns into tens of ps for each pulse, and the model's
+stamps carry the same. Their difference is what the whole circuit's TDC
+adds to the model's. The error from the stop edges solves the unquantized
+stop crossings of the same runs and shows the model's law against the whole
+circuit alone.
 
-At tt:
+At tt, 28 of the forty pulses:
 
-| Pulse | A (mV) | B (MHz) | TOA (ns) | True ttoa (ns) | Estimated ttoa (ns) | Error (ps) | Error from edges (ps) | Residual (ps) |
-|---|---|---|---|---|---|---|---|---|
-| 1 | 251.1 | 32.63 | 7.305 | 7.2608 | 7.2345 | -26.3 | 0.1 | 0.0 |
-| 2 | 289.5 | 67.51 | 6.627 | 6.5828 | 6.5637 | -19.1 | -0.5 | 0.0 |
-| 3 | 221.2 | 31.79 | 5.982 | 5.9378 | 5.8979 | -39.9 | -0.4 | 0.0 |
-| 4 | 290.2 | 27.23 | 4.601 | 4.5568 | 4.4794 | -77.4 | 0.2 | 0.0 |
-| 5 | 303.1 | 27.67 | 5.559 | 5.5148 | 5.4396 | -75.2 | 0.1 | 0.0 |
-| 6 | 370.8 | 96.67 | 5.677 | 5.6328 | 5.6126 | -20.2 | 0.4 | 0.0 |
-| 7 | 281.2 | 74.93 | 4.803 | 4.7588 | 4.6475 | -111.3 | -0.4 | 0.0 |
-| 8 | 258.0 | 43.95 | 6.098 | 6.0538 | 5.9686 | -85.2 | -0.1 | 0.0 |
-| 9 | 277.1 | 24.74 | 7.183 | 7.1388 | 7.1532 | 14.4 | 0.3 | 0.0 |
-| 10 | 379.8 | 25.68 | 5.009 | 4.9648 | 5.0291 | 64.3 | -0.4 | 0.0 |
-| 11 | 334.4 | 22.74 | 4.650 | 4.6058 | 4.6145 | 8.7 | -1.0 | 0.0 |
-| 12 | 338.3 | 30.34 | 6.803 | 6.7588 | 6.7414 | -17.4 | -0.0 | 0.0 |
+| Pulse | A (mV) | B (MHz) | TOA (ns) | True ttoa (ns) | From circuit stamps (ns) | Error (ps) | From model stamps (ns) | Error (ps) | Circuit less model (ps) | Error from edges (ps) | Residual (ps) | Stamps off the model (circuit less model, 50/100/150 mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 251.1 | 32.63 | 7.305 | 7.2612 | 7.2033 | -57.9 | 7.2033 | -57.9 | 0.0 | -0.0 | 0.0 | 0 (0/0/0) |
+| 2 | 289.5 | 67.51 | 6.627 | 6.5832 | 6.5977 | 14.5 | 6.5977 | 14.5 | 0.0 | -0.5 | 0.0 | 0 (0/0/0) |
+| 3 | 221.2 | 31.79 | 5.982 | 5.9382 | 5.9571 | 18.9 | 5.9571 | 18.9 | 0.0 | -0.2 | 0.0 | 0 (0/0/0) |
+| 4 | 290.2 | 27.23 | 4.601 | 4.5572 | 4.5237 | -33.5 | 4.5237 | -33.5 | 0.0 | 0.4 | 0.0 | 0 (0/0/0) |
+| 5 | 303.1 | 27.67 | 5.559 | 5.5152 | 5.5883 | 73.1 | 5.5883 | 73.1 | 0.0 | 0.4 | 0.0 | 0 (0/0/0) |
+| 6 | 370.8 | 96.67 | 5.677 | 5.6332 | 5.6327 | -0.5 | 5.6327 | -0.5 | 0.0 | 1.0 | 0.0 | 0 (0/0/0) |
+| 7 | 281.2 | 74.93 | 4.803 | 4.7592 | 4.7832 | 24.0 | 4.7832 | 24.0 | 0.0 | -0.7 | 0.0 | 0 (0/0/0) |
+| 8 | 258.0 | 43.95 | 6.098 | 6.0542 | 6.0997 | 45.5 | 6.0997 | 45.5 | 0.0 | 0.1 | 0.0 | 0 (0/0/0) |
+| 9 | 277.1 | 24.74 | 7.183 | 7.1392 | 7.1003 | -38.9 | 7.1003 | -38.9 | 0.0 | 0.1 | 0.0 | 0 (0/0/0) |
+| 10 | 379.8 | 25.68 | 5.009 | 4.9652 | 4.9584 | -6.8 | 4.9584 | -6.8 | 0.0 | -0.6 | 0.0 | 0 (0/0/0) |
+| 11 | 334.4 | 22.74 | 4.650 | 4.6062 | 4.5557 | -50.5 | 4.5557 | -50.5 | 0.0 | -1.1 | 0.0 | 0 (0/0/0) |
+| 12 | 338.3 | 30.34 | 6.803 | 6.7592 | 6.6571 | -102.1 | 6.6571 | -102.1 | 0.0 | -0.5 | 0.0 | 0 (0/0/0) |
+| 17 | 295.8 | 30.60 | 7.786 | 7.7422 | 7.7485 | 6.3 | 7.7485 | 6.3 | 0.0 | 0.6 | 0.0 | 0 (0/0/0) |
+| 18 | 312.8 | 46.40 | 5.812 | 5.7682 | 5.8284 | 60.2 | 5.8284 | 60.2 | 0.0 | 0.2 | 0.0 | 0 (0/0/0) |
+| 19 | 261.0 | 78.55 | 7.540 | 7.4962 | 7.4022 | -94.0 | 7.4022 | -94.0 | 0.0 | -0.6 | 0.0 | 0 (0/0/0) |
+| 20 | 265.0 | 33.48 | 6.097 | 6.0532 | 5.9854 | -67.8 | 6.0887 | 35.5 | -103.3 | -0.0 | 0.0 | 1 (-1/0/0) |
+| 21 | 394.0 | 38.03 | 7.381 | 7.3372 | 7.2560 | -81.2 | 7.2978 | -39.4 | -41.8 | 0.4 | 0.0 | 1 (0/0/-1) |
+| 22 | 395.5 | 36.16 | 5.709 | 5.6652 | 5.6174 | -47.8 | 5.6174 | -47.8 | 0.0 | 0.6 | 0.0 | 0 (0/0/0) |
+| 23 | 396.7 | 74.01 | 7.666 | 7.6222 | 7.5604 | -61.8 | 7.7147 | 92.5 | -154.3 | -0.1 | 0.0 | 1 (-1/0/0) |
+| 24 | 281.0 | 40.54 | 5.263 | 5.2192 | 5.2004 | -18.8 | 5.2004 | -18.8 | 0.0 | 0.4 | 0.0 | 0 (0/0/0) |
+| 25 | 309.3 | 49.37 | 6.716 | 6.6722 | 6.7324 | 60.2 | 6.7324 | 60.2 | 0.0 | 0.1 | 0.0 | 0 (0/0/0) |
+| 26 | 346.4 | 86.60 | 5.803 | 5.7592 | 5.8177 | 58.5 | 5.8177 | 58.5 | 0.0 | 0.1 | 0.0 | 0 (0/0/0) |
+| 27 | 288.2 | 22.39 | 7.061 | 7.0172 | 7.0857 | 68.5 | 7.0857 | 68.5 | 0.0 | 0.3 | 0.0 | 0 (0/0/0) |
+| 28 | 324.0 | 31.92 | 7.222 | 7.1782 | 7.1675 | -10.7 | 7.1675 | -10.7 | 0.0 | -0.1 | 0.0 | 0 (0/0/0) |
+| 29 | 294.5 | 33.81 | 5.799 | 5.7552 | 5.7965 | 41.3 | 5.7965 | 41.3 | 0.0 | 0.7 | 0.0 | 0 (0/0/0) |
+| 30 | 319.1 | 30.27 | 7.765 | 7.7212 | 7.6679 | -53.3 | 7.6679 | -53.3 | 0.0 | 0.1 | 0.0 | 0 (0/0/0) |
+| 31 | 355.4 | 27.35 | 7.683 | 7.6392 | 7.5497 | -89.5 | 7.6732 | 34.0 | -123.5 | -0.9 | 0.0 | 1 (-1/0/0) |
+| 32 | 346.0 | 74.39 | 7.432 | 7.3882 | 7.2886 | -99.6 | 7.2886 | -99.6 | 0.0 | -0.5 | 0.0 | 0 (0/0/0) |
 
-At slow_cold:
+Errors at tt over the pulses that gave them, of 28 pulses (the standard error is the sample standard deviation over the square root of n):
 
-| Pulse | A (mV) | B (MHz) | TOA (ns) | True ttoa (ns) | Estimated ttoa (ns) | Error (ps) | Error from edges (ps) | Residual (ps) |
-|---|---|---|---|---|---|---|---|---|
-| 1 | 251.1 | 32.63 | 7.305 | 7.2624 | 7.2999 | 37.5 | -0.9 | 0.0 |
-| 2 | 289.5 | 67.51 | 6.627 | 6.5844 | 6.7041 | 119.7 | -1.4 | 0.0 |
-| 3 | 221.2 | 31.79 | 5.982 | 5.9394 | 5.9289 | -10.5 | -0.3 | 0.0 |
-| 4 | 290.2 | 27.23 | 4.601 | 4.5584 | 4.5696 | 11.2 | 0.5 | 0.0 |
-| 5 | 303.1 | 27.67 | 5.559 | 5.5164 | 5.3952 | -121.2 | 0.6 | 0.0 |
-| 6 | 370.8 | 96.67 | 5.677 | 5.6344 | 5.5424 | -92.0 | 0.6 | 0.0 |
-| 7 | 281.2 | 74.93 | 4.803 | 4.7604 | 4.6254 | -135.0 | -2.5 | 0.0 |
-| 8 | 258.0 | 43.95 | 6.098 | 6.0554 | 6.0434 | -12.0 | 0.5 | 0.0 |
-| 9 | 277.1 | 24.74 | 7.183 | 7.1404 | 7.0822 | -58.2 | 1.4 | 0.0 |
-| 10 | 379.8 | 25.68 | 5.009 | 4.9664 | 4.8730 | -93.4 | 1.1 | 0.0 |
-| 11 | 334.4 | 22.74 | 4.650 | 4.6074 | 4.7178 | 110.4 | 0.6 | 0.0 |
-| 12 | 338.3 | 30.34 | 6.803 | 6.7604 | 6.9099 | 149.5 | -0.6 | 0.0 |
+| Error | Mean (ps) | Standard error (ps) | RMS (ps) | n |
+|---|---|---|---|---|
+| Circuit stamps | -15.9 | 10.6 | 57.3 | 28 |
+| Model stamps | -0.8 | 10.4 | 54.0 | 28 |
+| Circuit less model | -15.1 | 7.7 | 42.9 | 28 |
+| Stop edges | -0.0 | 0.1 | 0.5 | 28 |
 
-| Figure | tt | slow_cold |
-|---|---|---|
-| Error from the stamps, mean and rms (ps) | −32.1, 57.1 | −7.9, 93.2 |
-| Error from the stop edges, mean and rms (ps) | −0.2, 0.4 | −0.1, 1.1 |
-| The model's own stamps for the same pulses and start phases, mean error (ps) | −11.4 | −2.1 |
-| Stamps equal to the model's, of 36 | 33 | 32 |
+Stamps that differ from the model's: 3 of 28 at 50 mV, 0 of 28 at 100 mV, 1 of 28 at 150 mV, 4 of 84 in all.
 
-The frontend runs are of 2026-12-26 (`make toa-check`, the frontend bench as
-at commit 65405de), each solved with the fit of its corner from the sign-off
-run at that commit. The stop edges of the whole circuit and the model's stops
-agree to within 2.5 ps, so the estimate from the edges is within 2.5 ps of the
-true ttoa for every pulse. The estimate from the stamps scatters by 57 and
-93 ps rms, and the mean of twelve such pulses has a standard error of 16 to
-27 ps. At the same twelve start phases the model's own stamps give −11.4 and
-−2.1 ps mean, and the stamps that differ from the model's (three at tt, all
-one code lower in the circuit, and four at slow_cold, all one code higher) are
-stops within a few ps of a bin edge. The tt mean of −32 ps stays outside the
-±20 ps that we aimed for; `signoff/pending` lists it.
+At slow_cold, 33 of the forty pulses:
+
+| Pulse | A (mV) | B (MHz) | TOA (ns) | True ttoa (ns) | From circuit stamps (ns) | Error (ps) | From model stamps (ns) | Error (ps) | Circuit less model (ps) | Error from edges (ps) | Residual (ps) | Stamps off the model (circuit less model, 50/100/150 mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 251.1 | 32.63 | 7.305 | 7.2629 | 7.3111 | 48.2 | 7.3111 | 48.2 | 0.0 | -0.7 | 0.0 | 0 (0/0/0) |
+| 2 | 289.5 | 67.51 | 6.627 | 6.5849 | 6.5485 | -36.4 | 6.5485 | -36.4 | 0.0 | -1.3 | 0.0 | 0 (0/0/0) |
+| 3 | 221.2 | 31.79 | 5.982 | 5.9399 | 5.9832 | 43.3 | 5.9832 | 43.3 | 0.0 | -0.5 | 0.0 | 0 (0/0/0) |
+| 4 | 290.2 | 27.23 | 4.601 | 4.5589 | 4.5780 | 19.1 | 4.5780 | 19.1 | 0.0 | 1.2 | 0.0 | 0 (0/0/0) |
+| 5 | 303.1 | 27.67 | 5.559 | 5.5169 | 5.6069 | 90.0 | 5.6069 | 90.0 | 0.0 | 0.8 | 0.0 | 0 (0/0/0) |
+| 6 | 370.8 | 96.67 | 5.677 | 5.6349 | 5.5472 | -87.7 | 5.5472 | -87.7 | 0.0 | 0.6 | 0.0 | 0 (0/0/0) |
+| 7 | 281.2 | 74.93 | 4.803 | 4.7609 | 4.7848 | 23.9 | 4.6344 | -126.5 | 150.4 | -2.0 | 0.0 | 1 (0/-1/0) |
+| 8 | 258.0 | 43.95 | 6.098 | 6.0559 | 6.0426 | -13.3 | 6.0426 | -13.3 | 0.0 | 0.2 | 0.0 | 0 (0/0/0) |
+| 9 | 277.1 | 24.74 | 7.183 | 7.1409 | 7.1265 | -14.4 | 7.1265 | -14.4 | 0.0 | 1.6 | 0.0 | 0 (0/0/0) |
+| 10 | 379.8 | 25.68 | 5.009 | 4.9669 | 4.9347 | -32.2 | 4.9347 | -32.2 | 0.0 | 0.1 | 0.0 | 0 (0/0/0) |
+| 11 | 334.4 | 22.74 | 4.650 | 4.6079 | 4.7247 | 116.8 | 4.5569 | -51.0 | 167.8 | -0.5 | 0.0 | 1 (0/-1/0) |
+| 12 | 338.3 | 30.34 | 6.803 | 6.7609 | 6.7326 | -28.3 | 6.7326 | -28.3 | 0.0 | -1.2 | 0.0 | 0 (0/0/0) |
+| 13 | 246.3 | 32.32 | 4.950 | 4.9079 | 4.8854 | -22.5 | 4.8854 | -22.5 | 0.0 | -0.6 | 0.0 | 0 (0/0/0) |
+| 14 | 377.0 | 36.54 | 7.869 | 7.8269 | 7.7031 | -123.8 | 7.7031 | -123.8 | 0.0 | -1.7 | 0.0 | 0 (0/0/0) |
+| 15 | 243.1 | 25.57 | 7.656 | 7.6139 | 7.5560 | -57.9 | 7.5560 | -57.9 | 0.0 | 1.6 | 0.0 | 0 (0/0/0) |
+| 16 | 379.3 | 22.21 | 4.767 | 4.7249 | 4.5874 | -137.5 | 4.5874 | -137.5 | 0.0 | -0.7 | 0.0 | 0 (0/0/0) |
+| 19 | 261.0 | 78.55 | 7.540 | 7.4979 | 7.4066 | -91.3 | 7.4066 | -91.3 | 0.0 | -1.8 | 0.0 | 0 (0/0/0) |
+| 20 | 265.0 | 33.48 | 6.097 | 6.0549 | 6.0022 | -52.7 | 6.0022 | -52.7 | 0.0 | -1.0 | 0.0 | 0 (0/0/0) |
+| 21 | 394.0 | 38.03 | 7.381 | 7.3389 | 7.2919 | -47.0 | 7.2919 | -47.0 | 0.0 | -1.0 | 0.0 | 0 (0/0/0) |
+| 22 | 395.5 | 36.16 | 5.709 | 5.6669 | 5.7598 | 92.9 | 5.7598 | 92.9 | 0.0 | -1.2 | 0.0 | 0 (0/0/0) |
+| 23 | 396.7 | 74.01 | 7.666 | 7.6239 | 7.5452 | -78.7 | 7.5452 | -78.7 | 0.0 | -1.3 | 0.0 | 0 (0/0/0) |
+| 24 | 281.0 | 40.54 | 5.263 | 5.2209 | 5.2758 | 54.9 | 5.2758 | 54.9 | 0.0 | -0.2 | 0.0 | 0 (0/0/0) |
+| 25 | 309.3 | 49.37 | 6.716 | 6.6739 | 6.7764 | 102.5 | 6.7764 | 102.5 | 0.0 | 0.7 | 0.0 | 0 (0/0/0) |
+| 26 | 346.4 | 86.60 | 5.803 | 5.7609 | 5.7801 | 19.2 | 5.7801 | 19.2 | 0.0 | -1.1 | 0.0 | 0 (0/0/0) |
+| 27 | 288.2 | 22.39 | 7.061 | 7.0189 | 7.0490 | 30.1 | 7.0490 | 30.1 | 0.0 | 1.4 | 0.0 | 0 (0/0/0) |
+| 28 | 324.0 | 31.92 | 7.222 | 7.1799 | 7.2139 | 34.0 | 7.2139 | 34.0 | 0.0 | -1.1 | 0.0 | 0 (0/0/0) |
+| 29 | 294.5 | 33.81 | 5.799 | 5.7569 | 5.6731 | -83.8 | 5.6731 | -83.8 | 0.0 | -0.5 | 0.0 | 0 (0/0/0) |
+| 30 | 319.1 | 30.27 | 7.765 | 7.7229 | 7.7419 | 19.0 | 7.7419 | 19.0 | 0.0 | -0.6 | 0.0 | 0 (0/0/0) |
+| 31 | 355.4 | 27.35 | 7.683 | 7.6409 | 7.5754 | -65.5 | 7.5754 | -65.5 | 0.0 | -0.7 | 0.0 | 0 (0/0/0) |
+| 32 | 346.0 | 74.39 | 7.432 | 7.3899 | 7.4433 | 53.4 | 7.4433 | 53.4 | 0.0 | -1.6 | 0.0 | 0 (0/0/0) |
+| 33 | 263.4 | 46.00 | 7.913 | 7.8709 | 7.8730 | 2.1 | 7.8730 | 2.1 | 0.0 | 0.4 | 0.0 | 0 (0/0/0) |
+| 34 | 376.4 | 45.75 | 4.304 | 4.2619 | 4.1094 | -152.5 | 4.1094 | -152.5 | 0.0 | -0.4 | 0.0 | 0 (0/0/0) |
+| 35 | 376.1 | 26.73 | 4.643 | 4.6009 | 4.6396 | 38.7 | 4.6396 | 38.7 | 0.0 | -0.4 | 0.0 | 0 (0/0/0) |
+
+Errors at slow_cold over the pulses that gave them, of 33 pulses (the standard error is the sample standard deviation over the square root of n):
+
+| Error | Mean (ps) | Standard error (ps) | RMS (ps) | n |
+|---|---|---|---|---|
+| Circuit stamps | -10.2 | 12.2 | 69.5 | 33 |
+| Model stamps | -19.8 | 12.0 | 70.5 | 33 |
+| Circuit less model | +9.6 | 6.7 | 39.2 | 33 |
+| Stop edges | -0.4 | 0.2 | 1.0 | 33 |
+
+Stamps that differ from the model's: 0 of 33 at 50 mV, 2 of 33 at 100 mV, 0 of 33 at 150 mV, 2 of 99 in all.
+
+The frontend runs are of 2026-12-26 (`make toa-check` on the working tree of
+commit ff8dfd6, the frontend at the converged step, trapezoidal rule at
+trtol 1), each solved with the fit that the model bench made at that commit
+at its corner. The runs of pulses 13 to 16 and 33 to 40 at tt, and 17, 18
+and 36 to 40 at slow_cold, did not finish: they ran beside a clean-clone CI
+run at a lower priority, several passed the bench's 45 minutes, and the
+others were stopped when the session's time ran out. The stop edges of the
+whole circuit and the model's stops agree to within 2 ps, so the estimate
+from the edges is within 2 ps of the true ttoa for every pulse. The
+circuit's stamps equal the model's for the same edges in 80 of 84 stamps at
+tt and 97 of 99 at slow_cold (17 of 120 differed before the TDC decks were
+converged and each bank's latency was built from its clock path). The
+estimates from the stamps scatter by 57 and 70 ps rms, as the model's own
+stamps do, so the means carry standard errors of 11 and 12 ps. The
+difference between the circuit's and the model's estimate is −15.1 ± 7.7 ps
+at tt and +9.6 ± 6.7 ps at slow_cold. It comes from four stamps at tt
+(three of bank 0, one of bank 2) and two at slow_cold (bank 1), each one
+code below the model's.
 
 ## Logic
 

@@ -633,17 +633,19 @@ moved by 0.06 LSB from trtol 2 to 1 because ten codes a bank place the
 aperture only to a few hundredths of an LSB, and by 0.0006 from 1 to 0.5.
 
 The frontend's worst stamp error moved by 0.26 LSB from trtol 7 to trtol 1,
-more than a tenth of its margin, so the frontend runs at the converged step
-too. From trtol 1 to 0.5 it still moved by 0.17 LSB. Its stamps lie 216 to
-311 LSB after start and the run's LSB moved by 0.05 %, so each edge's
-reference moved by 0.1 to 0.17 LSB while a stamp stays on its code until
-the edge crosses a bin. That is a tenth of the row's 1.5 LSB, and the
-item frontend_step stays open. The whole circuit's stop edges moved by
-0.12 ps from trtol 2 to 1 and 0.35 ps from trtol 7 to 2, against the 9 ps
-margin of the estimator's 10 ps row on them, so the model bench's three
-whole-circuit pulses keep trtol 7. The ring and ring-sweep benches keep
-trtol 7 as well. Their rows count errors, and they were not in the
-convergence run.
+more than a tenth of its margin, and by 0.17 LSB more from trtol 1 to 0.5.
+Its stamps lie 216 to 311 LSB after start and the run's LSB moved by 0.05 %
+per halving, so each edge's reference moves by 0.1 to 0.17 LSB while a stamp
+stays on its code until the edge crosses a bin. A clean-clone CI run with
+every frontend case at trtol 1 (commit ff8dfd6, 2026-12-26) took 94 minutes
+for the spec check and 122 in all, beside eight toa-check runs, so
+the frontend's cases went back to trtol 7 and only a given pulse (`make
+channel`, `make toa-check`) runs at the converged step. The item
+frontend_step stays open. The whole circuit's stop edges moved by 0.12 ps
+from trtol 2 to 1 and 0.35 ps from trtol 7 to 2, against the 9 ps margin of
+the estimator's 10 ps row on them, so the model bench's three whole-circuit
+pulses keep trtol 7. The ring and ring-sweep benches keep trtol 7 as well.
+Their rows count errors, and they were not in the convergence run.
 
 ## Bank apertures behind the bank clocks
 
@@ -689,3 +691,36 @@ about 3.3 ns after its box at tt, because it sits only 50 mV below its
 threshold. The model's 20 windows run as two decks and the whole circuit's
 40 as four, side by side, each after a warm-up window. At tt one deck of 11
 windows takes about 7000 time points.
+
+## CI time with converged TDC decks
+
+The clean-clone run of `.ci/run` at commit ff8dfd6 (2026-12-26) passed every
+row of both configurations (temtoa spec 35 of 35), with every frontend case
+at the converged step and eight `make toa-check` runs beside it at a lower
+priority. Its spec check took 5663 s, the five planted faults 1546 s (all
+caught), and the whole run 7301 s, over CI's 120 minutes, with 577
+CPU-minutes of its own, about 72 minutes of the 8 cores. The benches' times in
+that run, each beside the others on the 8 cores:
+
+| Bench | Runs | Minutes a run |
+|---|---|---|
+| model | 4 | 41 to 44 |
+| frontend, main pulse (trtol 1) | 4 | 23 to 33 |
+| frontend, cases 1 to 4 (trtol 1) | 13 | 11 to 18 |
+| ring, timing deck | 4 | 2 to 4 |
+| ring, sweep parts | 20 | 5 to 8 |
+| mismatch | 30 | 2.5 to 5 |
+| delay | 4 | 1 to 2 |
+| standby | 1 | 2 |
+| hysteresis | 4 | under 1 |
+| flow | 1 | 11 |
+
+The model bench runs its six TDC decks (20 windows of the model's run and 40
+of the whole circuit, each deck after a warm-up window) beside its 27 pulse
+runs, so four corners hold 32 decks at once for the first 45 minutes. Each
+deck takes about 7000 time points at tt and 5 to 7 CPU-minutes. The two
+planted model faults rerun the whole bench at tt after the spec check. The
+frontend's cases have since gone back to trtol 7 (Converged ring), which
+takes about a third of their time off. The 40 start phases at every corner
+and the converged step are what the model's rows need, and they keep CI at
+about twice the time it had before; the item ci_time says so.
