@@ -40,7 +40,7 @@ def tdc_figures(measured):
     return {"lsb": lsb, "phases": np.array(phases, float),
             "paths": np.array(measured.clock_paths) / lsb,
             "latencies": np.array(measured.tdc.bank_latency_s) / lsb,
-            "aperture": measured.aperture_s / lsb, "aperture_width": measured.aperture_width_s / lsb,
+            "aperture": measured.aperture_s / lsb, "room": measured.room_s / lsb,
             "codes": [[record["ts"] for record in window["banks"]] for window in measured.windows],
             "misses": measured.misses + measured.undecided}
 
@@ -94,7 +94,7 @@ def main():
             print(f"{step} {kind}: LSB {figures['lsb'] * 1e12:.3f} ps, phase at stop {largest(figures['phases']):.4f} "
                   f"LSB, clock paths " + " ".join(f"{value:.4f}" for value in figures["paths"])
                   + ", latencies " + " ".join(f"{value:.4f}" for value in figures["latencies"])
-                  + f", aperture {figures['aperture']:.4f} (room {figures['aperture_width'] / 2:.4f}), "
+                  + f", aperture {figures['aperture']:.4f} (room {figures['room']:.4f}), "
                   f"misfits {figures['misses']}", file=sys.stderr)
         print(f"{step} frontend errors " + " ".join(f"{value:+.3f}" for value in run["frontend"])
               + " LSB, whole-circuit stops " + " ".join(f"{value * 1e12:.2f}" for value in run["stops"]) + " ps",

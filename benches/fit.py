@@ -391,8 +391,7 @@ def main():
                 ("network_noise", network_noise, ())]
         jobs += [(f"ramp{slope / 1e6:.0f}", ramp_delays, (slope,)) for slope in FIT_SLOPES + (CHECK_SLOPE,)]
         tdc_runs = lead.submit(measure_both, env, pool)
-        first_runs = submit(pool, env, jobs)
-        first_runs = {name: future.result() for name, future in first_runs.items()}
+        first_runs = {name: future.result() for name, future in submit(pool, env, jobs).items()}
         network, trips = first_runs["coupling"], first_runs["trips"]
         comparator_noise = first_runs["noise"]
         gate_noise, ktc = first_runs["network_noise"]

@@ -402,13 +402,13 @@ def _widest_room(low, high, rise_low, rise_high):
 
 @dataclass(frozen=True)
 class Measured:
-    """A TDC measured on its windows: the Tdc, each bank's clock path, the shared aperture, twice the room
-    that the sampling fit left the codes, what did not fit, and the rising edges' shift."""
+    """A TDC measured on its windows: the Tdc, each bank's clock path, the shared aperture, the room that
+    the sampling fit left the codes, what did not fit, and the rising edges' shift."""
 
     tdc: Tdc
     clock_paths: tuple
     aperture_s: float
-    aperture_width_s: float
+    room_s: float
     undecided: int
     misses: int
     windows: list
@@ -438,7 +438,7 @@ def measure(windows):
     # The latches take a rising tap later than a falling one by the shift, which moves each bin's rising edge.
     sampled = bins + shift * (np.roll(RISING, -1).astype(float) - RISING.astype(float))
     tdc = Tdc(lsb, start_latency, tuple(path + aperture for path in paths), tuple(sampled))
-    return Measured(tdc, tuple(paths), aperture, 2 * room, undecided, misses, windows, shift)
+    return Measured(tdc, tuple(paths), aperture, room, undecided, misses, windows, shift)
 
 
 def measure_model(env, pilot, pool):
@@ -454,7 +454,7 @@ def measure_model(env, pilot, pool):
         "bin_spread_pct": (bins.max() - bins.min()) / tdc.lsb_s * 100,
         "aperture_lsb": measured.aperture_s / tdc.lsb_s,
         "rising_shift_lsb": measured.rising_shift_s / tdc.lsb_s,
-        "sampling_room_lsb": measured.aperture_width_s / tdc.lsb_s,
+        "sampling_room_lsb": measured.room_s / tdc.lsb_s,
         "tdc_undecided": measured.undecided,
         "tdc_misfit_stops": measured.undecided + measured.misses,
     }
@@ -503,7 +503,7 @@ def comparison(model, circuit):
     sent = scaled(model.tdc, lsb)
     figures = {"circuit_lsb_ps": lsb * 1e12, "circuit_aperture_lsb": circuit.aperture_s / lsb,
                "circuit_rising_shift_lsb": circuit.rising_shift_s / lsb,
-               "circuit_sampling_room_lsb": circuit.aperture_width_s / lsb,
+               "circuit_sampling_room_lsb": circuit.room_s / lsb,
                "circuit_start_latency_lsb": circuit.tdc.start_latency_s / lsb,
                "circuit_undecided": circuit.undecided, "circuit_misfit_stops": circuit.undecided + circuit.misses}
     path_errors, differences, offsets = [], [], []

@@ -31,13 +31,12 @@ def decks(monkeypatch):
 def test_transient_puts_the_step_after_the_header_and_before_the_run(tmp_path, decks):
     env = {"dir": tmp_path}
     waves = spice.transient(env, "deck", ["title", ".include header"], ["a"], 1e-9, 1e-11,
-                            control=["set xtrtol=7", "set foo"], method=Step("trap", 1.0, 2e-12))
+                            control=["set foo"], method=Step("trap", 1.0, 2e-12))
     lines = decks["deck"]
     assert lines.index(".option method=trap trtol=1") > lines.index(".include header")
     assert ".tran 1.000e-11 1.000000e-09 0 2.000e-12" in lines
     control = lines[lines.index(".control"):]
-    # the step's own xtrtol replaces the one the bench passed
-    assert "set xtrtol=1" in control and "set xtrtol=7" not in control and "set foo" in control
+    assert control.index("set xtrtol=1") < control.index("set foo") < control.index("run")
     assert np.allclose(waves["a"], [0, 1])
 
 

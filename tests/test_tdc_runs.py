@@ -209,7 +209,7 @@ def test_a_differential_latency_fault_shows_on_the_clock_path():
     model = measure(windows(20))
     circuit = measure(windows(40))
     skewed = Tdc(LSB, START, tuple(t + s for t, s in zip(model.tdc.bank_latency_s, (2e-12, -2e-12, 0.0))), BINS)
-    faulty = Measured(skewed, model.clock_paths, model.aperture_s, model.aperture_width_s, 0, 0, model.windows)
+    faulty = Measured(skewed, model.clock_paths, model.aperture_s, model.room_s, 0, 0, model.windows)
     figures = comparison(faulty, circuit)
     assert figures["clock_path_error_lsb"] == pytest.approx(2e-12 / LSB)
     assert figures["clock_path_error_lsb"] > 0.02

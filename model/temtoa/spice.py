@@ -247,7 +247,7 @@ def transient(env, name, lines, nodes, stop_time, step, tmax=None, control=(), m
     if method is not None:
         tmax = method.tmax
         options = method.lines()
-        control = tuple(method.control()) + tuple(line for line in control if not line.startswith("set xtrtol"))
+        control = tuple(method.control()) + tuple(control)
     tran = f".tran {step:.3e} {stop_time:.6e}" + ("" if tmax is None else f" 0 {tmax:.3e}")
     saved = " ".join(f"v({node})" for node in nodes)
     lines = lines + options + [tran, f".save {saved}", ".control", *control, "set wr_singlescale", "set wr_vecnames", "run",
@@ -266,7 +266,7 @@ def transient(env, name, lines, nodes, stop_time, step, tmax=None, control=(), m
     return {node: waves[node.lower()] for node in ["time"] + nodes}
 
 
-def ring_stage(env, start=1e-9, span=3e-9, method=None):
+def ring_stage(env, start=1e-9, span=3e-9):
     """Ring stage at this corner, from the TDC alone with its stops held low, started once."""
     vdd = env["vdd"]
     lines = deck_head(env, "ring stage", ["tdc.sp"])
@@ -274,7 +274,7 @@ def ring_stage(env, start=1e-9, span=3e-9, method=None):
     lines += pwl_lines("startsrc", "start", logic_points([(start, 1)], 0, vdd, LOGIC_EDGE), "1k")
     lines += [f"rstop{bank} stop{bank} 0 1k" for bank in range(3)]
     lines += tdc_lines("vddd", "0", 3)
-    waves = transient(env, "pilot", lines, ["xtdc.t0"], start + span, 50e-12, method=method)
+    waves = transient(env, "pilot", lines, ["xtdc.t0"], start + span, 50e-12)
     falls = crossings(waves["time"], waves["xtdc.t0"], vdd / 2, "fall")
     return stage_delay(edges_within(falls, start, math.inf))
 
