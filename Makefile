@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the drawn slice, made from layout/slice.py by the layout target
 GDS := build/gds/level_net.gds build/gds/comparator.gds
 
-.PHONY: all rtl bank convergence mismatch hysteresis crossings ring ring-sweep standby coupling frontend channel toa-check fit estimate sweep-estimate logic flow figures layout test signoff pending clean
+.PHONY: all rtl bank convergence mismatch hysteresis latency crossings ring ring-sweep standby coupling frontend channel toa-check fit estimate sweep-estimate logic flow figures layout test signoff pending clean
 
 all: rtl test
 
@@ -28,6 +28,9 @@ mismatch: layout
 
 hysteresis: layout
 	signoff sim signoff/temtoa.toml hysteresis --corner $(CORNER) --out build/signoff/hysteresis-$(CORNER)
+
+latency: layout
+	signoff sim signoff/temtoa.toml latency --corner $(CORNER) -j $(JOBS) --out build/signoff/latency-$(CORNER)
 
 # Convergence of the TDC decks at halved tolerances, outside CI (design notes, Converged ring).
 convergence: $(GDS)
@@ -111,8 +114,20 @@ layout:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration is signed off at once, each into its own log, and the
+# logs are printed in turn when each run ends.
 signoff: layout
-	@for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
+	@mkdir -p build/logs; runs=""; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config -j $(JOBS) > build/logs/signoff-$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	done; \
+	status=0; \
+	for run in $$runs; do \
+		wait $${run%%:*} || status=1; \
+		cat build/logs/signoff-$${run#*:}.log; \
+	done; \
+	exit $$status
 
 pending:
 	@cat signoff/pending

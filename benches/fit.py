@@ -49,6 +49,10 @@ GRID_B = (20e6, 30e6, 60e6, 100e6)
 BETWEEN = ((0.21, 22e6), (0.24, 45e6), (0.215, 85e6), (0.275, 25e6), (0.33, 75e6), (0.37, 22e6), (0.385, 95e6))
 TABLE_INTERPOLATION = "quadratic"
 
+# ngspice runs no noise analysis with the KLU solver that the sign-off
+# options choose, so the noise decks take the sparse one.
+SPARSE = ".option sparse"
+
 PULSE_AT = 5e-9
 SETTLE = 4e-9
 STEP = 10e-12
@@ -206,7 +210,7 @@ def noise(env):
     """
     balanced = {50: VCM, 100: VCM, 150: VCM}
     lines = deck_head(env, "model noise", LEVELS) + bank_lines(balanced)
-    lines += ["vsrc vsrc 0 dc 0 ac 1", "rsrc vsrc vin 50", ".control"]
+    lines += ["vsrc vsrc 0 dc 0 ac 1", "rsrc vsrc vin 50", SPARSE, ".control"]
     low, high = NOISE_BAND
     lines += [f"noise v(xdut.xs100.xcmp.a, xdut.xs100.xcmp.b) vsrc dec 20 {low:.0e} {high:.0e}",
               "setplot noise2", "echo input_noise_v = $&inoise_total", ".endc"]
@@ -223,7 +227,7 @@ def network_noise(env):
     """
     lines = deck_head(env, "model network noise", [])
     lines += [f"vcm vcm 0 {VCM}", f"vset vset 0 {VCM - 0.1}", "vsrc vsrc 0 dc 0 ac 1", "rsrc vsrc vin 50",
-              "xnet vin vset vcm inp inn 0 level_net", ".control",
+              "xnet vin vset vcm inp inn 0 level_net", SPARSE, ".control",
               "noise v(inp) vsrc dec 20 1e2 1e8", "setplot noise2", "echo gate_noise_v = $&onoise_total",
               ".endc"]
     values = measures(run_deck(env, "network_noise", lines))
@@ -409,7 +413,7 @@ def main():
         if not (np.all(np.isfinite(expected)) and np.all(np.isfinite(circuit_expected))):
             raise BenchError("the law gives no edge for a pulse of the grid")
         jobs = [(f"pulse{n}", pulse_stops, (a, b, max(stops))) for n, ((a, b), stops) in enumerate(zip(points, expected))]
-        jobs += [(f"circuit{n}", circuit_stops, (a, b, max(stops)))
+        jobs += [(f"whole{n}", circuit_stops, (a, b, max(stops)))
                  for n, ((a, b), stops) in enumerate(zip(CIRCUIT_PULSES, circuit_expected))]
         pulse_runs = {name: future.result() for name, future in submit(pool, env, jobs).items()}
         measured = np.array([pulse_runs[f"pulse{n}"] for n in range(len(points))])
@@ -448,7 +452,7 @@ def main():
         plain = Estimator(model, bias=False)
         errors = []
         for n, (a, b) in enumerate(CIRCUIT_PULSES):
-            edges, ttoa = pulse_runs[f"circuit{n}"]
+            edges, ttoa = pulse_runs[f"whole{n}"]
             error = plain.from_edges(edges).ttoa[0] - ttoa
             errors.append(error)
             print(f"circuit: A {a * 1e3:.0f} mV, B {b / 1e6:.0f} MHz, ttoa {ttoa / NANOSECOND:.4f} ns, "

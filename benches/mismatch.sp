@@ -78,20 +78,23 @@ echo delay_ps = $&delay
 * Gate-referred trip from a slow sweep of each rest level. The coupling
 * capacitor blocks DC, so each trip is referred to vin through the
 * attenuation read above: vin fires at (threshold + trip)/k.
+* A 0.4 mV step, a tenth of the offset rows' limit, moved the three sigmas
+* by 0.009, 0.003 and 0.042 mV against 0.2 mV over the 30 samples at tt
+* (design notes, CI time on the KLU solver).
 save vcm stop0 stop1 stop2
-dc vref50 0.72 0.79 0.2m
+dc vref50 0.72 0.79 0.4m
 meas dc t50 when v(stop0)=$&half rise=1
 meas dc cm50 find v(vcm) at=0.75
 let offset50 = ((0.05 + t50 - cm50)/$k50 - 0.05)*1000
 echo offset50_mv = $&offset50
 
-dc vref100 0.72 0.79 0.2m
+dc vref100 0.72 0.79 0.4m
 meas dc t100 when v(stop1)=$&half rise=1
 meas dc cm100 find v(vcm) at=0.75
 let offset100 = ((0.10 + t100 - cm100)/$k100 - 0.10)*1000
 echo offset100_mv = $&offset100
 
-dc vref150 0.72 0.79 0.2m
+dc vref150 0.72 0.79 0.4m
 meas dc t150 when v(stop2)=$&half rise=1
 meas dc cm150 find v(vcm) at=0.75
 let offset150 = ((0.15 + t150 - cm150)/$k150 - 0.15)*1000

@@ -441,9 +441,9 @@ def measure(windows):
     return Measured(tdc, tuple(paths), aperture, room, undecided, misses, windows, shift)
 
 
-def measure_model(env, pilot, pool):
+def measure_model(env, pilot, pool, windows=MODEL_WINDOWS):
     """The model's TDC from the bank and the TDC on one supply, and its figures for the report."""
-    measured = measure(run_decks(env, "tdc", model_lines, MODEL_NODES, pilot, MODEL_WINDOWS, pool))
+    measured = measure(run_decks(env, "tdc", model_lines, MODEL_NODES, pilot, windows, pool))
     tdc = measured.tdc
     (env["dir"] / "tdc.json").write_text(json.dumps(to_dict(tdc), indent=1) + "\n")
     write_stops(env["dir"] / "tdc_stops.csv", measured.windows)
@@ -466,9 +466,9 @@ def measure_model(env, pilot, pool):
     return measured, figures
 
 
-def measure_circuit(env, pilot, pool):
-    """The whole circuit's TDC measured as the model's is, over CIRCUIT_WINDOWS start phases."""
-    measured = measure(run_decks(env, "circuit", circuit_lines, CIRCUIT_NODES, pilot, CIRCUIT_WINDOWS, pool))
+def measure_circuit(env, pilot, pool, windows=CIRCUIT_WINDOWS):
+    """The whole circuit's TDC measured as the model's is, over windows start phases."""
+    measured = measure(run_decks(env, "circuit", circuit_lines, CIRCUIT_NODES, pilot, windows, pool))
     write_stops(env["dir"] / "circuit_stops.csv", measured.windows)
     return measured
 
@@ -497,6 +497,12 @@ def stops_of(measured, bank):
     return np.array([record["x"] for record in decided]), np.array([record["ts"] for record in decided])
 
 
+def clock_path_errors(model, circuit):
+    """Each bank's clock path as the model carries it against the whole circuit's, in LSB of each run."""
+    return [abs(path / model.tdc.lsb_s - circuit_path / circuit.tdc.lsb_s)
+            for path, circuit_path in zip(model_clock_paths(model), circuit.clock_paths)]
+
+
 def comparison(model, circuit):
     """Figures of the model's TDC against the whole circuit's, every one in LSB of its own run."""
     lsb = circuit.tdc.lsb_s
@@ -506,10 +512,9 @@ def comparison(model, circuit):
                "circuit_sampling_room_lsb": circuit.room_s / lsb,
                "circuit_start_latency_lsb": circuit.tdc.start_latency_s / lsb,
                "circuit_undecided": circuit.undecided, "circuit_misfit_stops": circuit.undecided + circuit.misses}
-    path_errors, differences, offsets = [], [], []
-    for bank, path in enumerate(model_clock_paths(model)):
+    differences, offsets = [], []
+    for bank in range(BANKS):
         circuit_path = circuit.clock_paths[bank] / lsb
-        path_errors.append(abs(path / model.tdc.lsb_s - circuit_path))
         x, ts = stops_of(circuit, bank)
         if not len(x):
             raise BenchError(f"bank {bank}: no decided stop in the whole circuit")
@@ -526,7 +531,7 @@ def comparison(model, circuit):
     phases = [record["phase"] for window in circuit.windows for record in window["banks"]
               if record["phase"] is not None]
     figures["circuit_phase_at_stop_lsb"] = float(np.max(np.abs(phases))) if phases else math.nan
-    figures["clock_path_error_lsb"] = max(path_errors)
+    figures["clock_path_error_lsb"] = max(clock_path_errors(model, circuit))
     figures["stamp_difference_lsb"] = max(differences)
     figures["latency_error_lsb"] = max(offsets)
     figures["latency_phases"] = len(circuit.windows)

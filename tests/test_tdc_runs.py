@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
+from benches.latency import WINDOWS as LATENCY_WINDOWS
 from benches.tdc_runs import (BANKS, CLOCK_MARGIN_LSB, FIRST_STOP_LSB, RECOVERY_MARGIN, Measured, Pilot,
-                              comparison, count_zero, deck_shifts, measure, model_clock_paths,
+                              clock_path_errors, comparison, count_zero, deck_shifts, measure, model_clock_paths,
                               phase_at_stop, sampling_fit, steady_bins, window_plan, window_shifts)
 from model.temtoa.decode import STAMP_OFFSET
 from model.temtoa.measure import crossings
@@ -213,6 +214,22 @@ def test_a_differential_latency_fault_shows_on_the_clock_path():
     figures = comparison(faulty, circuit)
     assert figures["clock_path_error_lsb"] == pytest.approx(2e-12 / LSB)
     assert figures["clock_path_error_lsb"] > 0.02
+
+
+def test_the_latency_bench_sees_both_planted_faults_on_five_phases():
+    shifts = np.array(window_shifts(LATENCY_WINDOWS))
+    fractions = np.sort(np.round(shifts % 1 * LATENCY_WINDOWS).astype(int) % LATENCY_WINDOWS)
+    assert np.array_equal(fractions, np.arange(LATENCY_WINDOWS))
+    model = measure(windows(LATENCY_WINDOWS))
+    circuit = measure(windows(LATENCY_WINDOWS))
+    assert max(clock_path_errors(model, circuit)) == pytest.approx(0.0, abs=1e-9)
+    for shifts in ((2e-12, -2e-12, 0.0), (-10e-12,) * 3):
+        latencies = tuple(t + s for t, s in zip(model.tdc.bank_latency_s, shifts))
+        faulty = Measured(Tdc(LSB, START, latencies, BINS), model.clock_paths, model.aperture_s, model.room_s, 0, 0,
+                          model.windows)
+        errors = clock_path_errors(faulty, circuit)
+        assert errors == pytest.approx([abs(shift) / LSB for shift in shifts])
+        assert max(errors) > 0.02
 
 
 def test_the_circuit_longer_path_by_a_fifth_of_an_lsb():

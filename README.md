@@ -108,6 +108,7 @@ Daily use:
 | `make ring-sweep CORNER=slow_cold` | the stop sweep alone |
 | `make mismatch CORNER=fast` | the 30-sample mismatch run at any corner |
 | `make hysteresis CORNER=slow` | the static hysteresis of one comparator |
+| `make latency CORNER=tt` | each bank's clock path, the model's TDC against the whole circuit on five start phases each, the bench that the planted latency faults rerun |
 | `make crossings` | the comparator, coupling and latch benches at the crossings of the supply and temperature ranges, outside CI |
 | `make layout` | draws level_net and comparator into `build/gds` and renders `layout/slice.png` |
 | `make test` | pytest of the decode, measurement, model, estimator, logic-bench and rule code |
