@@ -346,10 +346,14 @@ the model on a finer A × B grid than its bench. Faults 26 to 32 come from it
        55 % of the time.
      - a gate both flaky and blind
      - The rows are on unquantized stops (fault 27), and a planted missing
-       10 ps latency in the model must fail ``bank_latency_tt``.
+       10 ps latency in the model must fail a row. It failed
+       ``bank_latency_tt``, a tt copy of ``bank_latency`` that went when
+       the faults moved to the latency bench, and now fails
+       ``clock_path_tt`` there.
      - ``tests/faults/model_missing_latency.patch``: in the sign-off run at
        commit 65405de ``bank_latency_tt`` read 0.308 LSB with it and
-       0.077 LSB without.
+       0.077 LSB without. In ``signoff run --only faults`` at commit
+       9b28cf1 ``clock_path_tt`` read 0.284 LSB with it.
 
 Review of the arrival-time work
 -------------------------------
@@ -394,15 +398,22 @@ pulses that no bench uses through the whole circuit and its logic at tt
      - Each bank's latency is its clock path, without quantization, plus one
        aperture fitted on the codes of all three banks. New rows at every
        corner: ``clock_path`` (0.02 LSB), ``stamp_difference`` over 40
-       start phases (0.05 LSB) and ``circuit_tdc_toa_error`` (20 ps), with
-       tt copies for the planted faults.
+       start phases (0.05 LSB) and ``circuit_tdc_toa_error`` (20 ps). The
+       planted faults rerun ``clock_path_tt`` on the latency bench, one
+       deck of five start phases for each of the model's TDC and the whole
+       circuit, which runs in about four minutes (Design notes, CI time on
+       the KLU solver).
      - ``tests/faults/model_skewed_latency.patch`` (bank 0 +2 ps, bank 1
        −2 ps) on ``clock_path_tt`` and
        ``tests/faults/model_missing_latency.patch`` on ``bank_latency_tt``.
        In the clean-clone run at commit ff8dfd6 (faults 5 of 5 caught)
        the skewed latency read 0.057 LSB on ``clock_path_tt`` (0.000
        without it) and the missing latency 0.325 LSB on
-       ``bank_latency_tt`` (0.025 without it).
+       ``bank_latency_tt`` (0.025 without it), both rows then in the model
+       bench. In ``signoff run --only faults`` at commit 9b28cf1, on the
+       latency bench, the skewed latency read 0.057 LSB and the missing
+       latency 0.284 LSB on ``clock_path_tt``; each fault's run took about
+       four minutes.
    * - 35
      - The whole circuit's stamps read one code off the model's for the
        same stop edge in 17 of 120 stamps at tt, and no constant latency

@@ -62,6 +62,7 @@ the sigma of 30 fixed-seed samples at tt.
 | Estimator on the bank's stop times between the law's nodes (ps) | ≤ 10 | | 2.0 | | 1.3 | | 1.8 | | 2.4 |
 | Estimator on the whole circuit's stop edges (ps) | ≤ 10 | | 1.0 | | 1.6 | | 1.4 | | 1.1 |
 | Each bank's clock path, whole circuit against the model, 40 start phases (LSB) | ≤ 0.02 | | 0.0000 | | 0.0001 | | 0.0001 | | 0.0001 |
+| Each bank's clock path at tt, latency bench, 5 start phases (LSB), `signoff sim` at commit 9b28cf1 | ≤ 0.02 | 0.0000 | | | | | | | |
 | Each bank's stamps against the model's, mean absolute difference (LSB) | ≤ 0.05 | | 0.050 | | 0.000 | | 0.000 | | 0.025 |
 | Each bank's mean stamp, whole circuit against the model (LSB) | ≤ 0.1 | | 0.025 | | 0.000 | | 0.000 | | 0.025 |
 | Codes of the model's own TDC run it does not give back | 0 | | 0 | | 0 | | 0 | | 0 |

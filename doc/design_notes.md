@@ -724,3 +724,73 @@ frontend's cases have since gone back to trtol 7 (Converged ring), which
 takes about a third of their time off. The 40 start phases at every corner
 and the converged step are what the model's rows need, and they keep CI at
 about twice the time it had before; the item ci_time says so.
+
+## CI time on the KLU solver
+
+The run of `.ci/run` that landed commit 6b7230b took 4540 s, half as much
+again as the 45 minutes it must keep. Timed one bench at a time at tt with
+`signoff sim` on the idle machine (runs of 2026-12-26 at commit 6b7230b),
+the benches took these CPU-minutes:
+
+| Bench at tt | Runs | Wall (s) | CPU-minutes |
+|---|---|---|---|
+| model | 1, up to 8 decks at once | 610 | 46.1 |
+| mismatch | 30 samples | 382 | 45.7 |
+| frontend | main pulse and cases 1 to 4 | 249 | 19.2 |
+| ring | timing deck and 5 sweep parts | 185 | 15.3 |
+| latency, 10 windows a run (first cut) | 1 | 427 | 12.9 |
+
+In the model bench each TDC deck of 11 windows took 360 to 415 s, about
+7000 time points at 55 ms each, 62 % of them while the ring runs; the
+estimator's Python after the decks took about 80 s on 8 processes. The
+other corners take about as long, so the spec check needs about 380
+CPU-minutes and the two planted model faults, which reran the whole model
+bench at tt after it, about 90 more. signoff fills its 8 slots in the order
+of the rows, and the model runs start 12 minutes in, so CI was bound by the
+cores' time and not by one long run. What changed:
+
+- The planted latency faults rerun the latency bench (`benches/latency.py`,
+  `make latency`): one pilot, then one deck of the model's TDC and one of
+  the whole circuit, each of five start phases after its warm-up, side by
+  side. It prints each bank's clock path as the model carries it against
+  the whole circuit's, the row clock_path_tt, which both faults now fail:
+  each bank's clock path is read from unquantized edges, so five stops
+  resolve it as well as forty. The row bank_latency_tt, a tt copy of
+  bank_latency for the faults, is gone; bank_latency holds the same figure
+  at tt in the model bench.
+- Every transient and sweep runs on ngspice's KLU solver. Run side by side
+  on the idle machine, 12 ns of a whole-circuit window deck took 61.4 s
+  against 71.2 s with the sparse solver, with the same 1235 time points and
+  crossings within 4 fs; the frontend's main pulse took 198 s against
+  230 s, its stamps the same and the ring's t0 falls within 0.7 ps (trtol 7
+  is not converged, so any change of rounding moves them so far); one
+  mismatch sample took 65 s against 85 s with the same four figures. KLU
+  serves no noise analysis, so the model bench's two noise decks choose the
+  sparse solver. On the first plain Newton try of an operating point KLU
+  reports a singular matrix at a PSP noise node, which the benches' log
+  check counts as a failure; the sparse solver failed that try as well on
+  the decks with latches and went on to gmin stepping, so `noopiter` goes
+  to gmin stepping at once. The model bench at tt met every row with it
+  (toa_error 3.24 ps, stamp_difference 0.025 LSB, circuit_tdc_toa_error
+  3.47 ps) and the frontend moved by 0.007 LSB on its main pulse.
+- The estimator's Jacobian takes its ttoa column exactly: a later arrival
+  moves every stop by as much, so one of the three numerical columns was a
+  whole evaluation of the law for nothing. It takes 14 % off the
+  estimator's time, and the solutions moved by 0.002 ps or less.
+- The mismatch deck sweeps each rest level in 0.4 mV steps, a tenth of the
+  offset rows' 4 mV. Against 0.2 mV the three offset sigmas moved by 0.009,
+  0.003 and 0.042 mV (2.805, 2.685 and 2.484 mV) and the delay sigma by
+  0.001 ps, over the same 30 samples.
+- `make signoff` runs the slice and temtoa configurations at once, each
+  into its own log, so the slice's minute runs beside temtoa's.
+- The model bench's three whole-circuit pulses ran in the folders of the
+  whole circuit's TDC decks (circuit0 to circuit2); they have their own
+  (whole0 to whole2).
+
+Under the load of a second bench the measured savings were smaller: at tt
+the model bench took 41.7 CPU-minutes beside the frontend (655 s), the
+frontend 18.7 beside the model, the mismatch run 33.4 beside the ring and
+the ring 14.5 beside the mismatch run. From these the spec check needs
+about 350 CPU-minutes, 44 minutes of the 8 cores before the faults and the
+start-up, so 45 minutes is out of reach of these changes; the item ci_time
+says so with the clean-clone run's time.
