@@ -53,7 +53,7 @@ def test_exact_stops_are_recovered(a, b):
 
 
 def test_a_later_arrival_moves_every_stop_by_as_much():
-    # the solve's ttoa column of the Jacobian rests on this, table and all
+    # the law and its table hang on A and B only, so the stops follow ttoa
     predict = Predictor.of(FIT)
     ttoa, a, b = np.array([20 * NS, 20 * NS]), np.array([0.22, 0.4]), np.array([25e6, 100e6])
     moved = predict(ttoa + 3.7 * PS, a, b) - predict(ttoa, a, b)

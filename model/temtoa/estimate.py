@@ -243,11 +243,9 @@ def _gauss_newton(times, predict, parameters):
         iterations[rows] += 1
         here, target, error = parameters[rows], times[rows], residual[rows]
 
-        # Jacobian: a later arrival moves every stop by as much, so the ttoa
-        # column is exact; the others are numerical, stepping away from a bound
+        # numerical Jacobian, stepping away from a bound
         jacobian = np.empty((rows.size, 3, 3))
-        jacobian[:, :, 0] = np.where(np.isfinite(error), NANOSECOND / PICOSECOND, np.nan)
-        for column in (1, 2):
+        for column in range(3):
             step = np.where(here[:, column] + JACOBIAN_STEPS[column] > UPPER[column], -1, 1) * JACOBIAN_STEPS[column]
             moved = here.copy()
             moved[:, column] += step
@@ -282,8 +280,7 @@ def solve_batch(times, predict, guess=None):
     """Gauss-Newton solve of many stop-time triples (shape (n, 3)) at once, closest pulse within the bounds.
 
     predict(ttoa, a, b) takes arrays of shape (n,) and returns stop times of
-    shape (n, 3), NaN where a comparator gives no edge; a later ttoa moves
-    every stop by as much, as it does for any rested bank. guess is (ttoa, a, b)
+    shape (n, 3), NaN where a comparator gives no edge. guess is (ttoa, a, b)
     as arrays, or None for the delay-free guess, which needs predict.thresholds.
     Each step is halved until the squared mismatch falls, and A and B are held
     within A_BOUNDS and B_BOUNDS. Three stamps can fit no pulse exactly, so

@@ -738,7 +738,8 @@ the benches took these CPU-minutes:
 | mismatch | 30 samples | 382 | 45.7 |
 | frontend | main pulse and cases 1 to 4 | 249 | 19.2 |
 | ring | timing deck and 5 sweep parts | 185 | 15.3 |
-| latency, 10 windows a run (first cut) | 1 | 427 | 12.9 |
+| latency, first cut of 10 windows a run, before commit 9b28cf1 | 1 | 427 | 12.9 |
+| latency, 5 windows a run, KLU, at commit 9b28cf1 | 1 | 248 | 7.3 |
 
 In the model bench each TDC deck of 11 windows took 360 to 415 s, about
 7000 time points at 55 ms each, 62 % of them while the ring runs; the
@@ -770,13 +771,12 @@ cores' time and not by one long run. What changed:
   reports a singular matrix at a PSP noise node, which the benches' log
   check counts as a failure; the sparse solver failed that try as well on
   the decks with latches and went on to gmin stepping, so `noopiter` goes
-  to gmin stepping at once. The model bench at tt met every row with it
-  (toa_error 3.24 ps, stamp_difference 0.025 LSB, circuit_tdc_toa_error
-  3.47 ps) and the frontend moved by 0.007 LSB on its main pulse.
-- The estimator's Jacobian takes its ttoa column exactly: a later arrival
-  moves every stop by as much, so one of the three numerical columns was a
-  whole evaluation of the law for nothing. It takes 14 % off the
-  estimator's time, and the solutions moved by 0.002 ps or less.
+  to gmin stepping at once. In `signoff sim` at tt on the tree of commit
+  9b28cf1 the model bench met every row with it (toa_error 3.24 ps,
+  stamp_difference 0.025 LSB, circuit_tdc_toa_error 3.47 ps) and the
+  frontend's main pulse moved by 0.007 LSB.
+- An exact ttoa column in the estimator's Jacobian was tried and not kept
+  (Exact roots chosen by the solve's path, below).
 - The mismatch deck sweeps each rest level in 0.4 mV steps, a tenth of the
   offset rows' 4 mV. Against 0.2 mV the three offset sigmas moved by 0.009,
   0.003 and 0.042 mV (2.805, 2.685 and 2.484 mV) and the delay sigma by
@@ -792,5 +792,33 @@ the model bench took 41.7 CPU-minutes beside the frontend (655 s), the
 frontend 18.7 beside the model, the mismatch run 33.4 beside the ring and
 the ring 14.5 beside the mismatch run. From these the spec check needs
 about 350 CPU-minutes, 44 minutes of the 8 cores before the faults and the
-start-up, so 45 minutes is out of reach of these changes; the item ci_time
-says so with the clean-clone run's time.
+start-up.
+
+The clean-clone run of `.ci/run` at commit 3f46b65 (2026-12-26, shared
+beside it, empty HOME, nothing else running) passed: SIGNOFF PASS on both
+configurations, temtoa spec 34 of 34 in 2968 s, the five planted faults
+caught in 225 s, pytest 334 passed, 3224 s in all. The model runs started
+4.5 minutes in and took 29 to 32 minutes each, their TDC decks about 21
+minutes beside each other's; the last ring sweep part ended the spec check
+alone. So CI needs 54 minutes, and 45 is out of reach without fewer start
+phases, corners or rows; ci_time in `signoff/pending` says so. The commit
+after that run took the exact ttoa column back out of the estimator, which
+adds about a minute of the cores' time; the model bench was rerun at slow
+on it and not the whole CI.
+
+## Exact roots chosen by the solve's path
+
+To take time off the model bench, the estimator's Gauss-Newton solve took
+the ttoa column of its Jacobian exactly (a later arrival moves every stop
+by as much) in place of a numerical difference that equals it to about
+1e-11. The clean-clone run at commit 3f46b65 then gave a systematic ToA
+error of 10.24 ps at slow and 11.99 ps at slow_cold, against 6.6 and 9.1 ps
+before. Re-solved from that run's own fits, the numerical column gave 6.59
+and 9.12 ps and the exact one 10.24 and 11.99 ps, so the change, and not
+the KLU solver, moved them. At slow_cold 356 of the 49 600 phase segments
+of the bias table's training pulses came out up to 73 ps apart, 229 of
+them with both answers fitting their three stamps to 0.001 ps: three stamps
+can have several exact roots, and a rounding-level change of the path picks
+another one. That moved the bias table by up to 27 ps at a node. The exact
+column was taken back out, and which root the solve should keep is open
+(root_choice).
