@@ -803,8 +803,11 @@ minutes beside each other's; the last ring sweep part ended the spec check
 alone. So CI needs 54 minutes, and 45 is out of reach without fewer start
 phases, corners or rows; ci_time in `signoff/pending` says so. The commit
 after that run took the exact ttoa column back out of the estimator, which
-adds about a minute of the cores' time; the model bench was rerun at slow
-on it and not the whole CI.
+adds about a minute of the cores' time. The whole CI was not run again on
+it; the model bench was, at slow (`signoff sim` on the tree of commit
+f9a1253, schematic): systematic ToA error 6.59 ps, on the whole circuit's
+TDC 6.92 ps, every other model row met as before, and the precision
+stretch row at 122.2 ps as before.
 
 ## Exact roots chosen by the solve's path
 
