@@ -803,11 +803,15 @@ minutes beside each other's; the last ring sweep part ended the spec check
 alone. So CI needs 54 minutes, and 45 is out of reach without fewer start
 phases, corners or rows; ci_time in `signoff/pending` says so. The commit
 after that run took the exact ttoa column back out of the estimator, which
-adds about a minute of the cores' time. The whole CI was not run again on
-it; the model bench was, at slow (`signoff sim` on the tree of commit
-f9a1253, schematic): systematic ToA error 6.59 ps, on the whole circuit's
-TDC 6.92 ps, every other model row met as before, and the precision
-stretch row at 122.2 ps as before.
+adds about a minute of the cores' time. The model bench was rerun at slow
+on it (`signoff sim` on the tree of commit f9a1253, schematic): systematic
+ToA error 6.59 ps, on the whole circuit's TDC 6.92 ps, every other model
+row met as before, and the precision stretch row at 122.2 ps as before.
+The clean-clone run of `.ci/run` at commit bc14c71 (2026-12-26, nothing
+else running) then passed as well: SIGNOFF PASS on both configurations,
+temtoa spec 34 of 34 in 2849 s, the five faults caught in 231 s, pytest 334
+passed, 3121 s in all, with a systematic ToA error of 3.24, 6.59, 9.12 and
+2.03 ps at tt, slow, slow_cold and fast.
 
 ## Exact roots chosen by the solve's path
 
