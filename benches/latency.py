@@ -15,8 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.tdc_runs import (BANKS, box_pilot, clock_path_errors, measure_circuit, measure_model,  # noqa: E402
-                              model_clock_paths)
+from benches.tdc_runs import BANKS, measure_both, model_clock_paths  # noqa: E402
 from model.temtoa.spice import BenchError, environment  # noqa: E402
 
 # One deck of five start phases for each run. Five is prime to the ring's
@@ -26,22 +25,17 @@ WINDOWS = 5
 
 def main():
     try:
-        env = environment()
-        pilot = box_pilot(env)
-        with ThreadPoolExecutor(max_workers=2) as pool, ThreadPoolExecutor(max_workers=1) as lead:
-            model_run = lead.submit(measure_model, env, pilot, pool, WINDOWS)
-            circuit = measure_circuit(env, pilot, pool, WINDOWS)
-            model, _ = model_run.result()
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            model, circuit, figures = measure_both(environment(), pool, (WINDOWS, WINDOWS))
     except BenchError as error:
         print(f"latency bench: {error}", file=sys.stderr)
         return 1
-    errors = clock_path_errors(model, circuit)
     paths = model_clock_paths(model)
     for bank in range(BANKS):
         print(f"model_clock_path{bank}_lsb = {paths[bank] / model.tdc.lsb_s:.4f}")
-        print(f"circuit_clock_path{bank}_lsb = {circuit.clock_paths[bank] / circuit.tdc.lsb_s:.4f}")
+        print(f"circuit_clock_path{bank}_lsb = {figures[f'circuit_clock_path{bank}_lsb']:.4f}")
     print(f"latency_phases = {WINDOWS}")
-    print(f"clock_path_error_lsb = {max(errors):.4f}")
+    print(f"clock_path_error_lsb = {figures['clock_path_error_lsb']:.4f}")
     return 0
 
 

@@ -538,12 +538,13 @@ def comparison(model, circuit):
     return figures
 
 
-def measure_both(env, pool):
-    """The pilot, then the model's TDC and the whole circuit's, their decks side by side on the pool."""
+def measure_both(env, pool, windows=(MODEL_WINDOWS, CIRCUIT_WINDOWS)):
+    """The pilot, then the model's TDC and the whole circuit's over windows (model, circuit) start phases,
+    their decks side by side on the pool."""
     pilot = box_pilot(env)
     with ThreadPoolExecutor(max_workers=1) as lead:
-        model_run = lead.submit(measure_model, env, pilot, pool)
-        circuit = measure_circuit(env, pilot, pool)
+        model_run = lead.submit(measure_model, env, pilot, pool, windows[0])
+        circuit = measure_circuit(env, pilot, pool, windows[1])
         model, figures = model_run.result()
     figures["pilot_lsb_ps"] = pilot.lsb * 1e12
     figures.update(comparison(model, circuit))

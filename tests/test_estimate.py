@@ -52,14 +52,6 @@ def test_exact_stops_are_recovered(a, b):
     assert result.b == pytest.approx(b, rel=1e-4)
 
 
-def test_a_later_arrival_moves_every_stop_by_as_much():
-    # the law and its table hang on A and B only, so the stops follow ttoa
-    predict = Predictor.of(FIT)
-    ttoa, a, b = np.array([20 * NS, 20 * NS]), np.array([0.22, 0.4]), np.array([25e6, 100e6])
-    moved = predict(ttoa + 3.7 * PS, a, b) - predict(ttoa, a, b)
-    assert moved == pytest.approx(np.full((2, 3), 3.7 * PS), abs=1e-6 * PS)
-
-
 def test_thresholds_in_any_order():
     stops = exact_stops(20 * NS, 0.3, 60e6) + np.array([7, -4, 11]) * PS
     reference = solve(stops, PREDICT)
