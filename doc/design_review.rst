@@ -464,3 +464,10 @@ pulses that no bench uses through the whole circuit and its logic at tt
        the model bench prints ``toa_holdout_error_ps``: 2.7, 6.0, 8.5 and
        1.3 ps against 3.2, 6.6, 9.1 and 2.0 ps on the grid (run at commit
        ff8dfd6).
+   * - 39
+     - The datasheet gave vin-referred noise as the trip level's, and left
+       out the start edge, equal supplies, the LSB's vddd dependence and the
+       wait after power-up.
+     - a misleading datasheet
+     - The datasheet states each.
+     - None, a change to the datasheet.

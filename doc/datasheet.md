@@ -28,7 +28,7 @@ estimated wire loads. Every table says where its figures come from.
 | vcm | in | 0.75 V | common mode of every reference input |
 | vset50, vset100, vset150 | in | VCM − threshold | rest level of each signal input |
 | ibias | in | 10 µA | bias mirror reference |
-| start | in | CMOS | high for a measurement, low between measurements |
+| start | in | CMOS, figures for a 50 ps ramp (0 to vddd) behind 1 kΩ | high for a measurement, low between measurements |
 | rst_n | in | CMOS | logic reset, active low |
 | cal, ref_clk, cal_edge[7:0] | in | CMOS | calibration mode, its reference clock (up to 200 MHz) and N |
 | ts0, ts1, ts2 | out | 18 bit | stamps in LSB from start, for 50, 100 and 150 mV |
@@ -39,6 +39,13 @@ Each reference-side Cc returns to vssa, so a bounce of the digital ground does
 not reach the comparator inputs. The top level carries 10 pF of cap_cmim
 decoupling on the digital domain and 5 pF on the analog one.
 
+The TDC model and its bank latencies hold with vdda and vddd at one level.
+Each stop leaves its comparator on the analog domain and enters its bank's
+selector on the digital one. A difference between the two supplies therefore
+moves the path of every stop into its bank, and every arrival time with it.
+Calibration does not see this shift, because ref_clk enters the selector on
+the digital side.
+
 ## Operation
 
 Start is held low between measurements. Start low resets the prescaler and
@@ -46,6 +53,10 @@ gates its clock, stops the ring with its nodes at 1, 0, 1, 0, 1, clears the
 three hit flags and clears the logic's wrap counter, synchronisers, valid and
 overflow. Raising start releases the ring, whose first transition is the
 NAND's.
+
+The ring start, the TDC model's start latency and every stamp hold for the
+start edge given in the Ports table. A slower edge starts the ring later and
+moves every stamp, and so every arrival time, by as much.
 
 Each latch bank arms only once it has seen its stop low with start high. A
 comparator that is low when start rises finds its bank armed already, so
@@ -86,6 +97,12 @@ LSB = (N − 1)·T_ref / (ts1 − ts0),
 and ts2 − ts0 is the skew between banks 2 and 0. The logic bench checks this
 with N = 2, 16 and 255 at 24 and 55.6 ps LSB, within one LSB of ts1 − ts0.
 
+The LSB follows vddd steeply and temperature far less (the TDC section gives
+a stage of 55.6 ps at slow and 55.1 ps at slow_cold, both at 1.08 V), so a
+calibration holds only at the vddd at which it was made. vddd must stay
+quiet and unchanged between calibration and measurement, or the calibration
+must be repeated.
+
 ## Limits of use
 
 | Condition | Limit |
@@ -94,6 +111,7 @@ with N = 2, 16 and 255 at 24 and 55.6 ps LSB, within one LSB of ts1 − ts0.
 | Shortest start-to-stop time | none: a comparator edge from the start edge on decodes right (ring sweep from 0.2 LSB after the ring's first edge, which comes about 4 LSB after start) |
 | Start high after the last comparator edge | the stamp is written up to 4.5 wraps after the flag: 13 ns at tt, 20 ns at slow_cold |
 | Recovery after a held pulse | a 400 mV pulse held 100 ns leaves charge on Cc that moves the next 400 mV, 100 MHz pulse's ToA by more than 20 ps for 2.5 µs (3.1 µs at slow_cold), from the model |
+| Power-up, or a change of vcm or a rest level | the gates settle through their rhigh with the coupling time constant (Comparator and level network), and until they have settled the comparators fire at the wrong thresholds, so the first measurement must wait several time constants |
 | Comparator high at start | no stamp and no valid for that comparator until it falls and fires again |
 | Second edge on one comparator | blocked by the hit flag from about 8 stages after the first |
 
@@ -203,8 +221,9 @@ give V_trip, K, t0, tau_c and V_sat by least squares, with the ramps at 25,
 50, 200 and 400 mV/ns at a small weight and the law's static trip held at
 or below the DC trip. What the law misses at the twenty pulses stays in a
 residual table, interpolated in A and log B. DC sweeps give each comparator's trip levels and hysteresis,
-.noise at the trip point its input-referred noise (1 kHz to 1 GHz), and a
-.noise run of one level network alone checks that its rhigh makes kT/C noise.
+.noise at the trip point the 100 mV comparator's noise referred to vin
+(1 kHz to 1 GHz), and a .noise run of one level network alone checks that its
+rhigh makes kT/C noise.
 A run of the TDC gives the LSB. The 100 mV/ns ramp and seven pulses between
 the nodes (210 mV at 22 MHz, 240 at 45, 215 at 85, 275 at 25, 330 at 75, 370
 at 22 and 385 at 95 MHz) stay out of the fit and check it.
@@ -260,7 +279,7 @@ residual, and with `--edges` solves from the codes file's stop edges instead.
 | Worst point of the systematic error (mV, MHz) | 400.0, 25.7 | 362.5, 44.7 | 356.2, 100.0 | 362.5, 100.0 |
 | Systematic ToA error on the whole circuit's TDC (ps, own row ≤ 20) | 3.0 | 6.4 | 9.2 | 2.0 |
 | ToA precision at 400 mV and 100 MHz, every trial (ps rms, stretch ≤ 120) | 109.4 | 122.2 | 87.6 | 94.6 |
-| Comparator noise at the trip point, 1 kHz to 1 GHz (mV rms) | 1.71 | 1.72 | 1.07 | 1.82 |
+| Noise of the 100 mV comparator referred to vin, 1 kHz to 1 GHz (mV rms) | 1.71 | 1.72 | 1.07 | 1.82 |
 
 All figures are from the model bench in the clean-clone run of `.ci/run` at
 commit ff8dfd6 (2026-12-26). The systematic error is the worst over a grid
@@ -274,9 +293,13 @@ that lie off the points of every such grid, and 400 seeded random points
 over A × B, which neither the training nor the grids hold, join the figure. The precision run adds 2 mV rms to each trip level
 and 10 ps rms to each stop (seed 1) and counts every one of its 2000 trials.
 The noise is an estimate from .noise, since ngspice's devices are silent in
-a transient. The rhigh of one level network puts 63.5 µV rms on its gate at
-tt against 64.4 µV of kT/C (network .noise run, 100 Hz to 100 MHz), and 53
-to 66 µV at the other corners.
+a transient. Below the coupling corner the gain from vin to the gate falls,
+and the figure is then mostly the gate's low-frequency noise divided by that
+small gain. It overstates the noise of the trip level that a pulse meets. The
+precision row takes the specification's 2 mV rms, not this figure. The rhigh
+of one level network puts 63.5 µV rms on its gate at tt against 64.4 µV of
+kT/C (network .noise run, 100 Hz to 100 MHz), and 53 to 66 µV at the other
+corners.
 
 The law's table is exact at its nodes, so the model is checked where it was
 not fitted: at seven pulses between the nodes, fed with the bank's own stop
