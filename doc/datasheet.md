@@ -97,9 +97,9 @@ LSB = (N − 1)·T_ref / (ts1 − ts0),
 and ts2 − ts0 is the skew between banks 2 and 0. The logic bench checks this
 with N = 2, 16 and 255 at 24 and 55.6 ps LSB, within one LSB of ts1 − ts0.
 
-The LSB follows vddd steeply and temperature far less (the TDC section gives
-a stage of 55.6 ps at slow and 55.1 ps at slow_cold, both at 1.08 V), so a
-calibration holds only at the vddd at which it was made. vddd must stay
+The LSB follows vddd steeply and temperature far less (slow and slow_cold,
+which differ in temperature alone, give nearly one stage in the TDC section),
+so a calibration holds only at the vddd at which it was made. vddd must stay
 quiet and unchanged between calibration and measurement, or the calibration
 must be repeated.
 
@@ -290,15 +290,14 @@ halving moved the worst by 1.0 ps at tt, 0.2 ps at slow_cold and by nothing
 at slow and fast). Each point is the exact mean over a start
 phase spread evenly over a ring period. The bias table is trained on pulses
 that lie off the points of every such grid, and 400 seeded random points
-over A × B, which neither the training nor the grids hold, join the figure. The precision run adds 2 mV rms to each trip level
+over A × B, which neither the training nor the grids hold, join the figure. The precision run adds the specification's 2 mV rms to each trip level
 and 10 ps rms to each stop (seed 1) and counts every one of its 2000 trials.
 The noise is an estimate from .noise, since ngspice's devices are silent in
 a transient. Below the coupling corner the gain from vin to the gate falls,
 and the figure is then mostly the gate's low-frequency noise divided by that
-small gain. It overstates the noise of the trip level that a pulse meets. The
-precision row takes the specification's 2 mV rms, not this figure. The rhigh
-of one level network puts 63.5 µV rms on its gate at tt against 64.4 µV of
-kT/C (network .noise run, 100 Hz to 100 MHz), and 53 to 66 µV at the other
+small gain. It overstates the noise of the trip level that a pulse meets, and
+no row takes it. The rhigh of one level network puts 63.5 µV rms on its gate
+at tt against 64.4 µV of kT/C (network .noise run, 100 Hz to 100 MHz), and 53 to 66 µV at the other
 corners.
 
 The law's table is exact at its nodes, so the model is checked where it was
